@@ -1,0 +1,62 @@
+* ulutia power-up and a pulse train through both ranges
+
+.option num_threads=1
+.include $ROOT/design/ulutia_amp.spice
+.include $ROOT/design/ulutia.spice
+.include $ROOT/benches/fixture.spice
+
+xdut vdd vss ibias pd out vref range_lo ulutia
+xpd pd vss bench_photodiode
+xs out vss bench_sampler
+
+* range pin: low range from 180 us to 300 us, 2 ns edges through 1 kohm
+vrange rsrc vss pwl(0 0 180u 0 180.002u {vdd} 300u {vdd} 300.002u 0)
+rrange rsrc range_lo 1k
+
+* pulses: high range full and half scale, low range full and half scale, high range full scale
+iin pd vss pwl(0 0 60u 0 60.1u 0.9u 100u 0.9u 100.1u 0
++ 120u 0 120.1u 0.45u 160u 0.45u 160.1u 0
++ 200u 0 200.1u 9u 230u 9u 230.1u 0
++ 250u 0 250.1u 4.5u 280u 4.5u 280.1u 0
++ 330u 0 330.1u 0.9u 370u 0.9u 370.1u 0)
+
+.csparam vdd_level={vdd}
+
+.control
+* supply ramps from 0 in 10 us
+alter @vsup[pwl] = [ 0 0 10u $&vdd_level 1 $&vdd_level ]
+tran 20n 400u 0 50n
+let vo = v(out) - v(vref)
+
+* each pulse against the 4 us before it, and against the nominal transimpedance
+meas tran dark1 avg vo from = 56u to = 60u
+meas tran top1 avg vo from = 96u to = 100u
+meas tran dark2 avg vo from = 116u to = 120u
+meas tran top2 avg vo from = 156u to = 160u
+meas tran dark3 avg vo from = 196u to = 200u
+meas tran top3 avg vo from = 226u to = 230u
+meas tran dark4 avg vo from = 246u to = 250u
+meas tran top4 avg vo from = 276u to = 280u
+meas tran dark5 avg vo from = 326u to = 330u
+meas tran top5 avg vo from = 366u to = 370u
+
+let error1_pct = 100 * ((top1 - dark1) / (0.9u * 1meg) - 1)
+let error2_pct = 100 * ((top2 - dark2) / (0.45u * 1meg) - 1)
+let error3_pct = 100 * ((top3 - dark3) / (9u * 100k) - 1)
+let error4_pct = 100 * ((top4 - dark4) / (4.5u * 100k) - 1)
+let error5_pct = 100 * ((top5 - dark5) / (0.9u * 1meg) - 1)
+let errors = vector(5)
+let errors[0] = abs(error1_pct)
+let errors[1] = abs(error2_pct)
+let errors[2] = abs(error3_pct)
+let errors[3] = abs(error4_pct)
+let errors[4] = abs(error5_pct)
+let gain_error_pct = vecmax(errors)
+
+* power-up: dark output within 0.1% of full scale of its final value
+let deviation = abs(vo - dark1)
+meas tran settled when deviation = 0.0009 fall = last from = 0 to = 60u
+let powerup_settle_us = (settled - 10u) * 1e6
+print error1_pct error2_pct error3_pct error4_pct error5_pct gain_error_pct powerup_settle_us
+.endc
+.end

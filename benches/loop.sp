@@ -1,0 +1,43 @@
+* ulutia loop gain, opamp in unity feedback with 2 pF
+
+.option num_threads=1
+.include $ROOT/design/ulutia_amp.spice
+
+* supply through 5 ohm and 2 nH
+vsup vsrc 0 {vdd}
+rsup vsrc vsup_l 5
+lsup vsup_l vdd 2n
+vgnd vss 0 0
+
+* bias reference, 5 uA with 100 Mohm
+iref ibias vss 5u
+rref ibias vss 100meg
+
+xref vdd vss vref ulutia_reference
+xamp vdd vss ibias vref inn oa ulutia_amp
+cl oa vss 2p
+
+* loop broken at the inverting input, Tian's two injections
+vinj inn oa dc 0 ac 1
+iinj vss inn dc 0 ac 0
+
+.control
+op
+ac dec 40 10 1g
+alter vinj ac = 0
+alter iinj ac = 1
+ac dec 40 10 1g
+let tv = -ac1.v(oa) / ac1.v(inn)
+let ixy = -i(vinj)
+let ti = ixy / (1 + ixy)
+let lg = (tv * ti - 1) / (tv + ti + 2)
+let lg_db = db(lg)
+let lg_ph = 180 / pi * cph(lg)
+meas ac f_unity when lg_db = 0 fall = 1
+meas ac ph_unity find lg_ph when lg_db = 0 fall = 1
+let pm_deg = 180 + ph_unity
+let gbw_mhz = f_unity / 1e6
+let a0_db = lg_db[0]
+print pm_deg gbw_mhz a0_db
+.endc
+.end

@@ -1,0 +1,23 @@
+* ulutia input-referred noise, 1 Mohm range
+
+.option num_threads=1
+.include $ROOT/design/ulutia_amp.spice
+.include $ROOT/design/ulutia.spice
+.include $ROOT/benches/fixture.spice
+
+xdut vdd vss ibias pd out vref range_lo ulutia
+xpd pd vss bench_photodiode
+xs out vss bench_sampler
+vrange rsrc vss 0
+rrange rsrc range_lo 1k
+iin pd vss dc 0 ac 1
+
+.control
+noise v(out) iin dec 20 10 30k 1
+setplot noise2
+set filetype=ascii
+write noise_totals.raw
+let in_rms_pa = 1e12 * inoise_total
+print in_rms_pa
+.endc
+.end

@@ -1,0 +1,15 @@
+# Design failures
+
+Each entry is a failure met while designing the first cut, with its cause and the fix that is now in the netlists.
+
+## Standard-threshold input pair had no headroom
+
+The first sizing used `pfet_01v8` for the input pair. At 5 µA a 100 µm² device needs a source-gate voltage of 1.1 V to 1.3 V (device characterisation at tt, 27 °C, and ss, −40 °C), so with `inp` at 0.36 V the common source sat near 1.5 V and left the tail almost nothing at 1.62 V. The pair is now `pfet_01v8_lvt`, whose source-gate voltage is 0.5 V to 0.8 V at the same current.
+
+## Low-threshold pair in triode at fast_hot
+
+With the bulk of the low-threshold pair tied to its source and a standard NMOS mirror, the pair's source sat at 0.74 V at fast_hot while the mirror held its drain at 0.72 V. The pair ran with 0.09 V across it, out of saturation, and its gm fell from 89 µS to 48 µS. The bulk now goes to `vdd`, so the body effect lifts the common source by about 0.15 V, and the mirror and the second stage are `nfet_01v8_lvt`, whose VGS is 0.61 V to 0.68 V. The pair keeps at least 0.24 V at every corner (device characterisation at the five corners).
+
+## DC gain of 66 dB
+
+The first opamp used 25/1 input devices and a 4/0.5 second stage, and the `loop` bench at tt read 66 dB of DC gain. The short channels set both stage gains near 35. With the linearity row judged at 1.62 V, where the load runs out of VSD, that left little margin. The pair is now 50/2 and the second stage 12/2, which gives 76 dB at tt and 72 dB at slow_hot with the phase margin still above 59° at every corner (`loop` bench, schematic).
