@@ -9,23 +9,26 @@ xdut vdd vss ibias pd out vref range_lo ulutia
 xpd pd vss bench_photodiode
 xs out vss bench_sampler
 
-* range pin: low range from 180 us to 300 us, 2 ns edges through 1 kohm
-vrange rsrc vss pwl(0 0 180u 0 180.002u {vdd} 300u {vdd} 300.002u 0)
+* range pin: low range from 180 us to 300 us and from 400 us to 420 us, 2 ns edges through 1 kohm
+vrange rsrc vss pwl(0 0 180u 0 180.002u {vdd} 300u {vdd} 300.002u 0
++ 400u 0 400.002u {vdd} 420u {vdd} 420.002u 0)
 rrange rsrc range_lo 1k
 
-* pulses: high range full and half scale, low range full and half scale, high range full scale
+* pulses: high range full and half scale, low range full and half scale, high range full scale,
+* then full scale of the high range held through two range changes
 iin pd vss pwl(0 0 60u 0 60.1u 0.9u 100u 0.9u 100.1u 0
 + 120u 0 120.1u 0.45u 160u 0.45u 160.1u 0
 + 200u 0 200.1u 9u 230u 9u 230.1u 0
 + 250u 0 250.1u 4.5u 280u 4.5u 280.1u 0
-+ 330u 0 330.1u 0.9u 370u 0.9u 370.1u 0)
++ 330u 0 330.1u 0.9u 370u 0.9u 370.1u 0
++ 380u 0 380.1u 0.9u 440u 0.9u 440.1u 0)
 
 .csparam vdd_level={vdd}
 
 .control
 * supply ramps from 0 in 10 us
 alter @vsup[pwl] = [ 0 0 10u $&vdd_level 1 $&vdd_level ]
-tran 20n 400u 0 50n
+tran 20n 440u 0 50n
 let vo = v(out) - v(vref)
 
 * each pulse against the 4 us before it, and against the nominal transimpedance
@@ -57,6 +60,19 @@ let gain_error_pct = vecmax(errors)
 let deviation = abs(vo - dark1)
 meas tran settled when deviation = 0.0009 fall = last from = 0 to = 60u
 let powerup_settle_us = (settled - 10u) * 1e6
+
+* range changes with 0.9 uA present: settling to 0.1% of full scale, and the dip below the low level
+meas tran low_level avg vo from = 416u to = 420u
+meas tran high_level avg vo from = 436u to = 440u
+meas tran dip min vo from = 400u to = 420u
+let to_low = abs(vo - low_level)
+let to_high = abs(vo - high_level)
+meas tran low_settled when to_low = 0.0009 fall = last from = 400u to = 420u
+meas tran high_settled when to_high = 0.0009 fall = last from = 420u to = 440u
+let range_settle_low_us = (low_settled - 400u) * 1e6
+let range_settle_high_us = (high_settled - 420u) * 1e6
+let range_dip_mv = 1e3 * (low_level - dip)
 print error1_pct error2_pct error3_pct error4_pct error5_pct gain_error_pct powerup_settle_us
+print range_settle_low_us range_settle_high_us range_dip_mv
 .endc
 .end

@@ -14,6 +14,9 @@ rrange rsrc range_lo 1k
 .control
 op
 let offset_mv = 1e3 * (v(out) - v(vref))
-print offset_mv
+
+* the photodiode's own dark current (junction and shunt) is part of the offset
+let pd_dark_pa = 1e12 * (v(pd) / 1g - @d.xpd.dj[id])
+print offset_mv pd_dark_pa
 .endc
 .end

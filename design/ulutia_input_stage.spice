@@ -5,9 +5,10 @@
 xpt1 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xpt2 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* input pair, lvt so the sources stay below 1.3 V with inp at 0.36 V and VDD at 1.62 V
-* bulk on vdd: the body effect lifts the sources so the pair keeps 0.2 V of VSD above the
-* nmos mirror at fast_hot. 4 x 25/1 per side, about 100 um2 for offset and 1/f noise
+* input pair, lvt so the sources stay below 1.15 V with inp at 0.36 V and VDD at 1.62 V
+* bulk on vdd: the body effect lifts the sources so the pair keeps 0.24 V of VSD above the
+* nmos mirror at fast_hot. 4 x 50/2 a side: 400 um2 for offset and 1/f noise, and l=2
+* for a first-stage gain near 73, gm1 92 uS
 xpa1 diode inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xpa2 diode inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xpa3 diode inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
@@ -17,8 +18,8 @@ xpb2 out1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=1
 xpb3 out1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xpb4 out1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
 
-* nmos mirror load, 30 um2 a side near 0.2 V overdrive for 1/f noise, gm3/gm1 about 0.5
-* lvt keeps its VGS (0.61 V to 0.68 V) under the pair's sources at every corner
+* nmos mirror load, 30 um2 a side near 0.2 V overdrive for 1/f noise, gm3/gm1 about 0.46
+* and its pole near 18 MHz. lvt keeps its VGS (0.61 V to 0.68 V) well under the pair's sources
 xna1 diode diode vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=6 ad=0.725 as=0.725 pd=6.58 ps=6.58
 xna2 diode diode vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=6 ad=0.725 as=0.725 pd=6.58 ps=6.58
 xnb1 out1 diode vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=6 ad=0.725 as=0.725 pd=6.58 ps=6.58

@@ -1,12 +1,12 @@
 * ulutia_output_stage
 .subckt ulutia_output_stage vdd vss vbp out1 oa
 
-* common source, 2 x 4/0.5 lvt at 40 uA, gm2 about 530 uS (gm/Id 13)
-* its VGS sits within 20 mV of the mirror's, which keeps the systematic offset small
-xn1 oa out1 vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xn2 oa out1 vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* common source, 2 x 15/2 lvt at 50 uA, gm2 about 570 uS, six times gm1
+* its current density is near the mirror's: out1 sits 52 mV under the diode, 0.7 mV at the input
+xn1 oa out1 vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xn2 oa out1 vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
-* load, eight mirror units for 40 uA
+* load, ten mirror units for 50 uA
 xp1 oa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xp2 oa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xp3 oa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -15,10 +15,12 @@ xp5 oa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=
 xp6 oa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xp7 oa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xp8 oa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xp9 oa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xp10 oa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* miller capacitor, 3.1 pF for a GBW near 4.6 MHz with gm1 of 89 uS
-* no nulling resistor: gm2 of six times gm1 keeps the zero past 25 MHz
-xcc out1 oa sky130_fd_pr__cap_mim_m3_1 w=39 l=39
+* miller capacitor, 3.6 pF: GBW near 4 MHz with gm1 of 92 uS
+* no nulling resistor, so the right-half-plane zero at gm2/Cc costs atan(gm1/gm2), about 10 deg
+xcc out1 oa sky130_fd_pr__cap_mim_m3_1 w=42.3 l=42.3
 
 * estimated wire load
 cw1 oa vss 40f

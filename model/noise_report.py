@@ -32,6 +32,7 @@ def contributions(raw_vectors):
     total = float(vectors["inoise_total"][0])
     groups = {name: 0.0 for name, _ in GROUPS}
     flicker = {"pair": 0.0, "mirror": 0.0}
+    devices = {}
     unmatched = []
     for key, values in vectors.items():
         if key == "inoise_total":
@@ -50,19 +51,29 @@ def contributions(raw_vectors):
                 flicker[group] += square
             continue
         groups[group] += square
+        # a kit resistor is a head and a body: both count for its instance
+        if "xdut" in device:
+            instance = figure_name(device)
+            devices[instance] = devices.get(instance, 0.0) + square
     if unmatched:
         raise MeasureError(f"noise totals of no known group: {', '.join(unmatched[:5])}")
     summed = math.sqrt(sum(groups.values()))
     if abs(summed - total) > 0.01 * total:
         raise MeasureError(f"device totals add up to {summed:.4g} A, the bench total is {total:.4g} A")
-    return groups, flicker
+    return groups, flicker, devices
+
+
+def figure_name(device):
+    # m.xdut.xamp.xin.xpa1.msky130_fd_pr__pfet_01v8_lvt -> xamp_xin_xpa1
+    parts = [part for part in re.split(r"[._]", device.strip("._")) if part.startswith("x") and part != "xdut"]
+    return "_".join(parts)
 
 
 def main():
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "noise_totals.raw")
     try:
         plots = read_raw(path)
-        groups, flicker = contributions(plots[-1].vectors)
+        groups, flicker, devices = contributions(plots[-1].vectors)
     except MeasureError as error:
         print(f"noise_report: {error}", file=sys.stderr)
         return 1
@@ -70,6 +81,8 @@ def main():
         print(f"noise_{name}_pa = {1e12 * math.sqrt(square):.4g}")
     for name, square in flicker.items():
         print(f"noise_{name}_flicker_pa = {1e12 * math.sqrt(square):.4g}")
+    for device, square in sorted(devices.items(), key=lambda item: -item[1]):
+        print(f"noise_device_{device}_pa = {1e12 * math.sqrt(square):.4g}")
     return 0
 
 

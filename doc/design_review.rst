@@ -1,0 +1,111 @@
+Design review
+=============
+
+The plan was reviewed three times before and during the first cut, each time by reviewers who read only the specification and the plan. The first review (R1 to R8) came before any circuit. The second (S1, S2) read the same plan and worked its cases by hand. The third (C1 to C6) read the plan as changed by the first cut, with low-threshold devices in the amplifier and the switches, and showed its cases with schematic simulations. Status is that of the first cut: every figure below comes from the schematic netlists with estimated wire loads, and nothing has been extracted yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 8 26 17 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - A mirror load scaled from the second stage (about 5 µm² a device) gives about 50 pA of flicker noise alone, and the noise row fails near 57 pA.
+     - serious
+     - Mirror devices of 30 µm² a side near 0.2 V overdrive, sized apart from the second stage.
+     - ``noise`` at tt, with each group's contribution printed by ``model/noise_report.py``.
+     - closed: 27.8 pA, mirror 11.6 pA of it
+   * - R2
+     - The larger mirror's pole near 18 MHz sits close to an 8.7 MHz GBW and takes 16° of margin.
+     - serious
+     - GBW lowered to about 4 MHz, Cc from the quadratic in Cc/CL for a 9° lag from p2.
+     - ``loop`` at every corner, with the sizing code's lags printed beside ``pm_deg``.
+     - closed: 61.6° worst (fast_hot)
+   * - R3
+     - With resistors 20% high at 105 °C and 1.62 V, full scale reaches 1.43 V and clips against a load that needs 0.2 V.
+     - serious
+     - Corner slow_hot, a weak-inversion PMOS unit, Ron of F2 at most 2 kΩ at the top of the swing.
+     - ``linearity`` at 1.62 V and ``step`` at every corner, both printing the load's VSD at full scale.
+     - closed: 0.197 V of VSD at slow_hot, 0.064 %FS
+   * - R4
+     - A ±20% window on the pulse transimpedance is narrower than the untrimmed res_high_po spread.
+     - serious
+     - ±30% window, units 1.41 µm wide.
+     - ``step`` at every corner. Crossing runs outside CI.
+     - corners closed (834 kΩ to 1181 kΩ). Crossings not run yet
+   * - R5
+     - Phase margin is worst with fast devices, the MIM low and cold, a case no corner held.
+     - serious
+     - Corner fast_cold.
+     - ``loop`` at fast_cold.
+     - closed: 64.2°
+   * - R6
+     - A bench photodiode without a junction drove ``inn`` to −7.6 V on a range change at full scale.
+     - minor
+     - Junction that clamps in forward bias beside the 20 pF and 1 GΩ.
+     - ``step`` overload record.
+     - closed: recovery 19 µs (high range, tt)
+   * - R7
+     - Power-up was said to settle in 1.6 µs, but ``inn`` is lifted through R1 while ``oa`` is saturated.
+     - minor
+     - First pulse 50 µs after the ramp.
+     - ``channel`` at tt.
+     - closed: settles to 0.1% FS 15.7 µs after the ramp
+   * - R8
+     - White noise budgeted at 16 nV/√Hz, while the pair alone gives that and the mirror adds more.
+     - minor
+     - Budget of about 20 nV/√Hz.
+     - ``noise`` with contributions.
+     - closed: pair 7.2 pA, within budget
+   * - S1
+     - At slow_cold the standard thresholds add up to more than 1.62 V, so standard transmission gates are off in mid-swing. F2 then conducts only near the top and half-scale pulses come out about 10% small, while no row looks there.
+     - serious
+     - Low-threshold devices in F2, S1 and S2, sized for Ron over the whole swing at every corner. Half-scale pulses in ``step`` compared with full scale.
+     - ``switch`` (Ron over the swing, off leakage) and rows ``halfscale_1meg`` and ``halfscale_100k`` at every corner.
+     - closed: half-scale error 0.076% worst
+   * - S2
+     - With Cf2 unconnected the low range has Q near 1 and overshoots by about 18%, but ``loop`` tests only the opamp and the bandwidth row has only a minimum.
+     - serious
+     - Loop margin of the whole channel, photodiode and sampler in place, in both ranges, at least 55° at every corner.
+     - ``tia_loop``, rows ``tia_pm_1meg`` and ``tia_pm_100k``. Planted fault ``cf2_open``.
+     - closed: 64.7° worst (low range, fast_hot)
+   * - C1
+     - The inverting input's gates add 0.64 pF at ``oa`` in unity feedback and gm2 falls at 105 °C, so the opamp of the changed plan has 55° at fast_hot, at the limit before any layout.
+     - serious
+     - Cc raised from 3.1 pF to 3.6 pF and the second stage to 50 µA (gm2/gm1 near 6). The nulling resistor that the review suggested is not used, because the design keeps the plain Miller capacitor. The sizing code counts the gate capacitance in CL.
+     - ``loop`` at every corner with the sizing prediction beside it.
+     - closed: 61.6° at fast_hot, prediction within 1.1°
+   * - C2
+     - A photodiode junction with 1 pA saturation current leaks 14 nA at 105 °C, which alone takes 16 mV of output at slow_hot.
+     - serious
+     - The bench junction is fixed at 10 fA (n = 1.05). Its dark current with the 1 GΩ shunt is printed beside the offset (``pd_dark_pa``). A photodiode that leaks more is a signal the system subtracts, not an amplifier offset.
+     - ``offset`` with ``pd_dark_pa``.
+     - closed: 0.45 nA at slow_hot (0.53 mV)
+   * - C3
+     - At the crossing ff, 105 °C, 1.62 V the pair keeps only 0.15 V and the systematic offset reaches 2.3 mV.
+     - minor
+     - Crossing runs before the corners count as closed.
+     - Crossing runs of ``offset`` and ``loop``.
+     - open: crossings not run yet
+   * - C4
+     - A range change with current present does not settle monotonically. High to low dips about 1% FS, low to high first moves the wrong way.
+     - minor
+     - Range-change dip and settling recorded rather than claimed monotonic.
+     - ``channel`` prints ``range_settle_low_us``, ``range_settle_high_us`` and ``range_dip_mv``.
+     - recorded: 20 mV dip, 2.6 µs and 12.3 µs to 0.1% FS at tt
+   * - C5
+     - In overload ``oa`` goes to VDD − 3 mV, not VDD − 0.15 V, and the photodiode does not clamp at twice full scale.
+     - minor
+     - The model's output limit must come from the simulated rail.
+     - ``step`` overload record, and the model when it is built.
+     - open: model not built yet
+   * - C6
+     - ``vref`` was said to settle in 1.6 µs, which is one time constant. Settling to 0.1% takes about 11 µs.
+     - minor
+     - Power-up judged on the whole channel.
+     - ``channel`` at tt.
+     - closed: 15.7 µs to 0.1% FS
