@@ -1,7 +1,17 @@
 Design review
 =============
 
-The plan was reviewed three times before and during the first cut, each time by reviewers who read only the specification and the plan. The first review (R1 to R8) came before any circuit. The second (S1, S2) read the same plan and worked its cases by hand. The third (C1 to C6) read the plan as changed by the first cut, with low-threshold devices in the amplifier and the switches, and showed its cases with schematic simulations. Status is that of the first cut: every figure below comes from the schematic netlists with estimated wire loads, and nothing has been extracted yet.
+The plan was reviewed three times, each time by reviewers who read only the specification and the plan. The first review (R1 to R8) came before any circuit. The second (S1, S2) read the same plan and worked its cases by hand. The third (C1 to C6) read the plan as changed by the first cut and showed its cases with schematic simulations of its own.
+
+The first cut changed the plan in these points, which the third review covered:
+
+* The input pair is the kit's low-threshold PMOS (4 × 50/2 a side) with its bulk on ``vdd``, and the NMOS mirror (2 × 2.5/6 a side) and the second stage are low-threshold NMOS. A standard-threshold pair needs 1.1 V to 1.3 V of source-gate voltage at 5 µA and leaves the tail no headroom at 1.62 V.
+* The range switches F2, S1 and S2 are low-threshold transmission gates, with bounds on their on-resistance over the whole swing and on their off leakage.
+* The bias block filters ``vbp`` with one resistor unit and 2 pF of MIM.
+* The gm, Cc and margin budget is the one the sizing code gives for the measured operating point (gm1 92 µS, gm2 570 µS, Cc 3.6 pF).
+* The verification adds the ``tia_loop``, ``switch`` and half-scale rows.
+
+Status is that of the first cut. Every figure below comes from the schematic netlists with estimated wire loads at the corner named, and nothing has been extracted yet.
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +28,7 @@ The plan was reviewed three times before and during the first cut, each time by 
      - serious
      - Mirror devices of 30 µm² a side near 0.2 V overdrive, sized apart from the second stage.
      - ``noise`` at tt, with each group's contribution printed by ``model/noise_report.py``.
-     - closed: 27.8 pA, mirror 11.6 pA of it
+     - closed: 27.9 pA, mirror 11.7 pA of it
    * - R2
      - The larger mirror's pole near 18 MHz sits close to an 8.7 MHz GBW and takes 16° of margin.
      - serious
@@ -30,7 +40,7 @@ The plan was reviewed three times before and during the first cut, each time by 
      - serious
      - Corner slow_hot, a weak-inversion PMOS unit, Ron of F2 at most 2 kΩ at the top of the swing.
      - ``linearity`` at 1.62 V and ``step`` at every corner, both printing the load's VSD at full scale.
-     - closed: 0.197 V of VSD at slow_hot, 0.064 %FS
+     - closed: 0.196 V of VSD at slow_hot, 0.0031 %FS
    * - R4
      - A ±20% window on the pulse transimpedance is narrower than the untrimmed res_high_po spread.
      - serious
@@ -48,31 +58,31 @@ The plan was reviewed three times before and during the first cut, each time by 
      - minor
      - Junction that clamps in forward bias beside the 20 pF and 1 GΩ.
      - ``step`` overload record.
-     - closed: recovery 19 µs (high range, tt)
+     - closed: recovery to 1% FS 20 µs after a 3× overload (high range, tt)
    * - R7
      - Power-up was said to settle in 1.6 µs, but ``inn`` is lifted through R1 while ``oa`` is saturated.
      - minor
      - First pulse 50 µs after the ramp.
      - ``channel`` at tt.
-     - closed: settles to 0.1% FS 15.7 µs after the ramp
+     - closed: settles to 0.1% FS 16.8 µs after the ramp
    * - R8
      - White noise budgeted at 16 nV/√Hz, while the pair alone gives that and the mirror adds more.
      - minor
      - Budget of about 20 nV/√Hz.
      - ``noise`` with contributions.
-     - closed: pair 7.2 pA, within budget
+     - closed: pair 7.3 pA, within budget
    * - S1
      - At slow_cold the standard thresholds add up to more than 1.62 V, so standard transmission gates are off in mid-swing. F2 then conducts only near the top and half-scale pulses come out about 10% small, while no row looks there.
      - serious
      - Low-threshold devices in F2, S1 and S2, sized for Ron over the whole swing at every corner. Half-scale pulses in ``step`` compared with full scale.
-     - ``switch`` (Ron over the swing, off leakage) and rows ``halfscale_1meg`` and ``halfscale_100k`` at every corner.
-     - closed: half-scale error 0.076% worst
+     - ``switch`` rows ``ron_force``, ``ron_sense_high``, ``ron_sense_low`` and ``switch_leakage``, and ``step`` rows ``halfscale_1meg`` and ``halfscale_100k``, at every corner. Planted fault ``standard_switches`` (F2 reads 886 kΩ at slow_cold).
+     - closed: F2 1.52 kΩ and S1, S2 6.8 kΩ at slow_cold, half-scale error 0.026% worst
    * - S2
      - With Cf2 unconnected the low range has Q near 1 and overshoots by about 18%, but ``loop`` tests only the opamp and the bandwidth row has only a minimum.
      - serious
      - Loop margin of the whole channel, photodiode and sampler in place, in both ranges, at least 55° at every corner.
-     - ``tia_loop``, rows ``tia_pm_1meg`` and ``tia_pm_100k``. Planted fault ``cf2_open``.
-     - closed: 64.7° worst (low range, fast_hot)
+     - ``tia_loop``, rows ``tia_pm_1meg`` and ``tia_pm_100k``. Planted fault ``cf2_open``, under which the low range reads 37.5° at fast_hot and overshoots by 29%.
+     - closed: 64.8° worst (low range, fast_hot)
    * - C1
      - The inverting input's gates add 0.64 pF at ``oa`` in unity feedback and gm2 falls at 105 °C, so the opamp of the changed plan has 55° at fast_hot, at the limit before any layout.
      - serious
@@ -84,7 +94,7 @@ The plan was reviewed three times before and during the first cut, each time by 
      - serious
      - The bench junction is fixed at 10 fA (n = 1.05). Its dark current with the 1 GΩ shunt is printed beside the offset (``pd_dark_pa``). A photodiode that leaks more is a signal the system subtracts, not an amplifier offset.
      - ``offset`` with ``pd_dark_pa``.
-     - closed: 0.45 nA at slow_hot (0.53 mV)
+     - closed: 0.45 nA at slow_hot, 0.53 nA at fast_hot
    * - C3
      - At the crossing ff, 105 °C, 1.62 V the pair keeps only 0.15 V and the systematic offset reaches 2.3 mV.
      - minor
@@ -96,7 +106,7 @@ The plan was reviewed three times before and during the first cut, each time by 
      - minor
      - Range-change dip and settling recorded rather than claimed monotonic.
      - ``channel`` prints ``range_settle_low_us``, ``range_settle_high_us`` and ``range_dip_mv``.
-     - recorded: 20 mV dip, 2.6 µs and 12.3 µs to 0.1% FS at tt
+     - recorded: 10 mV dip, 2.4 µs and 13.3 µs to 0.1% FS at tt
    * - C5
      - In overload ``oa`` goes to VDD − 3 mV, not VDD − 0.15 V, and the photodiode does not clamp at twice full scale.
      - minor
@@ -108,4 +118,4 @@ The plan was reviewed three times before and during the first cut, each time by 
      - minor
      - Power-up judged on the whole channel.
      - ``channel`` at tt.
-     - closed: 15.7 µs to 0.1% FS
+     - closed: 16.8 µs to 0.1% FS

@@ -30,7 +30,37 @@ The amplifier is a two-stage Miller opamp compensated for unity feedback, so eit
 
 ## Results at tt
 
-RESULTS_TABLE
+Every figure comes from `signoff run signoff/ulutia.toml` on the schematic netlists, with estimated wire loads and no layout. The bench named is the one that prints it. The worst corner is over tt, slow_cold, slow_hot, fast_cold and fast_hot.
+
+| Row | Bench | At tt | Worst corner | Limit | Status |
+|---|---|---|---|---|---|
+| phase margin, unity feedback, 2 pF | `loop` | 64.8° | 61.6° (fast_hot) | at least 55° | met |
+| bandwidth, 1 MΩ range | `ac` | 77.8 kHz | 57.2 kHz (slow_hot) | at least 30 kHz (stretch 50 kHz) | met, stretch met |
+| bandwidth, 100 kΩ range | `ac` | 310 kHz | 226 kHz (slow_hot) | at least 150 kHz | met |
+| ratio of the transimpedances at 10 Hz | `ac` | 10.003 | 10.004 (fast_hot) | 9.7 to 10.3 | met |
+| deviation from a straight line, 1 MΩ range, 1.62 V | `linearity` | 0.0003 %FS | 0.0031 %FS (slow_hot) | at most 0.5 %FS | met |
+| input-referred noise, 10 Hz to 30 kHz, 1 MΩ range | `noise` | 27.9 pA | tt only | at most 50 pA (stretch 35 pA) | met, stretch met |
+| output offset, mean ± 3σ of 30 samples | `offset` | −2.74 mV to +2.23 mV | tt only | ±15 mV | met |
+| supply current, dark | `supply` | 73.2 µA | tt only | at most 100 µA | met |
+| pulse transimpedance, 1 MΩ range | `step` | 999.9 kΩ | 1182 kΩ (slow_hot) | 700 kΩ to 1300 kΩ | met |
+| pulse transimpedance, 100 kΩ range | `step` | 99.92 kΩ | 118.2 kΩ (slow_hot) | 70 kΩ to 130 kΩ | met |
+| pulse-train error, both ranges, after power-up | `channel` | 0.078 % | tt only | at most 5 % | met |
+| model against transistors, both ranges | `model` | | | at most 10 % | open: the model is not built |
+| loop margin of the channel, 1 MΩ range | `tia_loop` | 78.9° | 75.5° (fast_hot) | at least 55° | met |
+| loop margin of the channel, 100 kΩ range | `tia_loop` | 69.4° | 64.8° (fast_hot) | at least 55° | met |
+| half-scale against full-scale pulse, 1 MΩ range | `step` | 0.0004 % | 0.0031 % (slow_hot) | at most 1 % | met |
+| half-scale against full-scale pulse, 100 kΩ range | `step` | 0.026 % | 0.026 % (tt) | at most 1 % | met |
+| F2 on-resistance over the swing | `switch` | 0.52 kΩ | 1.52 kΩ (slow_cold) | at most 2 kΩ | met |
+| S1 and S2 on-resistance over the swing | `switch` | 2.17 kΩ | 6.82 kΩ (slow_cold) | at most 10 kΩ | met |
+| off leakage into `s2`, 1 MΩ range | `switch` | 0.004 nA | 0.37 nA (fast_hot) | at most 1 nA | met |
+
+The last seven rows are the project's own, added to the specification's. Open items (the model, the layout, extraction, the crossings, the 300-sample mismatch run and the datasheet) are listed in `signoff/pending`.
+
+## Verification
+
+Each bench is a plain ngspice deck that loads the channel as it is used: a 20 pF photodiode with a forward-clamping junction and 1 GΩ of shunt, a 2 pF sampling capacitor behind 200 Ω, a supply through 5 Ω and 2 nH, the 5 µA reference with 100 MΩ, and the range pin driven through 1 kΩ with 2 ns edges. After the `loop` bench, `model/sizing.py --post` prints the Miller-compensation prediction (GBW, p2, the right-half-plane zero, the mirror doublet and the margin) beside the measured margin, and after the `noise` bench `model/noise_report.py` prints the contribution of each block and each device. At tt the feedback resistors give 21.7 pA, the NMOS mirror 11.7 pA, the reference divider 10.9 pA and the input pair 7.3 pA of the 27.9 pA total (`noise`, tt, schematic).
+
+Two planted faults are patches that `signoff` applies to a copy of the project. With Cf2 left unconnected the low range's loop margin falls to 37.5° (`tia_loop`, fast_hot), and with standard-threshold range switches F2 reads 886 kΩ in mid-swing (`switch`, slow_cold). Both are caught.
 
 ## Commands
 

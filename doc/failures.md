@@ -13,3 +13,11 @@ With the bulk of the low-threshold pair tied to its source and a standard NMOS m
 ## DC gain of 66 dB
 
 The first opamp used 25/1 input devices and a 4/0.5 second stage, and the `loop` bench at tt read 66 dB of DC gain. The short channels set both stage gains near 35. With the linearity row judged at 1.62 V, where the load runs out of VSD, that left little margin. The pair is now 50/2 and the second stage 12/2, which gives 76 dB at tt and 72 dB at slow_hot with the phase margin still above 59° at every corner (`loop` bench, schematic).
+
+## Loop gain read 4.8° high
+
+The first `loop` and `tia_loop` benches combined Tian's two injections with the wrong sign on the current ratio (Ti = ixy/(1 + ixy) instead of −ixy/(1 + ixy)). On a test loop whose true gain is 6.67 the formula returned 24.4. The opamp's margin read 59.6° at fast_hot while the true value was 54.2°, under the 55° row, and the sizing code's prediction disagreed with the bench by 4° to 5° at every corner, which is how it was found. Both benches now use −ixy/(1 + ixy), and an opened-loop run with the input capacitance loaded at `oa` gave the same 58.1° at tt.
+
+## Phase margin of 54.2° at fast_hot
+
+With the sign corrected the opamp missed the phase margin row at fast_hot. The gates of the inverting input add 0.64 pF at `oa` in unity feedback, so CL is 2.77 pF rather than 2.1 pF, and gm2 falls at 105 °C, so p2 took 15° at the crossing. Cc was raised from 3.1 pF to 3.6 pF, which the quadratic in Cc/CL gives for a 9° lag from p2 with the measured C1 and CL, and the second stage was raised from 40 µA to 50 µA (ten load units, 2 × 15/2), so gm2/gm1 is about 6. The margin is now 61.6° at fast_hot and 64.8° at tt (`loop` bench, schematic), and the supply current rose from 63 µA to 73 µA.
