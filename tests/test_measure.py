@@ -1,5 +1,9 @@
+import atexit
 import math
+import shutil
+import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import control
@@ -13,8 +17,20 @@ from measure import (MeasureError, Plot, bandwidth_3db, crossing, fit_poles,  # 
                      loop_margin, read_figures, read_raw, worst)
 
 CASES = Path(__file__).resolve().parent / "cases"
-RAW = CASES / "rc_lowpass.raw"
-LOG = CASES / "rc_lowpass.log"
+
+
+def run_rc_lowpass():
+    # the raw file and the log come from ngspice at each run, so no waveform is kept
+    work = Path(tempfile.mkdtemp(prefix="rc_lowpass_"))
+    atexit.register(shutil.rmtree, work, ignore_errors=True)
+    shutil.copy(CASES / "rc_lowpass.cir", work)
+    result = subprocess.run(["ngspice", "-b", "rc_lowpass.cir"], cwd=work,
+                            capture_output=True, text=True, check=True)
+    (work / "rc_lowpass.log").write_text(result.stdout)
+    return work / "rc_lowpass.raw", work / "rc_lowpass.log"
+
+
+RAW, LOG = run_rc_lowpass()
 TAU = 1e3 * 1e-9               # R C of the deck
 FC = 1 / (2 * math.pi * TAU)   # 159.155 kHz
 S = control.tf("s")
@@ -42,7 +58,6 @@ def unity_and_margin(a0, f1, f2, fz=None):
     return fu, pm
 
 
-# ------------------------------------------------------------------ crossing
 
 def test_crossing_rise_fall_either_on_a_triangle():
     x = np.linspace(0, 4, 401)
@@ -88,7 +103,6 @@ def test_crossing_raises(args):
         crossing(*args)
 
 
-# ------------------------------------------------------------- bandwidth_3db
 
 def test_bandwidth_of_first_order_lowpass():
     f = np.logspace(2, 8, 241)
@@ -127,7 +141,6 @@ def test_bandwidth_raises_when_response_never_falls_3db():
         bandwidth_3db(f, np.ones(49))
 
 
-# --------------------------------------------------------------- loop_margin
 
 @pytest.mark.parametrize("a0, f1, f2, fz", [
     (1000.0, 1e3, 3e6, None),     # about 72 degrees
@@ -165,7 +178,6 @@ def test_loop_margin_raises():
         loop_margin(f[::-1], t)                     # frequency not increasing
 
 
-# ----------------------------------------------------------------- fit_poles
 
 @pytest.mark.parametrize("a0, p1, p2, z", [
     (3000.0, 1e3, 5e6, 20e6),       # right-half-plane zero
@@ -201,7 +213,6 @@ def test_fit_poles_raises_on_bad_input():
         fit_poles(f, np.zeros(len(f)))
 
 
-# --------------------------------------------------------------------- worst
 
 def test_worst_in_both_orders():
     assert worst([1, -3]) == (1, -3)
@@ -213,14 +224,13 @@ def test_worst_in_both_orders():
         worst([])
 
 
-# ------------------------------------------------------------------ read_raw
 
 def test_read_raw_ngspice_file():
     plots = read_raw(RAW)
     assert [p.name for p in plots] == ["AC Analysis", "Transient Analysis"]
     ac, tran = plots
     assert isinstance(ac, Plot)
-    assert ac.title.startswith("* rc_lowpass.raw is generated")
+    assert ac.title.startswith("* rc low-pass")
     assert ac.scale == "frequency" and tran.scale == "time"
     assert list(ac.vectors) == ["frequency", "v(out)", "v(in)"]
     assert list(tran.vectors) == ["time", "v(out)", "v(in)"]
@@ -286,7 +296,6 @@ def test_read_raw_missing_file(tmp_path):
         read_raw(tmp_path / "nothere.raw")
 
 
-# -------------------------------------------------------------- read_figures
 
 def test_read_figures_ngspice_log():
     figures = read_figures(LOG)

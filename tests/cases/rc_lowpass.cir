@@ -1,6 +1,8 @@
-* rc_lowpass.raw is generated from tests/cases/rc_lowpass.cir by make_rc_lowpass.sh (ngspice -b)
-* rc low-pass for tests/test_measure.py: r = 1k, c = 1n, tau = 1 us, fc = 1/(2 pi tau) = 159.155 khz
+* rc low-pass for the measurement tests
+* r = 1k, c = 1n, tau = 1 us, fc = 1/(2 pi tau) = 159.155 khz
 * input pulse 0 -> 1 V at 1 us (1 ns edges), back to 0 at 6.001 us
+
+.option num_threads=1
 v1 in 0 dc 0 ac 1 pulse(0 1 1u 1n 1n 5u 20u)
 r1 in out 1k
 c1 out 0 1n
