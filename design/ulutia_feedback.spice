@@ -70,7 +70,7 @@ xf2p3 oa range_hi s2 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=2
 xf2p4 oa range_hi s2 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * sense switches, one 10/1 pair each, under 7 kohm at slow_cold
-* s2 is kept small because in the high range its off leakage reaches inn through r2
+* the s2 switch is kept small because in the high range its off leakage reaches inn through r2
 xs1n oa range_hi out vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xs1p oa range_lo out vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xs2n s2 range_lo out vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

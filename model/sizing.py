@@ -123,6 +123,14 @@ def operating_point(run_dir):
     if missing:
         raise MeasureError(f"{run_dir / OP_FILE}: no value for {', '.join(missing)}")
 
+    # a device missing from the bench's lists leaves its stage's currents unequal
+    for listed, total in (("id_pair", "id_tail"), ("id_load", "id_stage2")):
+        if listed not in op or total not in op:
+            raise MeasureError(f"{run_dir / OP_FILE}: no value for {listed} or {total}")
+        if abs(op[listed] / op[total] - 1) > 0.01:
+            raise MeasureError(f"{run_dir / OP_FILE}: {listed} = {op[listed]:g} A against "
+                               f"{total} = {op[total]:g} A, a device list in the loop bench is out of date")
+
     # cgd2 is a small correction and may read zero; everything else must be positive
     bad = [name for name in OP_NAMES
            if op[name] < 0 or (op[name] == 0 and name != "cgd2")]
