@@ -23,4 +23,5 @@ xpb4 out1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=1
 xna1 diode diode vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=6 ad=0.725 as=0.725 pd=6.58 ps=6.58
 xna2 diode diode vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=6 ad=0.725 as=0.725 pd=6.58 ps=6.58
 xnb1 out1 diode vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=6 ad=0.725 as=0.725 pd=6.58 ps=6.58
-xnb2 out1 diode vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=6 ad=0.725 as=0.725 pd=6.58 ps=6.58.ends
+xnb2 out1 diode vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=6 ad=0.725 as=0.725 pd=6.58 ps=6.58
+.ends
