@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/ulutia.toml
 
-.PHONY: all deps sim sizing test
+.PHONY: all deps sim sizing noise-breakdown crossings mismatch test
 
 all: test
 
@@ -13,8 +13,29 @@ sim: deps
 	signoff sim $(CONFIG) channel --corner tt
 	signoff sim $(CONFIG) ac --corner tt
 
+# design benches, schematic only because they read devices by name
 sizing: deps
 	$(PYTHON) model/sizing.py
+	signoff sim signoff/design.toml sizing --schematic
+
+noise-breakdown: deps
+	signoff sim signoff/design.toml noise_breakdown --schematic --corner tt
+
+# shortest bench of each block at the corners that the five leave out
+CROSSINGS := fast_lowvdd_hot typical_hot_rhigh slow_cold_rlow fast_hot_rhigh
+CROSSING_BENCHES := loop switch step linearity tia_loop
+
+crossings: deps
+	mkdir -p build/crossings
+	set -e; for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
+	  signoff sim signoff/crossings.toml $$bench --corner $$corner | tee build/crossings/$$bench.$$corner.log; \
+	done; done
+
+# 300 fixed-seed mismatch samples at tt
+mismatch: deps
+	mkdir -p build/mismatch
+	signoff sim $(CONFIG) offset --corner tt --samples 300 | tee build/mismatch/offset.log
+	signoff sim $(CONFIG) ac --corner tt --samples 300 | tee build/mismatch/ac.log
 
 # pytest, then every check of the configuration; signoff exits non-zero on FAIL or ERROR
 test: deps

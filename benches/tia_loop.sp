@@ -37,15 +37,16 @@ alter iinj_high ac = 1
 alter iinj_low ac = 1
 ac dec 40 10 1g
 
-* tian: T = (Tv Ti - 1) / (Tv + Ti + 2)
-let tv_high = -ac1.v(pd_high) / ac1.v(inn_high)
-let ixy_high = -i(vinj_high)
-let ti_high = -ixy_high / (1 + ixy_high)
-let lg_high = (tv_high * ti_high - 1) / (tv_high + ti_high + 2)
-let tv_low = -ac1.v(pd_low) / ac1.v(inn_low)
-let ixy_low = -i(vinj_low)
-let ti_low = -ixy_low / (1 + ixy_low)
-let lg_low = (tv_low * ti_low - 1) / (tv_low + ti_low + 2)
+let tian_vx = ac1.v(inn_high)
+let tian_vy = ac1.v(pd_high)
+let tian_i = i(vinj_high)
+source $ROOT/benches/tian.inc
+let lg_high = tian_loop
+let tian_vx = ac1.v(inn_low)
+let tian_vy = ac1.v(pd_low)
+let tian_i = i(vinj_low)
+source $ROOT/benches/tian.inc
+let lg_low = tian_loop
 
 let lg_high_db = db(lg_high)
 let lg_high_ph = 180 / pi * cph(lg_high)
