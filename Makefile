@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/ulutia.toml
 
-.PHONY: all deps sim sizing noise-breakdown crossings mismatch test
+.PHONY: all deps sim sizing noise-breakdown noise-schematic crossings mismatch test
 
 all: test
 
@@ -21,6 +21,12 @@ sizing: deps
 noise-breakdown: deps
 	signoff sim signoff/design.toml noise_breakdown --schematic --corner tt
 
+# the noise row on the schematic leaves, which signoff run cannot hold once the leaves are drawn
+noise-schematic: deps
+	mkdir -p build
+	signoff sim $(CONFIG) noise --schematic --corner tt | tee build/noise_schematic.log
+	grep -q "^row noise, met on the schematic" build/noise_schematic.log
+
 # shortest bench of each block at the corners that the five leave out
 CROSSINGS := fast_lowvdd_hot typical_hot_rhigh slow_cold_rlow fast_hot_rhigh
 CROSSING_BENCHES := loop switch step linearity tia_loop
@@ -36,8 +42,11 @@ mismatch: deps
 	mkdir -p build/mismatch
 	signoff sim $(CONFIG) offset --corner tt --samples 300 | tee build/mismatch/offset.log
 	signoff sim $(CONFIG) ac --corner tt --samples 300 | tee build/mismatch/ac.log
+	$(PYTHON) model/mismatch_summary.py build/signoff/ulutia.sim.offset/spec/offset offset_mv --samples 300
+	$(PYTHON) model/mismatch_summary.py build/signoff/ulutia.sim.ac/spec/ac zt_ratio --samples 300
 
 # pytest, then every check of the configuration; signoff exits non-zero on FAIL or ERROR
 test: deps
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) noise-schematic
 	signoff run $(CONFIG)
