@@ -100,7 +100,7 @@ Status is that of the first cut. Every figure below comes from the schematic net
      - minor
      - Crossing runs before the corners count as closed.
      - Crossing runs of ``offset`` and ``loop``.
-     - open: crossings not run yet
+     - closed: 64.1° and a 3σ offset of −4.2 mV at fast_lowvdd_hot (doc/corners.md)
    * - C4
      - A range change with current present does not settle monotonically. High to low dips about 1% FS, low to high first moves the wrong way.
      - minor
@@ -119,3 +119,56 @@ Status is that of the first cut. Every figure below comes from the schematic net
      - Power-up judged on the whole channel.
      - ``channel`` at tt.
      - closed: 16.8 µs to 0.1% FS
+
+Review of the first cut, and of the layout and model plan
+---------------------------------------------------------
+
+The first cut was read as a designer would read it, from its netlists, the ``channel`` waveforms and runs at crossings and under a sagging rail. The plan's sections on layout, the model and the datasheet then went to one reviewer who read only the specification and those sections. The rows below are that review's findings with their status in this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 8 26 17 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - F1
+     - ``loop`` read operating points and wire estimates by device name for the sizing comparison, and the noise report grouped devices by name, which voids both once the leaves are extracted and renumbered.
+     - serious
+     - ``loop`` measures the margin alone. The sizing comparison (``benches/sizing.sp``) and the per-device noise report run from ``signoff/design.toml`` with ``--schematic`` only, as ``make sizing`` and ``make noise-breakdown``.
+     - ``signoff run`` with layout keys set, and the two make targets.
+     - closed on the schematic: ``make sizing`` at tt predicts 66.2° against 65.2° from the bench
+   * - F2
+     - Tian's formula was written out three times with no test, and its sign was wrong once.
+     - serious
+     - One copy, ``benches/tian.inc``, sourced by ``loop``, ``tia_loop`` and ``sizing``.
+     - ``tests/test_tian.py`` runs ``tests/cases/tian_two_pole.cir``, a two-pole loop of ideal elements loaded on both sides of the break, and compares the margin with the analytic loop (70.49°, within 0.5°). A deliberate sign flip, applied by the test to a copy, fails the low-frequency gain by more than 1% and the margin check.
+     - closed: agreement to 1e-4°
+   * - F3
+     - VDD falling from 1.8 V to 1.62 V in 1 µs at full scale dipped ``out − vref`` by 16% FS, and no bench looked at a sagging rail.
+     - serious
+     - ``sag`` bench in both ranges at every corner, rows ``sag_error_1meg`` and ``sag_error_100k`` (at most 0.1% FS 20 µs after the sag). The reference filter is 20 pF, chosen for this case (README, section Reference filter).
+     - ``sag`` at every corner.
+     - open: 0.132% and 0.151% at fast_hot, a DC supply shift (doc/failures.md); met at the other corners on the schematic
+   * - L3
+     - ``ulutia_bias`` had no ground port, so the substrate capacitance of its MIM and wires would land on an unlabelled node.
+     - medium
+     - ``ulutia_bias vdd vss ibias vbp``, with a substrate tap on ``vss``. The filter resistor now sits on the substrate with its body on ``vss``.
+     - LVS of ``ulutia_bias``, and every extracted run.
+     - schematic changed, layout in progress
+   * - L4
+     - Wire estimates in a drawn leaf fail LVS, and the noise row must also hold on the schematic while a layout key makes every run extracted.
+     - medium
+     - The leaves' own estimates are removed, and the wires between leaves keep estimates in ``ulutia_amp`` and ``ulutia``. A command bench for the schematic noise was tried, but signoff requires a command to read ``$SIGNOFF_NETLIST``, which is extracted once a leaf is drawn, so ``make noise-schematic`` (``signoff sim`` of ``noise`` with ``--schematic`` at tt) stands in, runs in CI and is listed in ``signoff/pending`` with a ``tool:`` reason.
+     - ``noise`` (extracted) and ``make noise-schematic`` at tt.
+     - schematic: 27.9 pA at tt
+   * - L5
+     - Magic extracts a p+ poly body as ``res_high_po`` with its own length rule, and a width-named variant only at its exact width, so a schematic unit of another name or length fails the device match.
+     - minor
+     - One unit drawn and extracted before the row.
+     - LVS of ``ulutia_feedback`` and ``ulutia_bias``.
+     - Magic reports a 1.41 µm body as ``sky130_fd_pr__res_high_po_1p41`` with l equal to the drawn body length; layout in progress
+

@@ -21,3 +21,16 @@ The first `loop` and `tia_loop` benches combined Tian's two injections with the 
 ## Phase margin of 54.2° at fast_hot
 
 With the sign corrected the opamp missed the phase margin row at fast_hot. The gates of the inverting input add 0.64 pF at `oa` in unity feedback, so CL is 2.77 pF rather than 2.1 pF, and gm2 falls at 105 °C, so p2 took 15° at the crossing. Cc was raised from 3.1 pF to 3.6 pF, which the quadratic in Cc/CL gives for a 9° lag from p2 with the measured C1 and CL, and the second stage was raised from 40 µA to 50 µA (ten load units, 2 × 15/2), so gm2/gm1 is about 6. The margin is now 61.6° at fast_hot and 64.8° at tt (`loop` bench, schematic), and the supply current rose from 63 µA to 73 µA.
+
+## Rail sag read 0.127% at slow_hot
+
+The new `sag` bench drops VDD from 1.8 V to 1.62 V in 1 µs at full scale. With the first cut's 40 pF on `vref` the output dipped 16% FS at tt and was back within 0.02% FS after 20 µs, but at slow_hot, where the feedback resistor and the divider are 20% high, it was still 0.127% FS away after 20 µs, over the 0.1% row. `vref` moves the photodiode's 20 pF, and that charging current flows through the feedback resistor for as long as `vref` is moving. The reference capacitor is now 20 pF, so `vref` settles twice as fast. The dip grows to 20.5% FS at tt, and the error 20 µs after the sag falls to 0.070% FS at slow_hot (`sag` bench, schematic). The noise moved from 27.87 pA to 27.93 pA.
+
+## Rail sag leaves a DC shift at fast_hot
+
+At fast_hot the `sag` rows still read 0.132% (1 MΩ) and 0.151% (100 kΩ). A longer run shows the same figure 75 µs after the sag, so this is a DC shift of `out − vref` with the supply, not the transient. The shift is about 1.2 mV in both ranges, so it is an input-referred offset change. In unity feedback the opamp moves 0.65 mV for the supply step with `inp` fixed and another 0.39 mV when `inp` follows `vref` (scratch deck at fast_hot, schematic). Recorded attempts:
+
+1. Reference filter from 40 pF to 20 pF. This fixed slow_hot and left fast_hot unchanged, as expected for a DC shift.
+2. Every PMOS mirror unit (bias, tail and load) at 32/4 instead of 16/2, to raise its output resistance. The shift did not move (0.1317% against 0.1318%), so the mirrors' channel-length modulation is not the cause. The remaining suspect is the pair's small source-drain voltage at fast_hot, where the body effect moves the common source by about 30 mV for the supply step. The design keeps 16/2.
+
+The rows stay in `signoff/pending` with these figures until a third attempt.
