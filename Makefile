@@ -1,15 +1,21 @@
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 CONFIG := signoff/ulutia.toml
+LEAVES := ulutia_bias ulutia_input_stage
 
-.PHONY: all deps sim sizing noise-breakdown noise-schematic crossings mismatch test
+.PHONY: all deps layout sim sizing noise-breakdown noise-schematic crossings mismatch test
 
 all: test
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
+# one gds a drawn leaf under build/gds
+layout: deps
+	$(PYTHON_EXE) layout/ulutia_layout.py
+
 # whole channel at tt
-sim: deps
+sim: layout
 	signoff sim $(CONFIG) channel --corner tt
 	signoff sim $(CONFIG) ac --corner tt
 
@@ -46,7 +52,8 @@ mismatch: deps
 	$(PYTHON) model/mismatch_summary.py build/signoff/ulutia.sim.ac/spec/ac zt_ratio --samples 300
 
 # pytest, then every check of the configuration; signoff exits non-zero on FAIL or ERROR
-test: deps
+test: layout
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) noise-schematic
+	for leaf in $(LEAVES); do signoff run signoff/$$leaf.toml || exit 1; done
 	signoff run $(CONFIG)

@@ -6,6 +6,7 @@ xp1 ibias vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 
 
 * gate filter, one 55.6 kohm unit into 2 pF of mim and the gates of the 13 mirror units
 * it keeps the reference source's noise and edges off every mirror copy
-xr1 ibias vbp vss sky130_fd_pr__res_high_po w=1.41 l=240.02
+* named as the 1.41 um variant because Magic extracts that width under this name
+xr1 ibias vbp vss sky130_fd_pr__res_high_po_1p41 l=240.02
 xc1 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 .ends

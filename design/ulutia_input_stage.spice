@@ -18,10 +18,12 @@ xpb2 out1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=1
 xpb3 out1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xpb4 out1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
 
-* nmos mirror load, 30 um2 a side near 0.2 V overdrive for 1/f noise, gm3/gm1 about 0.46
-* and its pole near 18 MHz. lvt keeps its VGS (0.61 V to 0.68 V) well under the pair's sources
-xna1 diode diode vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=6 ad=0.725 as=0.725 pd=6.58 ps=6.58
-xna2 diode diode vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=6 ad=0.725 as=0.725 pd=6.58 ps=6.58
-xnb1 out1 diode vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=6 ad=0.725 as=0.725 pd=6.58 ps=6.58
-xnb2 out1 diode vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=6 ad=0.725 as=0.725 pd=6.58 ps=6.58
+* nmos mirror load, 15 um2 a unit and 30 um2 a side for 1/f noise and offset
+* 3.75/4 is near the second stage's current density, so out1 sits 18 mV above the diode
+* at tt, and the pair keeps 0.21 V of VSD at fast_hot with VDD at 1.62 V. A 2.5/6 unit left
+* the pair near triode there, and the offset moved 1.2 mV with the supply
+xna1 diode diode vss vss sky130_fd_pr__nfet_01v8_lvt w=3.75 l=4 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+xna2 diode diode vss vss sky130_fd_pr__nfet_01v8_lvt w=3.75 l=4 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+xnb1 out1 diode vss vss sky130_fd_pr__nfet_01v8_lvt w=3.75 l=4 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+xnb2 out1 diode vss vss sky130_fd_pr__nfet_01v8_lvt w=3.75 l=4 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
 .ends

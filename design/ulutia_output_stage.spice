@@ -2,7 +2,7 @@
 .subckt ulutia_output_stage vdd vss vbp out1 oa
 
 * common source, 2 x 15/2 lvt at 50 uA, gm2 about 570 uS, six times gm1
-* its current density is near the mirror's: out1 sits 52 mV under the diode, 0.7 mV at the input
+* its current density is near the mirror's: out1 sits 18 mV above the diode at tt, 0.8 mV at the input
 xn1 oa out1 vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xn2 oa out1 vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
 

@@ -1,0 +1,419 @@
+import os
+import sys
+
+import klayout.db as db
+
+# layer table, from the kit's sky130A.lyp
+LAYERS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "psdm": (94, 20),
+    "nsdm": (93, 44),
+    "lvtn": (125, 44),
+    "poly": (66, 20),
+    "poly_res": (66, 13),
+    "npc": (95, 20),
+    "rpm": (86, 20),
+    "licon": (66, 44),
+    "li": (67, 20),
+    "li_label": (67, 5),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "met1_label": (68, 5),
+    "via": (68, 44),
+    "met2": (69, 20),
+    "met2_label": (69, 5),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "met3_label": (70, 5),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "met4_label": (71, 5),
+    "capm": (89, 44),
+}
+
+GRID = 0.005
+METALS = ["li", "met1", "met2", "met3", "met4"]
+
+# cut between a metal and the one above: layer, size, space, enclosure
+CUTS = {
+    "li": ("mcon", 0.17, 0.19, 0.06),
+    "met1": ("via", 0.15, 0.17, 0.085),
+    "met2": ("via2", 0.2, 0.2, 0.085),
+    "met3": ("via3", 0.2, 0.2, 0.09),
+}
+
+# source and drain strip of a transistor, and the gate bar's clearance to the diffusion
+SD = 0.29
+BAR = 0.47
+BAR_GAP = 0.35
+
+
+def nm(value):
+    return int(round(value * 1000))
+
+
+def box(cell, layer, x1, y1, x2, y2):
+    index = cell.layout().layer(*LAYERS[layer])
+    cell.shapes(index).insert(db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
+    return (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+
+
+def grow(rect, dx, dy=None):
+    dy = dx if dy is None else dy
+    return (rect[0] - dx, rect[1] - dy, rect[2] + dx, rect[3] + dy)
+
+
+def cut_row(start, stop, size, space, inset):
+    # places cuts on the 5 nm grid, centred in [start, stop]
+    span = nm(stop - start)
+    count = (span - 2 * nm(inset) + nm(space)) // (nm(size) + nm(space))
+    while count > 0:
+        used = count * nm(size) + (count - 1) * nm(space)
+        margin = (span - used) // 2 // nm(GRID) * nm(GRID)
+        if margin >= nm(inset):
+            first = nm(start) + margin
+            return [(first + k * (nm(size) + nm(space))) / 1000 for k in range(count)]
+        count -= 1
+    return []
+
+
+def cuts(cell, layer, rect, size, space, inset, pitch=None):
+    gap = space if pitch is None else pitch - size
+    xs = cut_row(rect[0], rect[2], size, gap, inset)
+    ys = cut_row(rect[1], rect[3], size, gap, inset)
+    for x in xs:
+        for y in ys:
+            box(cell, layer, x, y, x + size, y + size)
+    if not xs or not ys:
+        raise ValueError("no room for %s in %s" % (layer, rect))
+    return (xs[0], ys[0], xs[-1] + size, ys[-1] + size)
+
+
+def via(cell, rect, lower, upper):
+    # stack from metal lower up to metal upper over one rectangle
+    first, last = METALS.index(lower), METALS.index(upper)
+    for metal in METALS[first:last + 1]:
+        box(cell, metal, *rect)
+    for metal in METALS[first:last]:
+        layer, size, space, inset = CUTS[metal]
+        cuts(cell, layer, rect, size, space, inset)
+    return rect
+
+
+def label(cell, metal, x, y, text):
+    index = cell.layout().layer(*LAYERS[metal + "_label"])
+    cell.shapes(index).insert(db.Text(text, db.Trans(nm(x), nm(y))))
+
+
+def diff_contacts(cell, rect):
+    # licons on diffusion or tap, then li, mcon and met1 over them
+    array = cuts(cell, "licon", rect, 0.17, 0.17, 0.06)
+    li = box(cell, "li", *grow(array, 0, 0.08))
+    column = cuts(cell, "mcon", li, 0.17, 0.19, 0.0)
+    return box(cell, "met1", *grow(column, 0.03, 0.06))
+
+
+def mos(cell, x, y, w, l, fingers, flavour, gate="top"):
+    # strips are numbered from the left: even strips are one terminal, odd strips the other
+    pitch = l + SD
+    width = fingers * l + (fingers + 1) * SD
+    diffusion = box(cell, "diff", x, y, x + width, y + w)
+
+    # a short single gate gets a bar wide enough for one contact
+    left, right = x + SD, x + width - SD
+    if right - left < BAR:
+        left, right = x + width / 2 - BAR / 2, x + width / 2 + BAR / 2
+    if gate == "top":
+        bar = (left, y + w + BAR_GAP, right, y + w + BAR_GAP + BAR)
+        gate_span = (y - 0.13, bar[3])
+    else:
+        bar = (left, y - BAR_GAP - BAR, right, y - BAR_GAP)
+        gate_span = (bar[1], y + w + 0.13)
+    for finger in range(fingers):
+        left = x + SD + finger * pitch
+        box(cell, "poly", left, gate_span[0], left + l, gate_span[1])
+    box(cell, "poly", *bar)
+
+    # gate bar up to met1
+    contacts = cuts(cell, "licon", bar, 0.17, 0.17, 0.08)
+    box(cell, "npc", *grow(contacts, 0.1))
+    li = box(cell, "li", *grow(contacts, 0.08, 0))
+    row = cuts(cell, "mcon", li, 0.17, 0.19, 0.0)
+    bar_met1 = box(cell, "met1", *grow(row, 0.06, 0.03))
+
+    strips = []
+    for strip in range(fingers + 1):
+        left = x + strip * pitch
+        strips.append(diff_contacts(cell, (left, y, left + SD, y + w)))
+
+    implant = "psdm" if flavour.startswith("pfet") else "nsdm"
+    box(cell, implant, *grow(diffusion, 0.125))
+    if flavour.startswith("pfet"):
+        box(cell, "nwell", *grow(diffusion, 0.18))
+    if flavour.endswith("lvt"):
+        box(cell, "lvtn", *grow(diffusion, 0.18))
+    return {"diff": diffusion, "strips": strips, "gate": bar_met1, "bar": bar}
+
+
+def tap(cell, x1, y1, x2, y2, kind):
+    rect = box(cell, "tap", x1, y1, x2, y2)
+    box(cell, "psdm" if kind == "p" else "nsdm", *grow(rect, 0.125))
+    if kind == "n":
+        box(cell, "nwell", *grow(rect, 0.18))
+    array = cuts(cell, "licon", rect, 0.17, 0.17, 0.12)
+    li = box(cell, "li", *grow(array, 0.08))
+    array = cuts(cell, "mcon", li, 0.17, 0.19, 0.0)
+    return box(cell, "met1", *grow(array, 0.06))
+
+
+def res_high_po(cell, x, y, length, w=1.41):
+    # magic reads the poly.res length as l, and w = 1.41 as the res_high_po_1p41 variant
+    head = 2.16
+    body = box(cell, "poly_res", x, y, x + length, y + w)
+    poly = box(cell, "poly", x - head, y, x + length + head, y + w)
+    box(cell, "rpm", *grow(poly, 0.2))
+    box(cell, "psdm", *grow(poly, 0.11))
+    box(cell, "npc", *grow(poly, 0.1))
+
+    # slotted contacts, 2 um along the body
+    slots = cut_row(y, y + w, 0.19, 0.52, 0.08)
+    ends = []
+    for start in (x - head + 0.08, body[2] + 0.08):
+        for slot in slots:
+            box(cell, "licon", start, slot, start + 2.0, slot + 0.19)
+        li = box(cell, "li", start - 0.08, slots[0] - 0.08, start + 2.08, slots[-1] + 0.27)
+        array = cuts(cell, "mcon", li, 0.17, 0.19, 0.0)
+        ends.append(box(cell, "met1", *grow(array, 0.06)))
+    return ends
+
+
+def mim(cell, x, y, w, l):
+    capm = box(cell, "capm", x, y, x + w, y + l)
+    bottom = box(cell, "met3", *grow(capm, 0.14))
+    array = cuts(cell, "via3", grow(capm, -0.2), 0.2, 0.2, 0.0, pitch=1.0)
+    top = box(cell, "met4", *grow(array, 0.1))
+    return bottom, top
+
+
+def wire(cell, metal, x1, y1, x2, y2, width):
+    # straight segment, horizontal or vertical, of the given width
+    half = width / 2
+    if y1 == y2:
+        return box(cell, metal, min(x1, x2) - half, y1 - half, max(x1, x2) + half, y1 + half)
+    return box(cell, metal, x1 - half, min(y1, y2) - half, x1 + half, max(y1, y2) + half)
+
+
+def centre(rect):
+    return ((rect[0] + rect[2]) / 2, (rect[1] + rect[3]) / 2)
+
+
+def strap(cell, x, y, lower="met1", upper="met2", width=0.4, height=0.6):
+    # via stack centred on a strip or a bus crossing
+    return via(cell, (x - width / 2, y - height / 2, x + width / 2, y + height / 2), lower, upper)
+
+
+def tie_dummy(cell, device):
+    # gate, source and drain of a dummy on one met1 shape
+    bar = device["gate"]
+    for strip in device["strips"]:
+        box(cell, "met1", strip[0], min(strip[1], bar[1]), strip[2], max(strip[3], bar[3]))
+    return box(cell, "met1", device["strips"][0][0], bar[1], device["strips"][-1][2], bar[3])
+
+
+def draw_ulutia_bias(layout):
+    cell = layout.create_cell("ulutia_bias")
+
+    # filter resistor, body on the substrate
+    ibias_end, vbp_end = res_high_po(cell, 0, 0, 240.02)
+    substrate = tap(cell, -2.16, -1.6, 10.0, -1.0, "p")
+
+    # diode unit in its own well, gate bar toward the resistor
+    diode = mos(cell, 0.5, 4.0, 8, 2, 2, "pfet_01v8", gate="bottom")
+    well_tap = tap(cell, 0.5, 12.5, 5.37, 13.0, "n")
+    box(cell, "nwell", 0.0, 2.8, 5.9, 13.4)
+    for strip in diode["strips"][0::2]:
+        box(cell, "met1", strip[0], strip[3], strip[2], well_tap[1] + 0.1)
+
+    # mim from vbp (top plate) to vdd, tied to the well tap on met3
+    plate, top = mim(cell, 8.0, 5.0, 31, 31)
+    via(cell, (6.4, 12.35, 7.4, 13.15), "met1", "met3")
+    box(cell, "met1", well_tap[2] - 0.1, 12.35, 7.4, 13.15)
+    box(cell, "met3", 6.4, 12.35, plate[0] + 0.1, 13.15)
+
+    # ibias from the drain to the left end
+    drain_x = (diode["strips"][1][0] + diode["strips"][1][2]) / 2
+    via(cell, (drain_x - 0.2, 4.8, drain_x + 0.2, 5.3), "met1", "met2")
+    via(cell, (-1.5, 0.45, -0.7, 0.95), "met1", "met2")
+    wire(cell, "met2", drain_x, 5.05, drain_x, 0.7, 0.4)
+    wire(cell, "met2", -1.1, 0.7, drain_x, 0.7, 0.5)
+
+    # vbp from the right end to the gate and the top plate
+    gate_x = 4.5
+    box(cell, "met1", gate_x - 0.2, 1.95, gate_x + 0.2, diode["gate"][3])
+    via(cell, (gate_x - 0.2, 1.95, gate_x + 0.2, 2.45), "met1", "met2")
+    via(cell, (240.8, 0.45, 241.6, 0.95), "met1", "met2")
+    wire(cell, "met2", 241.2, 0.7, 241.2, 2.2, 0.5)
+    wire(cell, "met2", gate_x, 2.2, 241.2, 2.2, 0.5)
+    via(cell, (20.0, 1.8, 21.0, 2.6), "met2", "met4")
+    box(cell, "met4", 20.0, 1.8, 21.0, top[1] + 0.5)
+
+    label(cell, "met1", substrate[0] + 0.3, (substrate[1] + substrate[3]) / 2, "vss")
+    label(cell, "met1", well_tap[0] + 0.3, (well_tap[1] + well_tap[3]) / 2, "vdd")
+    label(cell, "met1", ibias_end[0] + 0.3, (ibias_end[1] + ibias_end[3]) / 2, "ibias")
+    label(cell, "met1", vbp_end[0] + 0.3, (vbp_end[1] + vbp_end[3]) / 2, "vbp")
+    return cell
+
+
+def draw_ulutia_input_stage(layout):
+    cell = layout.create_cell("ulutia_input_stage")
+    unit_pitch = 4 * (2 + SD)
+    left = 10.0
+    right = left + 4 * unit_pitch + SD
+    tail_x, diode_x, out1_x = 2.5, 4.0, 54.0
+
+    # pair, two rows of four units in common centroid, gate bars facing the channel
+    rows = {
+        "bottom": (8.0, "BAAB", "top", (9.5, 14.25, 19.0)),
+        "top": (25.0, "ABBA", "bottom", (36.0, 31.25, 26.5)),
+    }
+    tracks = {"A": 23.7, "B": 21.9}
+    for name, (y, order, gate, (out1_y, diode_y, tail_y)) in rows.items():
+        bars = []
+        for column, side in enumerate(order):
+            x = left + column * unit_pitch
+            unit = mos(cell, x, y, 12.5, 2, 4, "pfet_01v8_lvt", gate=gate)
+            bars.append(unit["bar"])
+            drain_y = diode_y if side == "A" else out1_y
+            for index, strip in enumerate(unit["strips"]):
+                strap(cell, centre(strip)[0], tail_y if index % 2 == 0 else drain_y)
+
+            # gate stub to its input track, top and bottom rows at different x
+            stub_x = x + (2.0 if name == "top" else 7.0)
+            track_y = tracks[side]
+            bar_met1 = unit["gate"]
+            if name == "top":
+                box(cell, "met1", stub_x - 0.2, track_y - 0.3, stub_x + 0.2, bar_met1[3])
+            else:
+                box(cell, "met1", stub_x - 0.2, bar_met1[1], stub_x + 0.2, track_y + 0.3)
+            strap(cell, stub_x, track_y)
+        box(cell, "npc", bars[0][0] - 0.1, bars[0][1] - 0.1, bars[-1][2] + 0.1, bars[-1][3] + 0.1)
+
+        # dummies, bars away from the channel, tied to the side well taps
+        dummy_gate = "top" if name == "top" else "bottom"
+        for x, tap_edge in ((left - 0.3 - (2 + 2 * SD), 5.3), (right + 0.3, 51.7)):
+            dummy = mos(cell, x, y, 12.5, 2, 1, "pfet_01v8_lvt", gate=dummy_gate)
+            tie_dummy(cell, dummy)
+            strip = dummy["strips"][0] if tap_edge < x else dummy["strips"][-1]
+            box(cell, "met1", min(tap_edge, strip[0]), y + 6.0, max(tap_edge, strip[2]), y + 6.5)
+
+        # one implant and one lvtn over the row and its dummies
+        row = (left - 0.6 - (2 + 2 * SD), y, right + 0.6 + (2 + 2 * SD), y + 12.5)
+        box(cell, "psdm", *grow(row, 0.18))
+        box(cell, "lvtn", *grow(row, 0.18))
+
+        wire(cell, "met2", tail_x, tail_y, right, tail_y, 0.6)
+        wire(cell, "met2", diode_x, diode_y, right, diode_y, 0.6)
+        wire(cell, "met2", left, out1_y, out1_x, out1_y, 0.6)
+
+    for side, y in tracks.items():
+        wire(cell, "met2", left, y, right, y, 0.6)
+
+    # tail, two mirror units as one four-finger device
+    tail = mos(cell, 23.7, 41.0, 8, 2, 4, "pfet_01v8", gate="bottom")
+    tail_bus = 45.0
+    for index, strip in enumerate(tail["strips"]):
+        if index % 2:
+            strap(cell, centre(strip)[0], tail_bus)
+        else:
+            box(cell, "met1", strip[0], strip[3], strip[2], 50.0)
+    wire(cell, "met2", tail_x, tail_bus, tail["strips"][-1][2], tail_bus, 0.6)
+
+    # well taps around both pair rows and above the tail, one n-well, met1 joined at the sides
+    well_top = tap(cell, 5.0, 49.8, 52.0, 50.3, "n")
+    tap(cell, 5.0, 38.9, 52.0, 39.4, "n")
+    tap(cell, 5.0, 6.3, 52.0, 6.8, "n")
+    for x in (5.0, 51.5):
+        side = tap(cell, x, 7.2, x + 0.5, 38.5, "n")
+        box(cell, "met1", side[0], 6.4, side[2], 50.2)
+        box(cell, "nsdm", x - 0.125, 6.175, x + 0.625, 50.425)
+    box(cell, "nwell", 4.5, 5.8, 52.5, 50.7)
+
+    # mirror, dummy A BB A dummy on the substrate, drains on met2, gates on one met1 line
+    # each 3.75/4 unit is two fingers of 1.875 so the row stays under the n-well
+    mirror_y, mirror_w, mirror_l = 2.0, 1.875, 4
+    islands = []
+    x = 7.67
+    for fingers in (1, 2, 4, 2, 1):
+        islands.append((x, fingers))
+        x += fingers * mirror_l + (fingers + 1) * SD + 0.6
+    devices = []
+    for index, (x, fingers) in enumerate(islands):
+        dummy = index in (0, 4)
+        devices.append(mos(cell, x, mirror_y, mirror_w, mirror_l, fingers, "nfet_01v8_lvt",
+                           gate="bottom" if dummy else "top"))
+    row = (devices[0]["diff"][0], mirror_y, devices[-1]["diff"][2], mirror_y + mirror_w)
+    box(cell, "nsdm", *grow(row, 0.18))
+    box(cell, "lvtn", *grow(row, 0.18))
+    substrate = tap(cell, 7.0, 0.0, row[2] + 0.5, 0.5, "p")
+    for dummy in (devices[0], devices[4]):
+        tie_dummy(cell, dummy)
+        for strip in dummy["strips"]:
+            box(cell, "met1", strip[0], substrate[3] - 0.1, strip[2], strip[1])
+
+    mirror_out1, mirror_diode = 2.5, 3.4
+    nets = [("vss", "diode", "vss"), ("vss", "out1", "vss", "out1", "vss"), ("vss", "diode", "vss")]
+    for device, strip_nets in zip(devices[1:4], nets):
+        for strip, net in zip(device["strips"], strip_nets):
+            x = centre(strip)[0]
+            if net == "vss":
+                box(cell, "met1", strip[0], substrate[3] - 0.1, strip[2], strip[1])
+            else:
+                strap(cell, x, mirror_diode if net == "diode" else mirror_out1, height=0.4)
+    gate_line = box(cell, "met1", devices[1]["gate"][0], devices[1]["gate"][1],
+                    devices[3]["gate"][2], devices[1]["gate"][3])
+    link_x = (devices[1]["diff"][2] + devices[2]["diff"][0]) / 2
+    strap(cell, link_x, centre(gate_line)[1], height=0.4)
+    wire(cell, "met2", link_x, centre(gate_line)[1], link_x, mirror_diode, 0.4)
+    wire(cell, "met2", diode_x, mirror_diode, centre(devices[3]["strips"][1])[0], mirror_diode, 0.4)
+    wire(cell, "met2", centre(devices[2]["strips"][1])[0], mirror_out1, out1_x, mirror_out1, 0.4)
+
+    # trunks between rows and down to the mirror
+    trunks = {
+        tail_x: (19.0, 26.5, tail_bus),
+        diode_x: (mirror_diode, 14.25, 31.25),
+        out1_x: (mirror_out1, 9.5, 36.0),
+    }
+    for x, stops in trunks.items():
+        wire(cell, "met3", x, stops[0], x, stops[-1], 0.8)
+        for y in stops:
+            strap(cell, x, y, "met2", "met3", 0.8, 0.8)
+
+    label(cell, "met1", well_top[0] + 0.3, centre(well_top)[1], "vdd")
+    label(cell, "met1", substrate[0] + 0.3, centre(substrate)[1], "vss")
+    label(cell, "met1", tail["gate"][0] + 0.2, centre(tail["gate"])[1], "vbp")
+    label(cell, "met2", left + 0.3, tracks["A"], "inn")
+    label(cell, "met2", left + 0.3, tracks["B"], "inp")
+    label(cell, "met2", out1_x - 0.5, mirror_out1, "out1")
+    return cell
+
+
+DRAW = {
+    "ulutia_bias": draw_ulutia_bias,
+    "ulutia_input_stage": draw_ulutia_input_stage,
+}
+
+
+def main(names):
+    os.makedirs("build/gds", exist_ok=True)
+    for name in names or list(DRAW):
+        layout = db.Layout()
+        layout.dbu = 0.001
+        cell = DRAW[name](layout)
+        layout.write("build/gds/%s.gds" % cell.name)
+        print("wrote build/gds/%s.gds" % cell.name)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
