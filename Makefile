@@ -3,7 +3,7 @@ PYTHON_EXE ?= $(PYTHON)
 CONFIG := signoff/ulutia.toml
 LEAVES := ulutia_bias ulutia_input_stage
 
-.PHONY: all deps layout sim sizing noise-breakdown noise-schematic crossings mismatch test
+.PHONY: all deps layout layout-png sim sizing noise-breakdown noise-schematic crossings mismatch test
 
 all: test
 
@@ -13,6 +13,10 @@ deps:
 # one gds a drawn leaf under build/gds
 layout: deps
 	$(PYTHON_EXE) layout/ulutia_layout.py
+
+# pictures of the drawn leaves for the datasheet
+layout-png: layout
+	$(PYTHON_EXE) doc/plot_layout.py
 
 # whole channel at tt
 sim: layout

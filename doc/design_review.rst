@@ -152,7 +152,7 @@ The first cut was read as a designer would read it, from its netlists, the ``cha
      - serious
      - ``sag`` bench in both ranges at every corner, rows ``sag_error_1meg`` and ``sag_error_100k`` (at most 0.1% FS 20 µs after the sag). The reference filter is 20 pF, chosen for this case (README, section Reference filter).
      - ``sag`` at every corner.
-     - open: 0.132% and 0.151% at fast_hot, a DC supply shift (doc/failures.md); met at the other corners on the schematic
+     - closed: 0.048% worst (1 MΩ range, slow_hot) after the mirror units became 3.75/4 (doc/failures.md)
    * - L3
      - ``ulutia_bias`` had no ground port, so the substrate capacitance of its MIM and wires would land on an unlabelled node.
      - medium

@@ -26,11 +26,10 @@ With the sign corrected the opamp missed the phase margin row at fast_hot. The g
 
 The new `sag` bench drops VDD from 1.8 V to 1.62 V in 1 µs at full scale. With the first cut's 40 pF on `vref` the output dipped 16% FS at tt and was back within 0.02% FS after 20 µs, but at slow_hot, where the feedback resistor and the divider are 20% high, it was still 0.127% FS away after 20 µs, over the 0.1% row. `vref` moves the photodiode's 20 pF, and that charging current flows through the feedback resistor for as long as `vref` is moving. The reference capacitor is now 20 pF, so `vref` settles twice as fast. The dip grows to 20.5% FS at tt, and the error 20 µs after the sag falls to 0.070% FS at slow_hot (`sag` bench, schematic). The noise moved from 27.87 pA to 27.93 pA.
 
-## Rail sag leaves a DC shift at fast_hot
+## Rail sag left a DC shift at fast_hot
 
-At fast_hot the `sag` rows still read 0.132% (1 MΩ) and 0.151% (100 kΩ). A longer run shows the same figure 75 µs after the sag, so this is a DC shift of `out − vref` with the supply, not the transient. The shift is about 1.2 mV in both ranges, so it is an input-referred offset change. In unity feedback the opamp moves 0.65 mV for the supply step with `inp` fixed and another 0.39 mV when `inp` follows `vref` (scratch deck at fast_hot, schematic). Recorded attempts:
+At fast_hot the `sag` rows then read 0.132% (1 MΩ) and 0.151% (100 kΩ). A longer run shows the same figure 75 µs after the sag, so this is a DC shift of `out − vref` with the supply, not the transient. The shift is about 1.2 mV in both ranges, so it is an input-referred offset change. In unity feedback the opamp moves 0.65 mV for the supply step with `inp` fixed and another 0.39 mV when `inp` follows `vref` (scratch deck at fast_hot, schematic). Recorded attempts:
 
 1. Reference filter from 40 pF to 20 pF. This fixed slow_hot and left fast_hot unchanged, as expected for a DC shift.
-2. Every PMOS mirror unit (bias, tail and load) at 32/4 instead of 16/2, to raise its output resistance. The shift did not move (0.1317% against 0.1318%), so the mirrors' channel-length modulation is not the cause. The remaining suspect is the pair's small source-drain voltage at fast_hot, where the body effect moves the common source by about 30 mV for the supply step. The design keeps 16/2.
-
-The rows stay in `signoff/pending` with these figures until a third attempt.
+2. Every PMOS mirror unit (bias, tail and load) at 32/4 instead of 16/2, to raise its output resistance. The shift did not move (0.1317% against 0.1318%), so the mirrors' channel-length modulation is not the cause. The remaining suspect was the pair's small source-drain voltage at fast_hot, where the body effect moves the common source by about 30 mV for the supply step. The design keeps 16/2.
+3. NMOS mirror units of 3.75/4 instead of 2.5/6, the same 15 µm² a unit. The diode at fast_hot fell from 0.617 V to 0.526 V, so the diode-side pair device keeps 0.24 V rather than 0.15 V at 1.62 V, and the supply step moves the offset by 0.11 mV instead of 1.2 mV. The `sag` rows read 0.0058% and 0.011% at fast_hot and 0.048% at slow_hot, their worst corner (`signoff run`, bias and input stage extracted). The phase margin rose from 61.6° to 62.6° at fast_hot because the mirror pole moved from 18 MHz to 28 MHz, and the noise rose from 27.9 pA to 28.4 pA because gm3/gm1 is now 0.66.
