@@ -30,7 +30,7 @@ let id_pair = 0
 let id_tail = 0
 let id_stage2 = 0
 let id_load = 0
-let cc = @c.xamp.xout.xcc.c1[capacitance]
+let cc = @c.xamp.xout.xcc1.c1[capacitance] + @c.xamp.xout.xcc2.c1[capacitance]
 let c1 = @c.xamp.cw3[capacitance]
 let cload = @cl[capacitance]
 let cmirror = 0

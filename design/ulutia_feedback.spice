@@ -3,28 +3,30 @@
 
 * r1, 18 units from inn to oa
 * l=240.02 makes one unit 55.56 kohm at tt and 27 C, head resistance included
-xr1 inn t1 vss sky130_fd_pr__res_high_po w=1.41 l=240.02
-xr2 t1 t2 vss sky130_fd_pr__res_high_po w=1.41 l=240.02
-xr3 t2 t3 vss sky130_fd_pr__res_high_po w=1.41 l=240.02
-xr4 t3 t4 vss sky130_fd_pr__res_high_po w=1.41 l=240.02
-xr5 t4 t5 vss sky130_fd_pr__res_high_po w=1.41 l=240.02
-xr6 t5 t6 vss sky130_fd_pr__res_high_po w=1.41 l=240.02
-xr7 t6 t7 vss sky130_fd_pr__res_high_po w=1.41 l=240.02
-xr8 t7 t8 vss sky130_fd_pr__res_high_po w=1.41 l=240.02
-xr9 t8 t9 vss sky130_fd_pr__res_high_po w=1.41 l=240.02
-xr10 t9 t10 vss sky130_fd_pr__res_high_po w=1.41 l=240.02
-xr11 t10 t11 vss sky130_fd_pr__res_high_po w=1.41 l=240.02
-xr12 t11 t12 vss sky130_fd_pr__res_high_po w=1.41 l=240.02
-xr13 t12 t13 vss sky130_fd_pr__res_high_po w=1.41 l=240.02
-xr14 t13 t14 vss sky130_fd_pr__res_high_po w=1.41 l=240.02
-xr15 t14 t15 vss sky130_fd_pr__res_high_po w=1.41 l=240.02
-xr16 t15 t16 vss sky130_fd_pr__res_high_po w=1.41 l=240.02
-xr17 t16 t17 vss sky130_fd_pr__res_high_po w=1.41 l=240.02
-xr18 t17 oa vss sky130_fd_pr__res_high_po w=1.41 l=240.02
+* the 1.41 um body is named by its width, as magic extracts it, and l is the
+* length of the resistor marker, the drawn body plus 0.08 um into each head
+xr1 inn t1 vss sky130_fd_pr__res_high_po_1p41 l=240.02
+xr2 t1 t2 vss sky130_fd_pr__res_high_po_1p41 l=240.02
+xr3 t2 t3 vss sky130_fd_pr__res_high_po_1p41 l=240.02
+xr4 t3 t4 vss sky130_fd_pr__res_high_po_1p41 l=240.02
+xr5 t4 t5 vss sky130_fd_pr__res_high_po_1p41 l=240.02
+xr6 t5 t6 vss sky130_fd_pr__res_high_po_1p41 l=240.02
+xr7 t6 t7 vss sky130_fd_pr__res_high_po_1p41 l=240.02
+xr8 t7 t8 vss sky130_fd_pr__res_high_po_1p41 l=240.02
+xr9 t8 t9 vss sky130_fd_pr__res_high_po_1p41 l=240.02
+xr10 t9 t10 vss sky130_fd_pr__res_high_po_1p41 l=240.02
+xr11 t10 t11 vss sky130_fd_pr__res_high_po_1p41 l=240.02
+xr12 t11 t12 vss sky130_fd_pr__res_high_po_1p41 l=240.02
+xr13 t12 t13 vss sky130_fd_pr__res_high_po_1p41 l=240.02
+xr14 t13 t14 vss sky130_fd_pr__res_high_po_1p41 l=240.02
+xr15 t14 t15 vss sky130_fd_pr__res_high_po_1p41 l=240.02
+xr16 t15 t16 vss sky130_fd_pr__res_high_po_1p41 l=240.02
+xr17 t16 t17 vss sky130_fd_pr__res_high_po_1p41 l=240.02
+xr18 t17 oa vss sky130_fd_pr__res_high_po_1p41 l=240.02
 
 * r2, 2 units from s2 to inn
-xr19 s2 t18 vss sky130_fd_pr__res_high_po w=1.41 l=240.02
-xr20 t18 inn vss sky130_fd_pr__res_high_po w=1.41 l=240.02
+xr19 s2 t18 vss sky130_fd_pr__res_high_po_1p41 l=240.02
+xr20 t18 inn vss sky130_fd_pr__res_high_po_1p41 l=240.02
 
 * cf1, 5 x 0.5 pF with bottom plates on oa
 * 0.5 pF is the largest unit that divides both capacitors

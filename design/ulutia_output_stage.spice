@@ -20,5 +20,7 @@ xp10 oa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps
 
 * miller capacitor, 3.6 pF: GBW near 4 MHz with gm1 of 92 uS
 * no nulling resistor, so the right-half-plane zero at gm2/Cc costs atan(gm1/gm2), about 10 deg
-xcc out1 oa sky130_fd_pr__cap_mim_m3_1 w=42.3 l=42.3
+* two units of 1.80 pF, because the kit's mim device stops at 30 um a side
+xcc1 out1 oa sky130_fd_pr__cap_mim_m3_1 w=29.86 l=29.86
+xcc2 out1 oa sky130_fd_pr__cap_mim_m3_1 w=29.86 l=29.86
 .ends

@@ -399,9 +399,83 @@ def draw_ulutia_input_stage(layout):
     return cell
 
 
+def draw_ulutia_output_stage(layout):
+    cell = layout.create_cell("ulutia_output_stage")
+    row_y = 1.5
+    bus_y = 9.5
+
+    def middle(rect):
+        return ((rect[0] + rect[2]) / 2, (rect[1] + rect[3]) / 2)
+
+    def tie(device, bottom, top):
+        # gate, source and drain of a dummy joined to the taps above and below
+        bar = device["gate"]
+        for strip in device["strips"]:
+            box(cell, "met1", strip[0], bottom[3] - 0.1, strip[2], top[1] + 0.1)
+        box(cell, "met1", device["strips"][0][0], bar[1], device["strips"][-1][2], bar[3])
+
+    def to_bus(strip):
+        x = middle(strip)[0]
+        via(cell, (x - 0.2, bus_y - 0.4, x + 0.2, bus_y + 0.4), "met1", "met2")
+
+    # load, ten units as ten fingers with a dummy at each end, in one n-well
+    # taps above and below keep every diffusion within the 15 um latch-up distance
+    well_tap = tap(cell, 0.5, 0.0, 30.3, 0.5, "n")
+    upper_well_tap = tap(cell, 0.5, 18.8, 30.3, 19.3, "n")
+    load = mos(cell, 3.88, row_y, 16, 2, 10, "pfet_01v8")
+    for x in (1.0, load["diff"][2] + 0.3):
+        dummy = mos(cell, x, row_y, 16, 2, 1, "pfet_01v8")
+        tie(dummy, well_tap, upper_well_tap)
+
+    # one implant over the row, so the 0.3 um gaps to the dummies leave no slot under the implant spacing
+    box(cell, "psdm", 0.875, row_y - 0.125, dummy["diff"][2] + 0.125, row_y + 16.125)
+    box(cell, "nwell", 0.3, -0.3, 30.7, 19.6)
+
+    # second stage, two 15/2 fingers with dummies, on the substrate
+    substrate = tap(cell, 31.5, 0.0, 43.0, 0.5, "p")
+    upper_substrate = tap(cell, 31.5, 18.8, 43.0, 19.3, "p")
+    stage = mos(cell, 34.88, row_y, 15, 2, 2, "nfet_01v8_lvt")
+    for x in (32.0, stage["diff"][2] + 0.3):
+        dummy = mos(cell, x, row_y, 15, 2, 1, "nfet_01v8_lvt")
+        tie(dummy, substrate, upper_substrate)
+    box(cell, "nsdm", 31.875, row_y - 0.125, dummy["diff"][2] + 0.125, row_y + 15.125)
+
+    # sources down to the taps, drains to the oa bus
+    for device, rail in ((load, well_tap), (stage, substrate)):
+        for index, strip in enumerate(device["strips"]):
+            if index % 2:
+                to_bus(strip)
+            else:
+                box(cell, "met1", strip[0], rail[3] - 0.1, strip[2], strip[1] + 0.1)
+    wire(cell, "met2", middle(load["strips"][1])[0], bus_y, middle(stage["strips"][1])[0], bus_y, 0.6)
+
+    # miller capacitor, two units on one met3 plate
+    left_plate, left_top = mim(cell, 1.0, 20.0, 29.86, 29.86)
+    right_plate, right_top = mim(cell, 32.86, 20.0, 29.86, 29.86)
+    box(cell, "met3", left_plate[2], left_plate[1], right_plate[0], left_plate[3])
+    box(cell, "met4", left_top[2] - 0.5, 34.0, right_top[0] + 0.5, 36.0)
+
+    # bottom plate down to the oa bus between the wells
+    via(cell, (30.9, bus_y - 0.4, 31.7, bus_y + 0.4), "met2", "met3")
+    box(cell, "met3", 30.9, bus_y - 0.4, 31.7, left_plate[1] + 0.1)
+
+    # out1, the high-impedance node, straight up from the gate bar to the top plate
+    gate_x = middle(stage["gate"])[0]
+    via(cell, (gate_x - 0.4, stage["gate"][1], gate_x + 0.4, stage["gate"][1] + 0.8), "met1", "met4")
+    box(cell, "met4", gate_x - 0.4, stage["gate"][1], gate_x + 0.4, right_top[1] + 0.5)
+
+    label(cell, "met1", *middle(well_tap), "vdd")
+    label(cell, "met1", *middle(substrate), "vss")
+    label(cell, "met1", *middle(load["gate"]), "vbp")
+    label(cell, "met1", stage["gate"][0] + 0.3, middle(stage["gate"])[1], "out1")
+    label(cell, "met2", middle(load["strips"][1])[0], bus_y, "oa")
+    return cell
+
+
 DRAW = {
     "ulutia_bias": draw_ulutia_bias,
     "ulutia_input_stage": draw_ulutia_input_stage,
+    "ulutia_output_stage": draw_ulutia_output_stage,
 }
 
 

@@ -62,6 +62,21 @@ Each bench is a plain ngspice deck that loads the channel as it is used: a 20 pF
 
 Two planted faults are patches that `signoff` applies to a copy of the project. With Cf2 left unconnected the low range's loop margin falls to 37.5° (`tia_loop`, fast_hot), and with standard-threshold range switches F2 reads 886 kΩ in mid-swing (`switch`, slow_cold). Both are caught.
 
+## Reference filter
+
+`vref` is 2/9 of VDD from nine 25 kΩ units, filtered by a MIM capacitor. The capacitor decides how the channel rides a rail sag. While `vref` moves, it drags `pd` and the photodiode's 20 pF with it, and that charging current flows through the feedback resistor, so `out − vref` dips by about R·Cpd·dvref/dt. A slow `vref` gives a small dip that lasts, and a fast one a large dip that is over soon. The sampler reads the channel some microseconds after each LED edge, and a long tail on the error corrupts more samples than a short spike, so the filter is made fast. With 20 pF the Thevenin corner is near 200 kHz, still above the 30 kHz noise band.
+
+The `sag` bench drops VDD from 1.8 V to 1.62 V in 1 µs at full scale (schematic leaves, high range unless stated).
+
+| Reference capacitor | Dip at tt | Error 20 µs after, tt | Error 20 µs after, slow_hot | Noise at tt |
+|---|---|---|---|---|
+| 10 pF | 23.5% FS | 0.013% FS | 0.060% FS | 27.95 pA |
+| 20 pF (chosen) | 20.5% FS | 0.014% FS | 0.070% FS | 27.93 pA |
+| 40 pF (first cut) | 16.3% FS | 0.019% FS | 0.127% FS | 27.87 pA |
+| 80 pF | 11.8% FS | 0.140% FS | 0.601% FS | 27.64 pA |
+
+These figures were taken with the first cut's 2.5/6 mirror. 10 pF gains little over 20 pF at slow_hot and makes the dip larger, while 40 pF misses the 0.1% row at slow_hot. The power-up settling is 14.7 µs with 20 pF against 24.8 µs with 80 pF (`channel`, tt).
+
 ## Commands
 
 | Command | What it does |
