@@ -1,7 +1,7 @@
 PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 CONFIG := signoff/ulutia.toml
-LEAVES := ulutia_bias ulutia_input_stage
+LEAVES := ulutia_bias ulutia_input_stage ulutia_output_stage ulutia_feedback
 
 .PHONY: all deps layout layout-png sim sizing noise-breakdown noise-schematic crossings mismatch test
 

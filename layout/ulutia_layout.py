@@ -49,6 +49,9 @@ SD = 0.29
 BAR = 0.47
 BAR_GAP = 0.35
 
+# bottom-plate tab of a banded mim unit
+MIM_TAB = 0.8
+
 
 def nm(value):
     return int(round(value * 1000))
@@ -195,6 +198,40 @@ def mim(cell, x, y, w, l):
     array = cuts(cell, "via3", grow(capm, -0.2), 0.2, 0.2, 0.0, pitch=1.0)
     top = box(cell, "met4", *grow(array, 0.1))
     return bottom, top
+
+
+def res_high_po_column(cell, x, y, length, w=1.41):
+    # a unit along y for rows at a pitch under the implant spacing, so rpm, psdm and npc
+    # are left to the caller. length is that of the poly_res marker, which magic reports
+    # as l, so the p+ body itself is 0.16 um shorter
+    head = 2.16
+    top = y + 2 * head + length - 0.16
+    box(cell, "poly", x, y, x + w, top)
+    box(cell, "poly_res", x, y + head - 0.08, x + w, top - head + 0.08)
+    slots = cut_row(x, x + w, 0.19, 0.52, 0.08)
+    ends = []
+    for start in (y, top - head):
+        for slot in slots:
+            box(cell, "licon", slot, start + 0.08, slot + 0.19, start + 2.08)
+        end = box(cell, "li", x, start, x + w, start + head)
+        cuts(cell, "mcon", end, 0.17, 0.19, 0.06)
+        ends.append(box(cell, "met1", *end))
+    return ends
+
+
+def mim_band(cell, x, y, size, dummy=False):
+    # the top plate is reached through one band of via3 across its middle only, because magic
+    # counts met4 over met3 as wiring capacitance even where the top plate lies between them.
+    # tabs on both sides of the bottom plate take via2, and a dummy ties its top plate to the right one
+    plate = box(cell, "met3", x - MIM_TAB, y - 0.14, x + size + MIM_TAB, y + size + 0.14)
+    box(cell, "capm", x, y, x + size, y + size)
+    middle = y + size / 2
+    cuts(cell, "via3", (x + 0.14, middle - 0.1, x + size - 0.14, middle + 0.1), 0.2, 0.6, 0.0)
+    box(cell, "met4", x + 0.075, middle - 0.4, x + size - 0.075, middle + 0.4)
+    if dummy:
+        box(cell, "met4", x + size - 0.075, middle - 0.4, x + size + MIM_TAB, middle + 0.4)
+        box(cell, "via3", x + size + 0.4, middle - 0.1, x + size + 0.6, middle + 0.1)
+    return plate
 
 
 def wire(cell, metal, x1, y1, x2, y2, width):
@@ -472,10 +509,221 @@ def draw_ulutia_output_stage(layout):
     return cell
 
 
+def draw_ulutia_feedback(layout):
+    cell = layout.create_cell("ulutia_feedback")
+
+    # resistor row, 20 units and a dummy at each end, r2 (units 9 and 10) at the centre
+    width = 1.41
+    pitch = width + 0.48
+    x_unit = [index * pitch for index in range(22)]
+    ends = [res_high_po_column(cell, x, 0, 240.02, width) for x in x_unit]
+    low = (ends[0][0][1], ends[0][0][3])
+    high = (ends[0][1][1], ends[0][1][3])
+    top = high[1]
+    row = (0, 0, x_unit[-1] + width, top)
+    box(cell, "rpm", *grow(row, 0.2))
+    box(cell, "psdm", *grow(row, 0.11))
+    box(cell, "npc", *grow(row, 0.095))
+
+    def unit_x(k):
+        return x_unit[k + 1] + width / 2
+
+    for k in (1, 3, 5, 7, 11, 13, 15, 17):
+        box(cell, "met1", x_unit[k + 1] + width, low[0], x_unit[k + 2], low[1])
+    for k in (0, 2, 4, 6, 9, 12, 14, 16, 18):
+        box(cell, "met1", x_unit[k + 1] + width, high[0], x_unit[k + 2], high[1])
+    head_low = sum(low) / 2
+    head_high = sum(high) / 2
+
+    # t9 crosses over r2 at the top on met2
+    strap(cell, unit_x(8), head_high, width=0.32, height=0.32)
+    strap(cell, unit_x(11), head_high, width=0.32, height=0.32)
+    wire(cell, "met2", unit_x(8), head_high, unit_x(11), head_high, 0.6)
+
+    # substrate taps beside the row, joined above it, with the dummies tied to them
+    right_tap = x_unit[-1] + width + 0.9
+    rails = [tap(cell, -1.7, 0, -0.9, top, "p"), tap(cell, right_tap, 0, right_tap + 0.8, top, "p")]
+    for rail in rails:
+        box(cell, "met1", rail[0], rail[1], rail[2], top + 1.3)
+    box(cell, "met1", rails[0][0], top + 0.5, rails[1][2], top + 1.3)
+    for head in (low, high):
+        box(cell, "met1", rails[0][2], head[0], 0, head[1])
+        box(cell, "met1", x_unit[-1] + width, head[0], rails[1][0], head[1])
+
+    # tracks on met3 above the switches, at the oa end of the row
+    # range_hi lies between oa and s2 because oa-to-s2 capacitance adds to cf1 in the high range
+    vss_y = (1.0, 1.8)
+    device_y = 3.0
+    track = {"range_lo": 15.25, "out": 16.25, "oa": 17.25, "range_hi": 18.25, "s2": 19.25}
+    oa_riser = right_tap + 2.0
+    s2_riser = oa_riser + 2.0
+    inn_riser = s2_riser + 1.2
+    track_left = oa_riser - 0.4
+
+    # inn joins u0 and u10 on met2 along the lower heads, and leaves on met4 at u10
+    strap(cell, unit_x(0), head_low, width=0.32, height=0.32)
+    strap(cell, unit_x(10), head_low, "met1", "met4", 0.5, 0.5)
+    wire(cell, "met2", unit_x(0), head_low, unit_x(10), head_low, 0.6)
+    wire(cell, "met4", unit_x(10), head_low, inn_riser, head_low, 0.8)
+
+    # oa from u19, s2 from u9 under the row
+    strap(cell, unit_x(19), head_low, width=0.32, height=0.32)
+    wire(cell, "met2", unit_x(19), head_low, oa_riser, head_low, 0.6)
+    wire(cell, "met2", oa_riser, head_low, oa_riser, track["oa"], 0.4)
+    strap(cell, oa_riser, track["oa"], "met2", "met3", 0.5, 0.5)
+    s2_y = -2.2
+    wire(cell, "met1", unit_x(9), 0.5, unit_x(9), s2_y, 0.4)
+    wire(cell, "met1", unit_x(9), s2_y, s2_riser, s2_y, 0.4)
+    strap(cell, s2_riser, s2_y, width=0.32, height=0.32)
+    wire(cell, "met2", s2_riser, s2_y, s2_riser, track["s2"], 0.4)
+    strap(cell, s2_riser, track["s2"], "met2", "met3", 0.5, 0.5)
+
+    # switches, n side then p side, with the low-threshold switches in the middle
+    order = [
+        ("invn", 1, 0.15, 1, "nfet_01v8", ("vss", "range_hi", "range_lo")),
+        ("s2n", 10, 1, 1, "nfet_01v8_lvt", ("s2", "out", "range_lo")),
+        ("s1n", 10, 1, 1, "nfet_01v8_lvt", ("oa", "out", "range_hi")),
+        ("f2n", 10, 1, 6, "nfet_01v8_lvt", ("oa", "s2", "range_lo")),
+        ("f2p", 10, 1, 4, "pfet_01v8_lvt", ("oa", "s2", "range_hi")),
+        ("s1p", 10, 1, 1, "pfet_01v8_lvt", ("oa", "out", "range_lo")),
+        ("s2p", 10, 1, 1, "pfet_01v8_lvt", ("s2", "out", "range_hi")),
+        ("invp", 2, 0.15, 1, "pfet_01v8", ("vdd", "range_hi", "range_lo")),
+    ]
+    x = inn_riser + 4.0
+    n_left = x - 1.5
+    placed = []
+    for name, w, l, fingers, flavour, nets in order:
+        if name == "f2p":
+            n_right = x - 0.6
+            x += 2.0
+            p_left = x - 1.4
+        placed.append((mos(cell, x, device_y, w, l, fingers, flavour), w, nets))
+        x = placed[-1][0]["diff"][2] + 1.6
+    p_right = x - 1.1
+
+    # taps under the switches, substrate on the n side and n-well on the p side
+    substrate = tap(cell, n_left, vss_y[0], n_right - 0.4, vss_y[1], "p")
+    box(cell, "met1", rails[1][2], vss_y[0], substrate[0] + 0.5, vss_y[1])
+    well_tap = tap(cell, p_left + 0.5, vss_y[0], p_right - 0.5, vss_y[1], "n")
+    box(cell, "nwell", p_left, vss_y[0] - 0.5, p_right, device_y + 11.5)
+
+    def riser(x, y, net):
+        strap(cell, x, y, width=0.32, height=0.32)
+        wire(cell, "met2", x, y, x, track[net], 0.32)
+        strap(cell, x, track[net], "met2", "met3", 0.5, 0.5)
+
+    # even strips on a met1 bar below, odd strips on met2 across the middle, gate out to the left
+    for device, w, (first, second, gate) in placed:
+        even = device["strips"][0::2]
+        odd = device["strips"][1::2]
+        if first in ("vss", "vdd"):
+            for strip in even:
+                box(cell, "met1", strip[0], vss_y[1] - 0.1, strip[2], strip[1] + 0.1)
+        else:
+            for strip in even:
+                box(cell, "met1", strip[0], device_y - 0.6, strip[2], strip[1] + 0.1)
+            box(cell, "met1", even[0][0], device_y - 0.6, even[-1][2], device_y - 0.3)
+            riser(centre(even[0])[0], device_y - 0.45, first)
+        odd_y = device_y + w / 2
+        for strip in odd:
+            strap(cell, centre(strip)[0], odd_y, width=0.32, height=0.32)
+        if len(odd) > 1:
+            wire(cell, "met2", centre(odd[0])[0], odd_y, centre(odd[-1])[0], odd_y, 0.32)
+        riser(centre(odd[0])[0], odd_y, second)
+        bar = device["gate"]
+        gate_x = device["diff"][0] - 0.6
+        box(cell, "met1", gate_x - 0.16, bar[1], bar[2], bar[3])
+        riser(gate_x, centre(bar)[1], gate)
+
+    # mim array, 3 x 5 active units in a ring of dummies, cf1 at the centre
+    size = 15.66
+    column_gap = 1.6
+    x_pitch = size + 2 * MIM_TAB + column_gap
+    y_pitch = size + 0.28 + 1.2
+    x_mim = inn_riser + 2.4 + MIM_TAB
+    y_mim = track["s2"] + 0.25 + 1.2 + 0.14 + 0.6
+    cf1 = {(1, 2), (0, 1), (2, 3), (2, 1), (0, 3)}
+    inner_dummies = {(0, 0), (2, 4)}
+    kind = {}
+    for column in range(5):
+        for row in range(7):
+            local = (column - 1, row - 1)
+            if column in (0, 4) or row in (0, 6) or local in inner_dummies:
+                kind[column, row] = "dummy"
+            else:
+                kind[column, row] = "oa" if local in cf1 else "s2"
+
+    def corner(column, row):
+        return x_mim + column * x_pitch, y_mim + row * y_pitch
+
+    # the dummy plates are closed into one met3 ring
+    dummy_plates = db.Region()
+    for (column, row), net in kind.items():
+        plate = mim_band(cell, *corner(column, row), size, dummy=(net == "dummy"))
+        if net == "dummy":
+            dummy_plates.insert(db.Box(*[nm(value) for value in plate]))
+    closing = nm(column_gap / 2)
+    cell.shapes(layout.layer(*LAYERS["met3"])).insert(dummy_plates.sized(closing).sized(-closing))
+
+    # bottom plates reach met2 lines in the column gaps, one net to a gap, so that no oa line
+    # runs beside an s2 line, and the columns alternate which side faces which net
+    sides = {1: ("oa", "s2"), 2: ("s2", "oa"), 3: ("oa", "s2")}
+    line_x = {column: corner(column, 0)[0] - MIM_TAB - column_gap / 2 for column in (1, 2, 3, 4)}
+    line_net = {1: "oa", 2: "s2", 3: "oa", 4: "s2"}
+    via_y = {row: corner(0, row)[1] + 3.0 for row in range(7)}
+    for column, net in line_net.items():
+        wire(cell, "met2", line_x[column], track[net], line_x[column], via_y[5], 0.4)
+        strap(cell, line_x[column], track[net], "met2", "met3", 0.5, 0.5)
+    for column in (1, 2, 3):
+        cx = corner(column, 0)[0]
+        for row in range(1, 6):
+            net = kind[column, row]
+            if net == "dummy":
+                continue
+            if sides[column][0] == net:
+                vx, lx = cx - 0.5, line_x[column]
+            else:
+                vx, lx = cx + size + 0.5, line_x[column + 1]
+            vy = via_y[row]
+            via(cell, (vx - 0.25, vy - 0.8, vx + 0.25, vy + 0.8), "met2", "met3")
+            wire(cell, "met2", vx, vy, lx, vy, 0.6)
+
+    # top plates on inn, a spine along the middle column and a strap along each row
+    spine_x = corner(2, 0)[0] + size / 2
+    wire(cell, "met4", spine_x, corner(2, 1)[1] + size / 2, spine_x, corner(2, 5)[1] + size / 2, 0.6)
+    for row in range(1, 6):
+        active = [column for column in (1, 2, 3) if kind[column, row] != "dummy"]
+        row_y = corner(0, row)[1] + size / 2
+        wire(cell, "met4", corner(min(active), row)[0] + size / 2, row_y,
+             corner(max(active), row)[0] + size / 2, row_y, 0.8)
+    exit_y = corner(0, 4)[1] - 0.74
+    wire(cell, "met4", inn_riser, exit_y, spine_x, exit_y, 0.8)
+    wire(cell, "met4", inn_riser, head_low, inn_riser, exit_y, 0.8)
+
+    # dummy ring to vss through a tab on its lower left corner
+    ring_x = x_mim - MIM_TAB
+    tab_y = y_mim + 1.0
+    box(cell, "met3", ring_x - 1.0, tab_y - 0.4, ring_x, tab_y + 0.4)
+    strap(cell, ring_x - 0.5, tab_y, "met1", "met3", 0.5, 0.5)
+    wire(cell, "met1", ring_x - 0.5, vss_y[0], ring_x - 0.5, tab_y, 0.5)
+
+    right_end = max(line_x[4] + 0.5, p_right)
+    for y in track.values():
+        wire(cell, "met3", track_left, y, right_end, y, 0.5)
+
+    label(cell, "met1", substrate[0] + 1.0, centre(substrate)[1], "vss")
+    label(cell, "met1", well_tap[0] + 1.0, centre(well_tap)[1], "vdd")
+    label(cell, "met2", unit_x(5), head_low, "inn")
+    for net in ("oa", "out", "range_lo"):
+        label(cell, "met3", track_left + 1.0, track[net], net)
+    return cell
+
+
 DRAW = {
     "ulutia_bias": draw_ulutia_bias,
     "ulutia_input_stage": draw_ulutia_input_stage,
     "ulutia_output_stage": draw_ulutia_output_stage,
+    "ulutia_feedback": draw_ulutia_feedback,
 }
 
 
