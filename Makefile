@@ -3,7 +3,7 @@ PYTHON_EXE ?= $(PYTHON)
 CONFIG := signoff/ulutia.toml
 LEAVES := ulutia_bias ulutia_input_stage ulutia_output_stage ulutia_feedback
 
-.PHONY: all deps layout layout-png sim sizing noise-breakdown noise-schematic crossings mismatch test
+.PHONY: all deps layout layout-png sim wires sizing noise-breakdown noise-schematic crossings mismatch test
 
 all: test
 
@@ -23,18 +23,21 @@ sim: layout
 	signoff sim $(CONFIG) channel --corner tt
 	signoff sim $(CONFIG) ac --corner tt
 
-# design benches, schematic only because they read devices by name
-sizing: deps
+# schematic leaves with their wire estimates, and benches that read devices by name
+wires:
+	$(PYTHON) design/wires/estimates.py
+
+sizing: deps wires
 	$(PYTHON) model/sizing.py
 	signoff sim signoff/design.toml sizing --schematic
 
-noise-breakdown: deps
+noise-breakdown: deps wires
 	signoff sim signoff/design.toml noise_breakdown --schematic --corner tt
 
 # the noise row on the schematic leaves, which signoff run cannot hold once the leaves are drawn
-noise-schematic: deps
+noise-schematic: deps wires
 	mkdir -p build
-	signoff sim $(CONFIG) noise --schematic --corner tt | tee build/noise_schematic.log
+	signoff sim signoff/design.toml noise --schematic --corner tt | tee build/noise_schematic.log
 	grep -q "^row noise, met on the schematic" build/noise_schematic.log
 
 # shortest bench of each block at the corners that the five leave out

@@ -716,6 +716,9 @@ def draw_ulutia_feedback(layout):
     label(cell, "met2", unit_x(5), head_low, "inn")
     for net in ("oa", "out", "range_lo"):
         label(cell, "met3", track_left + 1.0, track[net], net)
+
+    # s2 is no port, but a label keeps its name in an extraction that does not match
+    label(cell, "met3", track_left + 1.0, track["s2"], "s2")
     return cell
 
 
