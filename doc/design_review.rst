@@ -100,7 +100,7 @@ Status is that of the first cut. Every figure below comes from the schematic net
      - minor
      - Crossing runs before the corners count as closed.
      - Crossing runs of ``offset`` and ``loop``.
-     - closed: 64.1° and a 3σ offset of −4.2 mV at fast_lowvdd_hot (doc/corners.md)
+     - closed: 63.5° and a 3σ offset of −2.7 mV to +4.8 mV at fast_lowvdd_hot, extracted leaves (doc/corners.md)
    * - C4
      - A range change with current present does not settle monotonically. High to low dips about 1% FS, low to high first moves the wrong way.
      - minor
@@ -158,17 +158,69 @@ The first cut was read as a designer would read it, from its netlists, the ``cha
      - medium
      - ``ulutia_bias vdd vss ibias vbp``, with a substrate tap on ``vss``. The filter resistor now sits on the substrate with its body on ``vss``.
      - LVS of ``ulutia_bias``, and every extracted run.
-     - schematic changed, layout in progress
+     - closed: ``signoff/ulutia_bias.toml`` passes DRC and LVS with four ports
    * - L4
      - Wire estimates in a drawn leaf fail LVS, and the noise row must also hold on the schematic while a layout key makes every run extracted.
      - medium
      - The leaves' own estimates are removed, and the wires between leaves keep estimates in ``ulutia_amp`` and ``ulutia``. A command bench for the schematic noise was tried, but signoff requires a command to read ``$SIGNOFF_NETLIST``, which is extracted once a leaf is drawn, so ``make noise-schematic`` (``signoff sim`` of ``noise`` with ``--schematic`` at tt) stands in, runs in CI and is listed in ``signoff/pending`` with a ``tool:`` reason.
      - ``noise`` (extracted) and ``make noise-schematic`` at tt.
-     - schematic: 27.9 pA at tt
+     - 28.3 pA on the schematic (``signoff/design.toml``), 28.4 pA extracted, at tt
    * - L5
      - Magic extracts a p+ poly body as ``res_high_po`` with its own length rule, and a width-named variant only at its exact width, so a schematic unit of another name or length fails the device match.
      - minor
      - One unit drawn and extracted before the row.
      - LVS of ``ulutia_feedback`` and ``ulutia_bias``.
-     - Magic reports a 1.41 µm body as ``sky130_fd_pr__res_high_po_1p41`` with l equal to the drawn body length; layout in progress
+     - closed: Magic reports a 1.41 µm body as ``sky130_fd_pr__res_high_po_1p41`` with l equal to the length of the resistor marker, so the schematic units use that name with l = 240.02 µm, and both leaves pass LVS
+
+Review of the changed plan
+--------------------------
+
+The mirror resizing, the 20 pF reference, the bias port, the wire estimates and the verification changes were given, with the specification and nothing else, to one reviewer who had no part in them. It built its own decks from the plan's figures and the kit, including a two-pole macro model for the cases that needed the opamp.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 8 26 17 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - G1
+     - The ``sag`` bench stepped only from 1.8 V to 1.62 V and never brought the rail back. A step over the whole supply range, 1.98 V to 1.62 V, roughly doubles the error (0.07% to 0.09% of full scale in the reviewer's macro model), and on the recovery ``oa`` reaches VDD − 0.15 V.
+     - medium
+     - The ``sag`` bench now falls from 1.98 V to 1.62 V and comes back to 1.98 V at every corner, and its rows take the worse of the two errors 20 µs after each edge. It also prints the peak of ``oa`` on the recovery.
+     - ``sag`` at every corner, extracted leaves.
+     - closed: 0.030% worst (1 MΩ range, slow_hot); ``oa`` peaks at 1.83 V with VDD at 1.98 V and recovers
+   * - G2
+     - The schematic noise figure is produced by ``signoff sim`` and no row of ``signoff run`` judges it.
+     - medium
+     - The row on the schematic cannot be held by ``signoff run`` once the leaves are drawn (a command bench must read the extracted netlist), so it is listed in ``signoff/pending`` with a ``tool:`` reason. The stand-in is signoff's own row verdict from ``signoff sim signoff/design.toml noise --schematic``, which CI requires to read met.
+     - ``make noise-schematic`` in CI.
+     - stand-in in place, row pending with ``tool:``
+   * - G3
+     - With their estimates removed for LVS, the schematic leaves were simulated with no wire load inside them, while the specification asks for estimated wire loads on schematics.
+     - medium
+     - ``design/wires/estimates.py`` writes each drawn leaf's schematic with its estimates into ``design/wires``, and ``signoff/design.toml`` simulates those copies. LVS and the extracted runs use ``design/``.
+     - ``make noise-schematic``, ``make sizing``, and ``signoff sim signoff/design.toml loop --schematic``.
+     - closed: 63.5° at fast_hot and 28.3 pA at tt on the schematic with estimates
+   * - G4
+     - The plan's mirror rule (30 µm² a device, overdrive near 0.2 V, gm3/gm1 at most 0.45, pole near 18 MHz) no longer holds for 3.75/4 units, and the margin at fast_cold was not reported.
+     - minor
+     - The input stage's comments and the README give the new figures: 15 µm² a unit and 30 µm² a side, gm3/gm1 of 0.66, a mirror pole near 28 MHz (``make sizing`` at tt). The margin is reported at every corner.
+     - ``loop`` at every corner.
+     - closed: 65.4° at fast_cold extracted
+   * - G5
+     - A sag in the dark pulls ``oa`` down to about 0.18 V in the reviewer's model, the bottom of the output range, and no bench looked at it.
+     - minor
+     - The ``sag`` bench carries a third channel in the dark and prints its error and the lowest ``oa``.
+     - ``sag`` at every corner.
+     - recorded: ``oa`` falls to 0.06 V at slow_hot and the error 20 µs after each edge is 0.022%
+   * - G6
+     - Figures tied to the 40 pF reference (settling in 1.6 µs, a 16% dip, the 51 pF MIM budget) are out of date.
+     - minor
+     - The README gives the figures of the 20 pF reference.
+     - text
+     - closed
 

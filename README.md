@@ -28,39 +28,59 @@ The amplifier is a two-stage Miller opamp compensated for unity feedback, so eit
             +-------------------------------------------------o out --> 2 pF sampler
 ```
 
-## Results at tt
+## Results
 
-Every figure comes from `signoff run signoff/ulutia.toml` on the schematic netlists, with estimated wire loads and no layout. The bench named is the one that prints it. The worst corner is over tt, slow_cold, slow_hot, fast_cold and fast_hot.
+The leaves `ulutia_bias`, `ulutia_input_stage`, `ulutia_output_stage` and `ulutia_feedback` are drawn, and every row below comes from `signoff run signoff/ulutia.toml` on their capacitance-only extraction. The reference `ulutia_reference` and the wires between the leaves (estimates in `ulutia_amp` and `ulutia`) are still schematic, so signoff reports these runs as schematic. The schematic columns come from `signoff sim signoff/design.toml BENCH --schematic`, which simulates the schematic leaves with their own wire estimates (`design/wires`). The worst corner is over tt, slow_cold, slow_hot, fast_cold and fast_hot.
 
-| Row | Bench | At tt | Worst corner | Limit | Status |
-|---|---|---|---|---|---|
-| phase margin, unity feedback, 2 pF | `loop` | 64.8° | 61.6° (fast_hot) | at least 55° | met |
-| bandwidth, 1 MΩ range | `ac` | 77.8 kHz | 57.2 kHz (slow_hot) | at least 30 kHz (stretch 50 kHz) | met, stretch met |
-| bandwidth, 100 kΩ range | `ac` | 310 kHz | 226 kHz (slow_hot) | at least 150 kHz | met |
-| ratio of the transimpedances at 10 Hz | `ac` | 10.003 | 10.004 (fast_hot) | 9.7 to 10.3 | met |
-| deviation from a straight line, 1 MΩ range, 1.62 V | `linearity` | 0.0003 %FS | 0.0031 %FS (slow_hot) | at most 0.5 %FS | met |
-| input-referred noise, 10 Hz to 30 kHz, 1 MΩ range | `noise` | 27.9 pA | tt only | at most 50 pA (stretch 35 pA) | met, stretch met |
-| output offset, mean ± 3σ of 30 samples | `offset` | −2.74 mV to +2.23 mV | tt only | ±15 mV | met |
-| supply current, dark | `supply` | 73.2 µA | tt only | at most 100 µA | met |
-| pulse transimpedance, 1 MΩ range | `step` | 999.9 kΩ | 1182 kΩ (slow_hot) | 700 kΩ to 1300 kΩ | met |
-| pulse transimpedance, 100 kΩ range | `step` | 99.92 kΩ | 118.2 kΩ (slow_hot) | 70 kΩ to 130 kΩ | met |
-| pulse-train error, both ranges, after power-up | `channel` | 0.078 % | tt only | at most 5 % | met |
-| model against transistors, both ranges | `model` | | | at most 10 % | open: the model is not built |
-| loop margin of the channel, 1 MΩ range | `tia_loop` | 78.9° | 75.5° (fast_hot) | at least 55° | met |
-| loop margin of the channel, 100 kΩ range | `tia_loop` | 69.4° | 64.8° (fast_hot) | at least 55° | met |
-| half-scale against full-scale pulse, 1 MΩ range | `step` | 0.0004 % | 0.0031 % (slow_hot) | at most 1 % | met |
-| half-scale against full-scale pulse, 100 kΩ range | `step` | 0.026 % | 0.026 % (tt) | at most 1 % | met |
-| F2 on-resistance over the swing | `switch` | 0.52 kΩ | 1.52 kΩ (slow_cold) | at most 2 kΩ | met |
-| S1 and S2 on-resistance over the swing | `switch` | 2.17 kΩ | 6.82 kΩ (slow_cold) | at most 10 kΩ | met |
-| off leakage into `s2`, 1 MΩ range | `switch` | 0.004 nA | 0.37 nA (fast_hot) | at most 1 nA | met |
+| Row | Bench | Schematic, tt | Schematic, worst | Extracted, tt | Extracted, worst | Limit |
+|---|---|---|---|---|---|---|
+| phase margin, unity feedback, 2 pF | `loop` | 66.7° | 63.5° (fast_hot) | 66.2° | 63.2° (fast_hot) | at least 55° |
+| bandwidth, 1 MΩ range | `ac` | 77.7 kHz | 57.1 kHz (slow_hot) | 76.3 kHz | 56.2 kHz (slow_hot) | at least 30 kHz (stretch 50 kHz) |
+| bandwidth, 100 kΩ range | `ac` | 310 kHz | 225 kHz (slow_hot) | 309 kHz | 224 kHz (slow_hot) | at least 150 kHz |
+| input-referred noise, 10 Hz to 30 kHz, 1 MΩ range | `noise` | 28.3 pA | tt only | 28.4 pA | tt only | at most 50 pA (stretch 35 pA) |
 
-The last seven rows are the project's own, added to the specification's. Open items (the model, the layout, extraction, the crossings, the 300-sample mismatch run and the datasheet) are listed in `signoff/pending`.
+| Row | Bench | Extracted, tt | Extracted, worst | Limit |
+|---|---|---|---|---|
+| ratio of the transimpedances at 10 Hz | `ac` | 10.003 | 10.004 (fast_hot) | 9.7 to 10.3 |
+| deviation from a straight line, 1 MΩ range, 1.62 V | `linearity` | 0.0003 %FS | 0.0032 %FS (slow_hot) | at most 0.5 %FS |
+| output offset, 3σ about the mean of 30 samples | `offset` | −3.14 mV to +4.38 mV | tt only | ±15 mV |
+| supply current, dark | `supply` | 71.1 µA | tt only | at most 100 µA |
+| pulse transimpedance, 1 MΩ range | `step` | 999.8 kΩ | 1182 kΩ (slow_hot), 835 kΩ (fast_cold) | 700 kΩ to 1300 kΩ |
+| pulse transimpedance, 100 kΩ range | `step` | 99.92 kΩ | 118.2 kΩ (slow_hot), 83.4 kΩ (fast_cold) | 70 kΩ to 130 kΩ |
+| pulse-train error, both ranges, after power-up | `channel` | 0.082 % | tt only | at most 5 % |
+| model against transistors, both ranges | `model` | | | at most 10 %, open: the model is not built |
+| loop margin of the channel, 1 MΩ range | `tia_loop` | 78.9° | 75.5° (fast_hot) | at least 55° |
+| loop margin of the channel, 100 kΩ range | `tia_loop` | 69.4° | 64.8° (fast_hot) | at least 55° |
+| half-scale against full-scale pulse, 1 MΩ range | `step` | 0.0004 % | 0.0032 % (slow_hot) | at most 1 % |
+| half-scale against full-scale pulse, 100 kΩ range | `step` | 0.026 % | 0.026 % (tt) | at most 1 % |
+| F2 on-resistance over the swing | `switch` | 0.52 kΩ | 1.52 kΩ (slow_cold) | at most 2 kΩ |
+| S1 and S2 on-resistance over the swing | `switch` | 2.17 kΩ | 6.82 kΩ (slow_cold) | at most 10 kΩ |
+| off leakage into `s2`, 1 MΩ range | `switch` | 0.004 nA | 0.46 nA (fast_hot) | at most 1 nA |
+| error 20 µs after a sag from 1.98 V to 1.62 V and after its recovery, 1 MΩ range | `sag` | 0.0074 % | 0.030 % (slow_hot) | at most 0.1 % |
+| the same, 100 kΩ range | `sag` | 0.0080 % | 0.028 % (fast_cold) | at most 0.1 % |
+
+Every row is met. The last nine rows are the project's own, added to the specification's. The noise row on the schematic is judged by `make noise-schematic` rather than by `signoff run`, for the reason given in `signoff/pending`. Open items (the model, its rows and its planted fault, and the datasheet) are listed in `signoff/pending`. The corners that the five leave out and the 300-sample mismatch run are recorded in `doc/corners.md`.
+
+## Layout
+
+`layout/ulutia_layout.py` draws the four leaves as shapes on the kit's layers with klayout.db, one GDS a leaf under `build/gds`, wired by straight segments placed by coordinates. Each leaf ties its own wells and substrate and labels its ports on metal. Each has a configuration of kind analog, `signoff/LEAF.toml`, that runs Magic's full DRC rules, the kit's KLayout deck, netgen LVS, a capacitance-only extraction and one row on the leaf alone at tt, slow_hot and fast_cold. All four end SIGNOFF PASS.
+
+| Leaf | Matching | Area | Extracted wiring | Leaf row, worst of three corners |
+|---|---|---|---|---|
+| `ulutia_bias` | one diode unit, one straight 240 µm resistor unit on the substrate, its MIM | 9267 µm² | 139 fF | diode VSG at 5 µA, 1.231 V (0.95 V to 1.3 V) |
+| `ulutia_input_stage` | pair as a two-row common centroid (ABBA over BAAB) of 4-finger units with end dummies, in one n-well with the tail; mirror interdigitated with dummies | 2691 µm² | 450 fF | gm1, 84.3 µS (75 µS to 125 µS) |
+| `ulutia_output_stage` | ten load units in one row with end dummies, the second stage beside them, Cc as two MIM units with their bottom plates on `oa` | 3147 µm² | 311 fF | stage current, 49.84 µA (47.5 µA to 52.5 µA) |
+| `ulutia_feedback` | 20 resistor units in one row with R2 at the centre and a dummy at each end; 13 MIM units in a common centroid with a Cf1 unit at the centre and a ring of dummies, top plates on `inn` | 35726 µm² | 373 fF | ratio error of the two ranges, 0.040 % (at most 0.2 %) |
+
+Magic extracts a 1.41 µm p+ poly body as `sky130_fd_pr__res_high_po_1p41` with l equal to the length of the resistor marker, so the schematic units carry that name. Pictures of the four leaves are in `doc/layout_*.png`, drawn from the GDS by `doc/plot_layout.py`.
+
+Three planted faults are patches to the layout script that `signoff` applies to a copy and builds with `make layout`. With the vias from Cf2's bottom-plate lines to `s2` left out, the low range's loop margin falls to 37.5° (`tia_loop`, fast_hot). With the switches drawn as standard-threshold devices, F2 reads 886 kΩ in mid-swing (`switch`, slow_cold). With the top link of the two R2 units drawn one unit to the left, the ratio of the ranges reads 1.82 (`ac`, slow_cold). All three are caught.
 
 ## Verification
 
-Each bench is a plain ngspice deck that loads the channel as it is used: a 20 pF photodiode with a forward-clamping junction and 1 GΩ of shunt, a 2 pF sampling capacitor behind 200 Ω, a supply through 5 Ω and 2 nH, the 5 µA reference with 100 MΩ, and the range pin driven through 1 kΩ with 2 ns edges. After the `loop` bench, `model/sizing.py --post` prints the Miller-compensation prediction (GBW, p2, the right-half-plane zero, the mirror doublet and the margin) beside the measured margin, and after the `noise` bench `model/noise_report.py` prints the contribution of each block and each device. At tt the feedback resistors give 21.7 pA, the NMOS mirror 11.7 pA, the reference divider 10.9 pA and the input pair 7.3 pA of the 27.9 pA total (`noise`, tt, schematic).
+Each bench is a plain ngspice deck that loads the channel as it is used: a 20 pF photodiode with a forward-clamping junction and 1 GΩ of shunt, a 2 pF sampling capacitor behind 200 Ω, a supply through 5 Ω and 2 nH, the 5 µA reference with 100 MΩ, and the range pin driven through 1 kΩ with 2 ns edges. The loop benches (`loop`, `tia_loop`) use one copy of Tian's return-ratio formula, `benches/tian.inc`, which `tests/test_tian.py` checks against a two-pole loop with a known margin. No bench of `signoff/ulutia.toml` reads a device or a capacitor by name, because extracted devices are renumbered.
 
-Two planted faults are patches that `signoff` applies to a copy of the project. With Cf2 left unconnected the low range's loop margin falls to 37.5° (`tia_loop`, fast_hot), and with standard-threshold range switches F2 reads 886 kΩ in mid-swing (`switch`, slow_cold). Both are caught.
+Two make targets read devices by name and run on the schematic only (`signoff/design.toml`). `make sizing` prints the Miller-compensation prediction of `model/sizing.py` (GBW, p2, the right-half-plane zero, the mirror doublet and the margin) beside the measured margin at every corner, and at tt it predicts 68.0° against 66.7° from the bench. `make noise-breakdown` prints the contribution of each block and each device. At tt the feedback resistors give 21.7 pA, the NMOS mirror 12.6 pA, the reference divider 11.1 pA and the input pair 7.3 pA of the 28.3 pA total (schematic with wire estimates).
 
 ## Reference filter
 
@@ -81,18 +101,25 @@ These figures were taken with the first cut's 2.5/6 mirror. 10 pF gains little o
 
 | Command | What it does |
 |---|---|
+| `make layout` | the four GDS files under `build/gds` |
+| `make test` | the GDS, the pytest tests, the schematic noise row, each leaf's configuration, then `signoff run signoff/ulutia.toml` over every corner |
 | `make sim` | the whole channel at tt: the `channel` and `ac` benches, with their figures |
-| `make test` | the measurement tests (pytest), then `signoff run signoff/ulutia.toml` over every corner |
+| `make sizing`, `make noise-breakdown` | the sizing comparison at every corner and the noise of each device at tt, on the schematic |
+| `make noise-schematic` | the noise row on the schematic leaves with their wire estimates, which CI requires to be met |
+| `make crossings`, `make mismatch` | the runs recorded in `doc/corners.md` |
+| `make layout-png` | the pictures `doc/layout_*.png` from the GDS |
 
-Both install the Python packages that the project imports (`requirements.txt`). CI runs `.ci/run`, which installs what it uses and calls `make test`. On a clean clone with 8 cores the whole `.ci/run` took 30 s, of which `make test` took 26 s. The project needs ngspice and the SKY130 PDK under `$PDK_ROOT`, and the sign-off tool `signoff`, which runs every bench at the five corners and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is on the pending list, `signoff/pending`, which CI prints.
+The targets install the Python packages that the project imports (`requirements.txt`, which includes the klayout module). The layout script runs with `$PYTHON_EXE` where it is set, and with the project's Python otherwise. CI runs `.ci/run`, which installs what it uses and calls `make test`. The project needs ngspice, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, and the sign-off tool `signoff`, which runs every bench at the five corners and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is on the pending list, `signoff/pending`, which CI prints.
 
 ## Files
 
 | Folder | Content |
 |---|---|
 | `design/` | one hand-written SPICE subcircuit for each block, and the levels `ulutia_amp` and `ulutia` |
-| `benches/` | ngspice testbenches, one for each group of rows, and the shared fixture (supply, reference current, photodiode, sampler) |
-| `model/` | sizing code, the measurement module and the noise breakdown |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest tests of the measurement module and their inputs |
-| `doc/` | the design review and the design failures |
+| `design/wires/` | the drawn leaves with their wire estimates, written by `estimates.py` for the schematic runs |
+| `layout/` | the layout script |
+| `benches/` | ngspice testbenches, one for each group of rows and one for each drawn leaf, the shared fixture (supply, reference current, photodiode, sampler) and Tian's formula |
+| `model/` | sizing code, the measurement module, the noise breakdown and the mismatch summary |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `tests/` | pytest tests, their inputs and the planted faults |
+| `doc/` | the design review, the design failures, the corner and mismatch records, and the layout pictures with their script |

@@ -33,3 +33,15 @@ At fast_hot the `sag` rows then read 0.132% (1 MΩ) and 0.151% (100 kΩ). A long
 1. Reference filter from 40 pF to 20 pF. This fixed slow_hot and left fast_hot unchanged, as expected for a DC shift.
 2. Every PMOS mirror unit (bias, tail and load) at 32/4 instead of 16/2, to raise its output resistance. The shift did not move (0.1317% against 0.1318%), so the mirrors' channel-length modulation is not the cause. The remaining suspect was the pair's small source-drain voltage at fast_hot, where the body effect moves the common source by about 30 mV for the supply step. The design keeps 16/2.
 3. NMOS mirror units of 3.75/4 instead of 2.5/6, the same 15 µm² a unit. The diode at fast_hot fell from 0.617 V to 0.526 V, so the diode-side pair device keeps 0.24 V rather than 0.15 V at 1.62 V, and the supply step moves the offset by 0.11 mV instead of 1.2 mV. The `sag` rows read 0.0058% and 0.011% at fast_hot and 0.048% at slow_hot, their worst corner (`signoff run`, bias and input stage extracted). The phase margin rose from 61.6° to 62.6° at fast_hot because the mirror pole moved from 18 MHz to 28 MHz, and the noise rose from 27.9 pA to 28.4 pA because gm3/gm1 is now 0.66.
+
+## Miller capacitor beyond the kit's MIM device
+
+Cc was one 42.3 × 42.3 µm MIM. Neither DRC deck limits the size, but the kit's MIM device in Magic stops at 30 µm a side, so the drawn capacitor could not be the schematic's device. Cc is now two 29.86 µm units, 3.606 pF against 3.607 pF at tt (kit model). The extraction adds 156 fF from `oa` to `out1` on top of that, most of it from the units' own edges, so the extracted Cc is about 4% larger than the schematic's. The margin on the extracted leaves is 63.2° at fast_hot against 63.5° on the schematic.
+
+## Feedback coupling raised Cf by 4%
+
+The first drawing of the feedback network covered each MIM unit with met4 and ran the `oa` and `s2` lines side by side. Magic extracted 179 fF from `inn` to `s2`, 112 fF from `inn` to `oa` and 71 fF from `oa` to `s2`, which raised the effective Cf by about 4%. Each top plate is now reached through one narrow met4 band, every column gap carries the bottom-plate line of one net only, and the static `range_hi` track lies between the `oa` and `s2` tracks. The coupling is now 38.5 fF, 22.1 fF and 23.6 fF (`signoff extract` of `ulutia_feedback`).
+
+## Implant spacing and latch-up taps
+
+Dummies placed 0.3 µm from the active devices failed the implant spacing rule, because each device carries its own implant only 0.125 µm around its diffusion. Each row now gets one implant box over the whole row. Magic's latch-up rules (diffusion within 15 µm of a tap of the other type) failed in the input and output stages with one tap row, so both have a tap row above and below their devices.
