@@ -11,7 +11,7 @@ The first cut changed the plan in these points, which the third review covered:
 * The gm, Cc and margin budget is the one the sizing code gives for the measured operating point (gm1 92 µS, gm2 570 µS, Cc 3.6 pF).
 * The verification adds the ``tia_loop``, ``switch`` and half-scale rows.
 
-Status is that of the first cut. Every figure below comes from the schematic netlists with estimated wire loads at the corner named, and nothing has been extracted yet.
+The status of R1 to C6 is that of the first cut, from the schematic netlists with estimated wire loads at the corner named, except C3, which the crossing runs on the extracted leaves closed.
 
 .. list-table::
    :header-rows: 1
