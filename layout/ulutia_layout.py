@@ -441,9 +441,6 @@ def draw_ulutia_output_stage(layout):
     row_y = 1.5
     bus_y = 9.5
 
-    def middle(rect):
-        return ((rect[0] + rect[2]) / 2, (rect[1] + rect[3]) / 2)
-
     def tie(device, bottom, top):
         # gate, source and drain of a dummy joined to the taps above and below
         bar = device["gate"]
@@ -452,7 +449,7 @@ def draw_ulutia_output_stage(layout):
         box(cell, "met1", device["strips"][0][0], bar[1], device["strips"][-1][2], bar[3])
 
     def to_bus(strip):
-        x = middle(strip)[0]
+        x = centre(strip)[0]
         via(cell, (x - 0.2, bus_y - 0.4, x + 0.2, bus_y + 0.4), "met1", "met2")
 
     # load, ten units as ten fingers with a dummy at each end, in one n-well
@@ -484,7 +481,7 @@ def draw_ulutia_output_stage(layout):
                 to_bus(strip)
             else:
                 box(cell, "met1", strip[0], rail[3] - 0.1, strip[2], strip[1] + 0.1)
-    wire(cell, "met2", middle(load["strips"][1])[0], bus_y, middle(stage["strips"][1])[0], bus_y, 0.6)
+    wire(cell, "met2", centre(load["strips"][1])[0], bus_y, centre(stage["strips"][1])[0], bus_y, 0.6)
 
     # miller capacitor, two units on one met3 plate
     left_plate, left_top = mim(cell, 1.0, 20.0, 29.86, 29.86)
@@ -497,15 +494,15 @@ def draw_ulutia_output_stage(layout):
     box(cell, "met3", 30.9, bus_y - 0.4, 31.7, left_plate[1] + 0.1)
 
     # out1, the high-impedance node, straight up from the gate bar to the top plate
-    gate_x = middle(stage["gate"])[0]
+    gate_x = centre(stage["gate"])[0]
     via(cell, (gate_x - 0.4, stage["gate"][1], gate_x + 0.4, stage["gate"][1] + 0.8), "met1", "met4")
     box(cell, "met4", gate_x - 0.4, stage["gate"][1], gate_x + 0.4, right_top[1] + 0.5)
 
-    label(cell, "met1", *middle(well_tap), "vdd")
-    label(cell, "met1", *middle(substrate), "vss")
-    label(cell, "met1", *middle(load["gate"]), "vbp")
-    label(cell, "met1", stage["gate"][0] + 0.3, middle(stage["gate"])[1], "out1")
-    label(cell, "met2", middle(load["strips"][1])[0], bus_y, "oa")
+    label(cell, "met1", *centre(well_tap), "vdd")
+    label(cell, "met1", *centre(substrate), "vss")
+    label(cell, "met1", *centre(load["gate"]), "vbp")
+    label(cell, "met1", stage["gate"][0] + 0.3, centre(stage["gate"])[1], "out1")
+    label(cell, "met2", centre(load["strips"][1])[0], bus_y, "oa")
     return cell
 
 
