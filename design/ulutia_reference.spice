@@ -14,8 +14,8 @@ xr9 t7 vss vss sky130_fd_pr__res_high_po w=1.41 l=107.35
 
 * decoupling, 2 x 10 pF: the 39 kohm thevenin source corners near 200 kHz, above the noise band.
 * vref follows a sagging rail within 0.8 us, so the photodiode's charging current through the
-* feedback resistor dies out well before the 20 us at which the sag row is read. 40 pF halves the
-* dip but misses that row at slow_hot
+* feedback resistor dies out well before the 20 us at which the sag row is read. 40 pF gives a
+* smaller dip but misses that row at slow_hot
 xc1 vref vss sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
 xc2 vref vss sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
 

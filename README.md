@@ -86,7 +86,7 @@ Two make targets read devices by name and run on the schematic only (`signoff/de
 
 `vref` is 2/9 of VDD from nine 25 kΩ units, filtered by a MIM capacitor. The capacitor decides how the channel rides a rail sag. While `vref` moves, it drags `pd` and the photodiode's 20 pF with it, and that charging current flows through the feedback resistor, so `out − vref` dips by about R·Cpd·dvref/dt. A slow `vref` gives a small dip that lasts, and a fast one a large dip that is over soon. The sampler reads the channel some microseconds after each LED edge, and a long tail on the error corrupts more samples than a short spike, so the filter is made fast. With 20 pF the Thevenin corner is near 200 kHz, still above the 30 kHz noise band.
 
-The `sag` bench drops VDD from 1.8 V to 1.62 V in 1 µs at full scale (schematic leaves, high range unless stated).
+The filter was chosen with the first form of the `sag` bench, which dropped VDD from 1.8 V to 1.62 V in 1 µs at full scale, on the schematic leaves, in the high range.
 
 | Reference capacitor | Dip at tt | Error 20 µs after, tt | Error 20 µs after, slow_hot | Noise at tt |
 |---|---|---|---|---|
@@ -95,7 +95,7 @@ The `sag` bench drops VDD from 1.8 V to 1.62 V in 1 µs at full scale (schematic
 | 40 pF (first cut) | 16.3% FS | 0.019% FS | 0.127% FS | 27.87 pA |
 | 80 pF | 11.8% FS | 0.140% FS | 0.601% FS | 27.64 pA |
 
-These figures were taken with the first cut's 2.5/6 mirror. 10 pF gains little over 20 pF at slow_hot and makes the dip larger, while 40 pF misses the 0.1% row at slow_hot. The power-up settling is 14.7 µs with 20 pF against 24.8 µs with 80 pF (`channel`, tt).
+These figures were taken with the first cut's 2.5/6 mirror. The bench now steps the rail over the whole supply range and back, and reads 0.030% at worst with 20 pF on the extracted leaves. 10 pF gains little over 20 pF at slow_hot and makes the dip larger, while 40 pF misses the 0.1% row at slow_hot. The power-up settling is 14.7 µs with 20 pF against 24.8 µs with 80 pF (`channel`, tt).
 
 ## Commands
 
