@@ -452,27 +452,25 @@ def draw_ulutia_output_stage(layout):
         x = centre(strip)[0]
         via(cell, (x - 0.2, bus_y - 0.4, x + 0.2, bus_y + 0.4), "met1", "met2")
 
-    # load, ten units as ten fingers with a dummy at each end, in one n-well
-    # taps above and below keep every diffusion within the 15 um latch-up distance
-    well_tap = tap(cell, 0.5, 0.0, 30.3, 0.5, "n")
-    upper_well_tap = tap(cell, 0.5, 18.8, 30.3, 19.3, "n")
-    load = mos(cell, 3.88, row_y, 16, 2, 10, "pfet_01v8")
-    for x in (1.0, load["diff"][2] + 0.3):
-        dummy = mos(cell, x, row_y, 16, 2, 1, "pfet_01v8")
-        tie(dummy, well_tap, upper_well_tap)
+    def device_row(left, right, x, w, fingers, flavour, kind, implant):
+        # taps above and below keep every diffusion within the 15 um latch-up distance
+        lower = tap(cell, left, 0.0, right, 0.5, kind)
+        upper = tap(cell, left, 18.8, right, 19.3, kind)
+        device = mos(cell, x, row_y, w, 2, fingers, flavour)
+        for dummy_x in (x - 2.88, device["diff"][2] + 0.3):
+            dummy = mos(cell, dummy_x, row_y, w, 2, 1, flavour)
+            tie(dummy, lower, upper)
 
-    # one implant over the row, so the 0.3 um gaps to the dummies leave no slot under the implant spacing
-    box(cell, "psdm", 0.875, row_y - 0.125, dummy["diff"][2] + 0.125, row_y + 16.125)
+        # one implant over the row, so the 0.3 um gaps to the dummies leave no slot under the implant spacing
+        box(cell, implant, x - 3.005, row_y - 0.125, dummy["diff"][2] + 0.125, row_y + w + 0.125)
+        return device, lower
+
+    # load, ten units as ten fingers with a dummy at each end, in one n-well
+    load, well_tap = device_row(0.5, 30.3, 3.88, 16, 10, "pfet_01v8", "n", "psdm")
     box(cell, "nwell", 0.3, -0.3, 30.7, 19.6)
 
     # second stage, two 15/2 fingers with dummies, on the substrate
-    substrate = tap(cell, 31.5, 0.0, 43.0, 0.5, "p")
-    upper_substrate = tap(cell, 31.5, 18.8, 43.0, 19.3, "p")
-    stage = mos(cell, 34.88, row_y, 15, 2, 2, "nfet_01v8_lvt")
-    for x in (32.0, stage["diff"][2] + 0.3):
-        dummy = mos(cell, x, row_y, 15, 2, 1, "nfet_01v8_lvt")
-        tie(dummy, substrate, upper_substrate)
-    box(cell, "nsdm", 31.875, row_y - 0.125, dummy["diff"][2] + 0.125, row_y + 15.125)
+    stage, substrate = device_row(31.5, 43.0, 34.88, 15, 2, "nfet_01v8_lvt", "p", "nsdm")
 
     # sources down to the taps, drains to the oa bus
     for device, rail in ((load, well_tap), (stage, substrate)):
