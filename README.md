@@ -109,7 +109,7 @@ These figures were taken with the first cut's 2.5/6 mirror. The bench now steps 
 | `make crossings`, `make mismatch` | the runs recorded in `doc/corners.md` |
 | `make layout-png` | the pictures `doc/layout_*.png` from the GDS |
 
-The targets install the Python packages that the project imports (`requirements.txt`, which includes the klayout module). The layout script runs with `$PYTHON_EXE` where it is set, and with the project's Python otherwise. CI runs `.ci/run`, which installs what it uses and calls `make test`. On a clean clone with 8 cores and an empty HOME the whole `.ci/run` took 54 s, of which `make test` took 51 s. The project needs ngspice, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, and the sign-off tool `signoff`, which runs every bench at the five corners and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is on the pending list, `signoff/pending`, which CI prints.
+The targets install the Python packages that the project imports (`requirements.txt`, which includes the klayout module). The layout script runs with `$PYTHON_EXE` where it is set, and with the project's Python otherwise. CI runs `.ci/run`, which installs what it uses and calls `make test`. On a clean clone with 8 cores and an empty HOME the whole `.ci/run` took 61 s, of which `make test` took 58 s. The project needs ngspice, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, and the sign-off tool `signoff`, which runs every bench at the five corners and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is on the pending list, `signoff/pending`, which CI prints.
 
 ## Files
 
