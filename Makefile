@@ -3,7 +3,7 @@ PYTHON_EXE ?= $(PYTHON)
 CONFIG := signoff/ulutia.toml
 LEAVES := ulutia_bias ulutia_input_stage ulutia_output_stage ulutia_feedback
 
-.PHONY: all deps layout layout-png sim wires sizing noise-breakdown noise-schematic crossings mismatch test
+.PHONY: all deps layout layout-png model records sim wires sizing noise-breakdown noise-schematic crossings mismatch test
 
 all: test
 
@@ -17,6 +17,17 @@ layout: deps
 # pictures of the drawn leaves for the datasheet
 layout-png: layout
 	$(PYTHON_EXE) doc/plot_layout.py
+
+# the channel model; the model bench compiles its own copy in each run folder
+model: build/model/ulutia_tia.osdi
+
+build/model/ulutia_tia.osdi: model/ulutia_tia.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+# pulse train, linearity and the short train against the transistors, into doc/records.md
+records: deps layout model
+	$(PYTHON) model/records.py
 
 # whole channel at tt
 sim: layout
@@ -59,7 +70,7 @@ mismatch: deps
 	$(PYTHON) model/mismatch_summary.py build/signoff/ulutia.sim.ac/spec/ac zt_ratio --samples 300
 
 # pytest, then every check of the configuration; signoff exits non-zero on FAIL or ERROR
-test: layout
+test: layout model
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) noise-schematic
 	for leaf in $(LEAVES); do signoff run signoff/$$leaf.toml || exit 1; done

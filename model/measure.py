@@ -9,7 +9,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 __all__ = ["MeasureError", "Plot", "read_raw", "read_figures", "crossing",
-           "bandwidth_3db", "loop_margin", "fit_poles", "worst"]
+           "bandwidth_3db", "loop_margin", "fit_poles", "fit_admittance", "worst"]
 
 DB3 = 3.0103  # 20*log10(sqrt(2))
 
@@ -321,3 +321,33 @@ def worst(values, key=abs) -> tuple[int, float]:
         raise MeasureError("worst: a key is NaN")
     i = max(range(len(keys)), key=keys.__getitem__)
     return i, values[i]
+
+
+def fit_admittance(freq, y, fmax, tolerance=0.03) -> tuple[float, float]:
+    """(G, C) of y = G + j 2 pi f C over freq <= fmax.
+
+    G is the real part at the lowest frequency and C the least-squares fit of
+    the imaginary part. The fit must hold within tolerance of |y| at every
+    point up to fmax, or MeasureError is raised.
+    """
+    f = _real("fit_admittance frequency", freq)
+    y = np.asarray(y, complex).ravel()
+    if len(y) != len(f):
+        raise MeasureError(f"fit_admittance: {len(f)} frequencies, {len(y)} admittance points")
+    if not np.all(np.isfinite(y)):
+        raise MeasureError("fit_admittance: admittance holds NaN or inf")
+    if np.any(f <= 0) or np.any(np.diff(f) <= 0):
+        raise MeasureError("fit_admittance: frequency must be > 0 and strictly increasing")
+    band = f <= fmax
+    if band.sum() < 5:
+        raise MeasureError(f"fit_admittance: {band.sum()} points up to {fmax:g} Hz, need >= 5")
+    f, y = f[band], y[band]
+    w = 2 * np.pi * f
+    g = float(y[0].real)
+    c = float(np.sum(w * y.imag) / np.sum(w * w))
+    misfit = np.abs(y - (g + 1j * w * c)) / np.abs(y)
+    if np.max(misfit) > tolerance:
+        k = int(np.argmax(misfit))
+        raise MeasureError(f"fit_admittance: G + jwC misses by {100 * misfit[k]:.1f}% at "
+                           f"{f[k]:g} Hz (tolerance {100 * tolerance:g}%)")
+    return g, c

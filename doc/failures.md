@@ -45,3 +45,7 @@ The first drawing of the feedback network covered each MIM unit with met4 and ra
 ## Implant spacing and latch-up taps
 
 Dummies placed 0.3 µm from the active devices failed the implant spacing rule, because each device carries its own implant only 0.125 µm around its diffusion. Each row now gets one implant box over the whole row. Magic's latch-up rules (diffusion within 15 µm of a tap of the other type) failed in the input and output stages with one tap row, so both have a tap row above and below their devices.
+
+## Model's 100 kΩ transimpedance read 0.3% high
+
+The first model bench took R2 from the feedback network's admittance with `oa` at half scale, 0.45 V above `inn`, and placed the whole of it between `pd` and `s2`. The model's 100 kΩ transimpedance at 10 Hz came out 100.27 kΩ against 99.95 kΩ on the transistors (`model` bench, tt, extracted leaves), and the short pulse train of `make records` differed by 0.2 %FS in that range. Two effects added up. The admittance of the low range holds F2 in series with R2, while the output is sensed at `s2` and F2 carries no part of the gain, and the p+ poly resistance moves with its voltage to the body. The network is now measured at the dark operating point, where the channel's AC response is taken, and F2's on-resistance, measured at the same point, is taken off R2. The transimpedances now agree within 0.03% in both ranges.
