@@ -48,4 +48,4 @@ Dummies placed 0.3 µm from the active devices failed the implant spacing rule, 
 
 ## Model's 100 kΩ transimpedance read 0.3% high
 
-The first model bench took R2 from the feedback network's admittance with `oa` at half scale, 0.45 V above `inn`, and placed the whole of it between `pd` and `s2`. The model's 100 kΩ transimpedance at 10 Hz came out 100.27 kΩ against 99.95 kΩ on the transistors (`model` bench, tt, extracted leaves), and the short pulse train of `make records` differed by 0.2 %FS in that range. Two effects added up. The admittance of the low range holds F2 in series with R2, while the output is sensed at `s2` and F2 carries no part of the gain, and the p+ poly resistance moves with its voltage to the body. The network is now measured at the dark operating point, where the channel's AC response is taken, and F2's on-resistance, measured at the same point, is taken off R2. The transimpedances now agree within 0.03% in both ranges.
+The first model bench took R2 from the feedback network's admittance with `oa` at half scale, 0.45 V above `inn`, and placed the whole of it between `pd` and `s2`. The model's 100 kΩ transimpedance at 10 Hz came out 100.27 kΩ against 99.95 kΩ on the transistors (`model` bench, tt, extracted leaves), and the short pulse train of `make records` differed by 0.2 %FS in that range. Two effects added up. The admittance of the low range holds F2 in series with R2, while the output is sensed at `s2` and F2 carries no part of the gain. And the series resistance of the R2 branch measured at half scale is higher than at the dark point (111.48 kΩ against 111.19 kΩ, F2 included), where the `ac` bench takes the channel's response. The network is now measured at the dark operating point, and F2's on-resistance, measured at the same point, is taken off R2. The transimpedances now agree within 0.03% in both ranges.
