@@ -1,9 +1,13 @@
+SHELL := bash
+.SHELLFLAGS := -o pipefail -c
 PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 CONFIG := signoff/ulutia.toml
 LEAVES := ulutia_bias ulutia_input_stage ulutia_output_stage ulutia_feedback
+# extra flags of signoff sim, such as -j 1 on a shared machine
+SIM_FLAGS ?=
 
-.PHONY: all deps layout layout-png model records sim wires sizing noise-breakdown noise-schematic crossings mismatch test
+.PHONY: all deps layout layout-png model records sim wires sizing noise-breakdown noise-schematic crossings mismatch mismatch-offset datasheet test
 
 all: test
 
@@ -62,12 +66,25 @@ crossings: deps
 	done; done
 
 # 300 fixed-seed mismatch samples at tt
-mismatch: deps
-	mkdir -p build/mismatch
-	signoff sim $(CONFIG) offset --corner tt --samples 300 | tee build/mismatch/offset.log
-	signoff sim $(CONFIG) ac --corner tt --samples 300 | tee build/mismatch/ac.log
-	$(PYTHON) model/mismatch_summary.py build/signoff/ulutia.sim.offset/spec/offset offset_mv --samples 300
+mismatch: mismatch-offset
+	signoff sim $(SIM_FLAGS) $(CONFIG) ac --corner tt --samples 300 | tee build/mismatch/ac.log
 	$(PYTHON) model/mismatch_summary.py build/signoff/ulutia.sim.ac/spec/ac zt_ratio --samples 300
+
+mismatch-offset: deps
+	mkdir -p build/mismatch
+	signoff sim $(SIM_FLAGS) $(CONFIG) offset --corner tt --samples 300 | tee build/mismatch/offset.log
+	$(PYTHON) model/mismatch_summary.py build/signoff/ulutia.sim.offset/spec/offset offset_mv --samples 300
+
+# datasheet curves. signoff sim empties a bench's run folders first, so ds_zt takes its five corners in one call
+DATASHEET := signoff/datasheet.toml
+DATASHEET_TT := ds_loop ds_tia_loop ds_noise ds_pulse ds_sag ds_psr ds_settle
+
+datasheet: layout mismatch-offset
+	signoff sim $(SIM_FLAGS) $(DATASHEET) ds_zt --corner tt,slow_cold,slow_hot,fast_cold,fast_hot
+	for bench in $(DATASHEET_TT); do signoff sim $(SIM_FLAGS) $(DATASHEET) $$bench --corner tt || exit 1; done
+	signoff sim $(SIM_FLAGS) $(DATASHEET) ds_linearity --corner tt --at vdd=1.62
+	$(PYTHON) doc/plot_datasheet.py
+	$(MAKE) layout-png
 
 # pytest, then every check of the configuration; signoff exits non-zero on FAIL or ERROR
 test: layout model

@@ -13,8 +13,10 @@ vrange_high rsrc_high vss 0
 rrange_high rsrc_high range_high 1k
 iin_high pd_high vss dc 0.9u
 
-* high range in the dark
-xdark vdd vss ibias pd_dark out_dark vref_dark range_dark ulutia
+* high range in the dark, own bias reference
+iref_dark ibias_dark vss 5u
+rref_dark ibias_dark vss 100meg
+xdark vdd vss ibias_dark pd_dark out_dark vref_dark range_dark ulutia
 xpd_dark pd_dark vss bench_photodiode
 xs_dark out_dark vss bench_sampler
 vrange_dark rsrc_dark vss 0

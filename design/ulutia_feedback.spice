@@ -28,17 +28,18 @@ xr18 t17 oa vss sky130_fd_pr__res_high_po_1p41 l=240.02
 xr19 s2 t18 vss sky130_fd_pr__res_high_po_1p41 l=240.02
 xr20 t18 inn vss sky130_fd_pr__res_high_po_1p41 l=240.02
 
-* cf1, 5 x 0.5 pF with bottom plates on oa
-* 0.5 pF is the largest unit that divides both capacitors
-* 2.5 pF of mim nets 2.4 pF, because the body capacitance of r1 (0.65 pF, distributed)
-* takes a sixth of itself off the feedback admittance
+* cf1, 4 x 0.5 pF with bottom plates on oa
+* 0.5 pF is the largest unit that divides both capacitors. the body capacitance of r1
+* (0.7 pF, distributed) takes a sixth of itself off the feedback admittance, so 2 pF of
+* mim nets 1.94 pF. a rail sag drags pd through vref, and the dip decays with r1 cf1:
+* with 5 units the error 20 us after a sag was 0.1% at slow_hot
 xcf1 inn oa sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xcf2 inn oa sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xcf3 inn oa sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xcf4 inn oa sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xcf5 inn oa sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
-* cf2, 8 x 0.5 pF, bottom plates on s2
+* cf2, 9 x 0.5 pF, bottom plates on s2, so the low range keeps 6.5 pF
+xcf5 inn s2 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xcf6 inn s2 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xcf7 inn s2 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xcf8 inn s2 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66

@@ -630,14 +630,15 @@ def draw_ulutia_feedback(layout):
         box(cell, "met1", gate_x - 0.16, bar[1], bar[2], bar[3])
         riser(gate_x, centre(bar)[1], gate)
 
-    # mim array, 3 x 5 active units in a ring of dummies, cf1 at the centre
+    # mim array, 3 x 5 active units in a ring of dummies, cf1 on the corners of a square
+    # about the centre unit
     size = 15.66
     column_gap = 1.6
     x_pitch = size + 2 * MIM_TAB + column_gap
     y_pitch = size + 0.28 + 1.2
     x_mim = inn_riser + 2.4 + MIM_TAB
     y_mim = track["s2"] + 0.25 + 1.2 + 0.14 + 0.6
-    cf1 = {(1, 2), (0, 1), (2, 3), (2, 1), (0, 3)}
+    cf1 = {(0, 1), (2, 3), (2, 1), (0, 3)}
     inner_dummies = {(0, 0), (2, 4)}
     kind = {}
     for column in range(5):

@@ -49,3 +49,11 @@ Dummies placed 0.3 µm from the active devices failed the implant spacing rule, 
 ## Model's 100 kΩ transimpedance read 0.3% high
 
 The first model bench took R2 from the feedback network's admittance with `oa` at half scale, 0.45 V above `inn`, and placed the whole of it between `pd` and `s2`. The model's 100 kΩ transimpedance at 10 Hz came out 100.27 kΩ against 99.95 kΩ on the transistors (`model` bench, tt, extracted leaves), and the short pulse train of `make records` differed by 0.2 %FS in that range. Two effects added up. The admittance of the low range holds F2 in series with R2, while the output is sensed at `s2` and F2 carries no part of the gain. And the series resistance of the R2 branch measured at half scale is higher than at the dark point (111.48 kΩ against 111.19 kΩ, F2 included), where the `ac` bench takes the channel's response. The network is now measured at the dark operating point, and F2's on-resistance, measured at the same point, is taken off R2. The transimpedances now agree within 0.03% in both ranges.
+
+## Sag bench fed two channels from one bias reference
+
+The `sag` bench wired its 1 MΩ channel and its dark channel to the one 5 µA reference current on `ibias`, so each ran on about 2.5 µA (`v(ibias)` 0.884 V against 0.833 V with its own 5 µA), and every other bench gives each channel its own. It was found when the datasheet's sag curve, drawn from a channel with its own bias, read 0.0138% at tt against the bench's 0.0074%. With the slower, half-biased amplifier the row read 0.030% at worst, while a correctly biased channel read 0.09997% at slow_hot, a hair under the 0.1% row. The dark channel now has its own reference, as the 100 kΩ channel had.
+
+## Rail-sag error at the row's edge with five Cf1 units
+
+With the bench corrected, the error 20 µs after a sag was 0.1000% at slow_hot in the 1 MΩ range. The sag moves `vref`, `pd` follows it and charges the photodiode's 20 pF through the feedback, and the dip of `out − vref` decays with the closed-loop time constant of the range, about R1·Cf1 (2.9 µs at slow_hot). Cf1 is now four MIM units instead of five and Cf2 nine instead of eight, so the 100 kΩ range keeps its 6.5 pF. The error is now 0.019% at slow_hot and 0.028% at worst (100 kΩ range, fast_cold), the 1 MΩ bandwidth rose from 56.2 kHz to 76.7 kHz at slow_hot, and the channel's loop margin in that range fell from 75.5° to 70.1° at fast_hot (`signoff run signoff/ulutia.toml`, extracted leaves).
