@@ -43,6 +43,11 @@ let zt_high_kohm_10hz = zt_high_10 / 1e3
 let zt_low_kohm_10hz = zt_low_10 / 1e3
 let peaking_high_db = db(zt_high_peak / zt_high_10)
 let peaking_low_db = db(zt_low_peak / zt_low_10)
+
+* the curves for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata zt.txt zt_high zt_low
 print bw_high_khz bw_low_khz zt_ratio zt_high_kohm_10hz zt_low_kohm_10hz peaking_high_db peaking_low_db
 .endc
 .end

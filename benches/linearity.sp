@@ -23,6 +23,11 @@ let deviation = abs(vo - line)
 let nonlinearity_pct = 100 * vecmax(deviation) / span
 let zt_dc_kohm = span / 0.9u / 1e3
 let load_vsd_v = v(vdd)[last] - v(xdut.oa)[last]
-print nonlinearity_pct zt_dc_kohm load_vsd_v
+let vdd_v = v(vdd)[0]
+let error_pct = 100 * (vo - line) / span
+set wr_singlescale
+set wr_vecnames
+wrdata linearity.txt vo error_pct
+print nonlinearity_pct zt_dc_kohm load_vsd_v vdd_v
 .endc
 .end

@@ -31,6 +31,9 @@ meas ac ph_unity find lg_ph when lg_db = 0 fall = 1
 let pm_deg = 180 + ph_unity
 let gbw_mhz = f_unity / 1e6
 let a0_db = lg_db[0]
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt lg_db lg_ph
 print pm_deg gbw_mhz a0_db
 .endc
 .end

@@ -19,5 +19,13 @@ set filetype=ascii
 write noise_totals.raw
 let in_rms_pa = 1e12 * inoise_total
 print in_rms_pa
+
+* the density over a wider sweep, for the datasheet
+noise v(out) iin dec 20 1 10meg
+setplot noise3
+let density_fa = 1e15 * inoise_spectrum
+set wr_singlescale
+set wr_vecnames
+wrdata noise.txt density_fa
 .endc
 .end

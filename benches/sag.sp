@@ -41,6 +41,7 @@ tran 5n 85u 0 20n
 let vo_high = v(out_high) - v(vref_high)
 let vo_low = v(out_low) - v(vref_low)
 let vo_dark = v(out_dark) - v(vref_dark)
+let rail = v(vdd)
 
 * error against the level before the sag, 20 us after each edge, in % of full scale (0.9 V)
 meas tran before_high avg vo_high from = 16u to = 20u
@@ -66,6 +67,9 @@ meas tran vdd_at_peak find v(vdd) when v(xhigh.oa) = oa_high_max
 meas tran oa_dark_min min v(xdark.oa) from = 20u to = 81u
 let dip_high_pct = 100 * peak_high / 0.9
 let dip_low_pct = 100 * peak_low / 0.9
+set wr_singlescale
+set wr_vecnames
+wrdata sag.txt rail vo_high vo_low
 print error_high_pct error_low_pct error_dark_pct dip_high_pct dip_low_pct oa_high_max oa_dark_min
 .endc
 .end

@@ -60,6 +60,9 @@ let pm_high_deg = 180 + ph_high
 let pm_low_deg = 180 + ph_low
 let crossing_high_khz = f_high / 1e3
 let crossing_low_khz = f_low / 1e3
+set wr_singlescale
+set wr_vecnames
+wrdata tia_loop.txt lg_high_db lg_high_ph lg_low_db lg_low_ph
 print pm_high_deg pm_low_deg crossing_high_khz crossing_low_khz
 .endc
 .end

@@ -192,7 +192,7 @@ The mirror resizing, the 20 pF reference, the bias port, the wire estimates and 
      - medium
      - The ``sag`` bench now falls from 1.98 V to 1.62 V and comes back to 1.98 V at every corner, and its rows take the worse of the two errors 20 µs after each edge. It also prints the peak of ``oa`` on the recovery.
      - ``sag`` at every corner, extracted leaves.
-     - closed: 0.030% worst (1 MΩ range, slow_hot); ``oa`` peaks at 1.83 V with VDD at 1.98 V and recovers
+     - closed: 0.019% worst (1 MΩ range, slow_hot), with four Cf1 units and each channel on its own bias (the 0.030% first given here came from a bench that fed two channels from one bias reference, see below); ``oa`` peaks at 1.88 V with VDD at 1.98 V and recovers
    * - G2
      - The schematic noise figure is produced by ``signoff sim`` and no row of ``signoff run`` judges it.
      - medium
@@ -216,11 +216,47 @@ The mirror resizing, the 20 pF reference, the bias port, the wire estimates and 
      - minor
      - The ``sag`` bench carries a third channel in the dark and prints its error and the lowest ``oa``.
      - ``sag`` at every corner.
-     - recorded: ``oa`` falls to 0.06 V at slow_hot and the error 20 µs after each edge is 0.022%
+     - recorded: ``oa`` falls to 0.018 V at fast_cold and the error 20 µs after each edge is 0.019% at worst (fast_hot)
    * - G6
      - Figures tied to the 40 pF reference (settling in 1.6 µs, a 16% dip, the 51 pF MIM budget) are out of date.
      - minor
      - The README gives the figures of the 20 pF reference.
      - text
      - closed
+
+Review of the feedback capacitor change
+---------------------------------------
+
+The ``sag`` bench first fed its 1 MΩ channel and its dark channel from one 5 µA reference, so each ran at half bias. With its own reference the 1 MΩ channel read 0.09997% at slow_hot, at the edge of the 0.1% row (``doc/failures.md``). Cf1 then went from five MIM units to four and Cf2 from eight to nine, which keeps the 100 kΩ range's 6.5 pF and shortens R1·Cf1, the time constant with which the dip after a sag decays. The plan with this change, and the specification, went to one reviewer who had no part in it. It built a substitute channel from the plan's figures and the kit's models (3.7 MHz and 77° at tt), since the project's netlists were not given to it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 8 26 17 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - H1
+     - A change from the high to the low range at 0.9 µA undershoots. Closing F2 puts Cf2's charge onto ``inn``, and with 4.5 pF behind F2 and less on Cf1 the dip below the new level grows (31.5 mV against 10.5 mV at tt in the reviewer's channel), so the plan's claim that the output settles monotonically does not hold.
+     - medium
+     - Not changed. The ``channel`` bench prints the dip and the settling time after each range change. On the extracted leaves the dip is 36.7 mV at tt, 28.8 mV at slow_hot and 41.5 mV at fast_cold, against 12.5 mV and 20.8 mV (tt, fast_cold) with five Cf1 units, which also undershot. The output is within 0.1% of full scale 2.8 µs after the change at tt and 3.6 µs at slow_hot (2.5 µs before), well inside a 100 µs LED phase, and the change back to 1 MΩ now settles in 8.7 µs instead of 13.5 µs at tt. The reviewer's remedy, a slower edge on F2's gates, was not tried. The datasheet gives the dip.
+     - ``channel`` at tt, slow_hot and fast_cold, extracted leaves.
+     - recorded, no row
+   * - H2
+     - With R1·Cf1 shorter, the part of the sag error that is left is the static shift of ``out − vref`` with VDD. In the low range it comes from F2's on-resistance changing with its gate drive, and a small F2 (the reviewer's substitute) reads 0.101% at fast_cold.
+     - minor
+     - The drawn F2 (60/1 and 40/1) keeps the 100 kΩ range at 0.028% at fast_cold, its worst corner. F2 must not shrink without this row being run at every corner.
+     - ``sag`` at every corner.
+     - recorded: 0.028% worst
+   * - H3
+     - The plan's budget still gives Cf1 as 2.4 pF with 76 kHz and 57 kHz of bandwidth, and says that the resistor body lowers Cf1 by about 8%.
+     - minor
+     - The README, the datasheet and the netlist give the figures of four units: 1.93 pF effective at tt from the ``model`` bench's fit (the body takes about 0.07 pF), 104.9 kHz at tt and 76.7 kHz at slow_hot.
+     - ``model`` and ``ac`` at every corner.
+     - closed in the project's documents
+
+The reviewer also found sound, in its channel: the sag error with four units (0.017% at slow_hot against 0.092% with five), the mirror-image error on the recovery, recovery of the dark channel with ``oa`` at its bottom rail, the effective Cf1 flat from 1 kHz to 1 MHz, no peaking in the 1 MΩ range at any corner, the 100 kΩ range unchanged within 1%, and the common centroid of both capacitors. It did not check the project's own opamp and switches, the layout's coupling between ``oa`` and ``s2`` in the array, the loop margins, the noise or the crossings.
 

@@ -33,6 +33,7 @@ class Run:
     """One run folder of signoff sim: its data file, its printed figures and its netlist."""
 
     def __init__(self, config, bench, folder):
+        self.config = config
         self.bench = bench
         self.path = SIGNOFF / f"{config}.sim.{bench}" / "spec" / bench / folder
         if not self.path.is_dir():
@@ -95,7 +96,7 @@ class Run:
         return {key: data[index] for index, key in enumerate(header)}
 
     def caption(self, corner):
-        return f"signoff/datasheet.toml, bench {self.bench}, {corner}, {NETLIST}"
+        return f"signoff/{self.config}.toml, bench {self.bench}, {corner}, {NETLIST}"
 
 
 def finish(fig, name, caption):
@@ -121,7 +122,7 @@ def plot_zt():
     fig, axis = plt.subplots(figsize=(7.5, 4.8))
     colours = dict(zip(CORNERS, ["k", "tab:blue", "tab:red", "tab:cyan", "tab:orange"]))
     for corner in CORNERS:
-        run = Run("datasheet", "ds_zt", corner)
+        run = Run("ulutia", "ac", corner)
         data = run.table("zt.txt", ["zt_high", "zt_low"])
         high, low = run.figure("bw_high_khz"), run.figure("bw_low_khz")
         label = f"{corner}: {high:.1f} kHz, {low:.0f} kHz"
@@ -133,12 +134,12 @@ def plot_zt():
     axis.legend(title="-3 dB bandwidth, 1 Mohm (solid) and 100 kohm (dashed)", fontsize=8,
                 title_fontsize=8, loc="lower left")
     axis.set_title("Transimpedance against frequency, 20 pF photodiode, 2 pF sampler")
-    finish(fig, "ds_zt.png", f"signoff/datasheet.toml, bench ds_zt, {', '.join(CORNERS)}, {NETLIST}")
+    finish(fig, "ds_zt.png", f"signoff/ulutia.toml, bench ac, {', '.join(CORNERS)}, {NETLIST}")
 
 
 def plot_loop():
-    amp = Run("datasheet", "ds_loop", "tt")
-    channel = Run("datasheet", "ds_tia_loop", "tt")
+    amp = Run("ulutia", "loop", "tt")
+    channel = Run("ulutia", "tia_loop", "tt")
     amp_data = amp.table("loop.txt", ["lg_db", "lg_ph"])
     channel_data = channel.table("tia_loop.txt",
                                  ["lg_high_db", "lg_high_ph", "lg_low_db", "lg_low_ph"])
@@ -165,11 +166,11 @@ def plot_loop():
     phase.set_ylim(-270, 10)
     magnitude.legend(title="unity-gain crossing and phase margin", fontsize=8, title_fontsize=8)
     magnitude.set_title("Loop gain by Tian's method")
-    finish(fig, "ds_loop.png", f"signoff/datasheet.toml, benches ds_loop and ds_tia_loop, tt, {NETLIST}")
+    finish(fig, "ds_loop.png", f"signoff/ulutia.toml, benches loop and tia_loop, tt, {NETLIST}")
 
 
 def plot_noise():
-    run = Run("datasheet", "ds_noise", "tt")
+    run = Run("ulutia", "noise", "tt")
     data = run.table("noise.txt", ["density_fa"])
     total = run.figure("in_rms_pa")
     fig, axis = plt.subplots(figsize=(7.5, 4.5))
@@ -209,7 +210,7 @@ def plot_pulse():
 
 
 def plot_sag():
-    run = Run("datasheet", "ds_sag", "tt")
+    run = Run("ulutia", "sag", "tt")
     data = run.table("sag.txt", ["rail", "vo_high", "vo_low"])
     time = data["time"] * 1e6
     before = time < 20
@@ -240,7 +241,7 @@ def plot_sag():
 
 
 def plot_linearity():
-    run = Run("datasheet", "ds_linearity", "tt_vdd_1.62")
+    run = Run("ulutia", "linearity", "tt_vdd_1.62")
     data = run.table("linearity.txt", ["vo", "error_pct"])
     fig, axis = plt.subplots(figsize=(7.5, 4.2))
     axis.plot(data["i-sweep"] * 1e6, data["error_pct"], color="k")

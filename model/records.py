@@ -173,7 +173,8 @@ def pulse_train():
         f"0.5, 0.7 and 0.1 of full scale, with a 2% and 3% pulse at {HEART_RATE} Hz on red and "
         f"infrared. The rail sags by 10% in 1 µs at each LED pulse and comes back at its end. "
         f"The sampler's hold capacitor is read 2 µs before the end of each phase, and out - vref "
-        f"is compared with I·R for R = 1 MΩ and 100 kΩ.",
+        f"is compared with I·R for R = 1 MΩ and 100 kΩ. The photodiode's 1 GΩ shunt draws "
+        f"about 0.4 nA at vref, which reads +0.044 %FS in the 1 MΩ range.",
         "",
         "Command `make records`, corner tt, parameters from `signoff sim signoff/ulutia.toml "
         "model --corner tt` (extracted leaves, reference schematic).",
@@ -189,7 +190,9 @@ def linearity():
         "",
         "The model at 1.62 V with the input swept in 901 steps from zero to full scale. The "
         "error is the deviation of out - vref from its least-squares line, in percent of "
-        "full scale.",
+        "full scale. The model's opamp keeps its gain up to its smooth output limits, so this "
+        "record shows only how far those limits reach into the range. The transistors' own "
+        "figure is the `linearity` row of `signoff run signoff/ulutia.toml`.",
         "",
         "Command `make records`, corner tt at 1.62 V, parameters from `signoff sim "
         "signoff/ulutia.toml model --corner tt --at vdd=1.62` (extracted leaves, reference "
@@ -227,7 +230,7 @@ def linearity():
         slope, offset = np.polyfit(current, out - vref, 1)
         deviation = (out - vref) - (slope * current + offset)
         worst = 100 * np.max(np.abs(deviation)) / (slope * amps)
-        lines.append(f"| {band} | {amps * 1e6:g} µA | {slope / 1e3:.2f} kΩ | {worst:.5f} %FS |")
+        lines.append(f"| {band} | {amps * 1e6:g} µA | {slope / 1e3:.2f} kΩ | {worst:.2e} %FS |")
     return lines
 
 

@@ -1,33 +1,0 @@
-* ulutia dc transfer and its deviation from the endpoint line, 1 Mohm range
-
-.option num_threads=1
-.include $ROOT/design/ulutia_amp.spice
-.include $ROOT/design/ulutia.spice
-.include $ROOT/benches/fixture.spice
-
-xdut vdd vss ibias pd out vref range_lo ulutia
-xpd pd vss bench_photodiode
-xs out vss bench_sampler
-vrange rsrc vss 0
-rrange rsrc range_lo 1k
-iin pd vss dc 0
-
-.control
-save v(out) v(vref) v(vdd)
-dc iin 0 0.9u 0.005u
-let vo = v(out) - v(vref)
-let last = length(vo) - 1
-let span = vo[last] - vo[0]
-let index = vector(length(vo))
-let line = vo[0] + span * index / last
-let error_pct = 100 * (vo - line) / span
-let nonlinearity_pct = 100 * vecmax(abs(vo - line)) / span
-let zt_dc_kohm = span / 0.9u / 1e3
-let vdd_v = v(vdd)[0]
-
-set wr_singlescale
-set wr_vecnames
-wrdata linearity.txt vo error_pct
-print nonlinearity_pct zt_dc_kohm vdd_v
-.endc
-.end

@@ -1,29 +1,0 @@
-* ulutia input-referred current noise density, 1 Mohm range
-
-.option num_threads=1
-.include $ROOT/design/ulutia_amp.spice
-.include $ROOT/design/ulutia.spice
-.include $ROOT/benches/fixture.spice
-
-xdut vdd vss ibias pd out vref range_lo ulutia
-xpd pd vss bench_photodiode
-xs out vss bench_sampler
-vrange rsrc vss 0
-rrange rsrc range_lo 1k
-iin pd vss dc 0 ac 1
-
-.control
-* the curve over a wide sweep, then the band of the noise row for its total
-noise v(out) iin dec 20 1 10meg
-setplot noise1
-let density_fa = 1e15 * inoise_spectrum
-set wr_singlescale
-set wr_vecnames
-wrdata noise.txt density_fa
-
-noise v(out) iin dec 20 10 30k 1
-setplot noise4
-let in_rms_pa = 1e12 * inoise_total
-print in_rms_pa
-.endc
-.end

@@ -1,58 +1,0 @@
-* ulutia out - vref through a rail sag from 1.98 V to 1.62 V and back, full scale in both ranges
-
-.option num_threads=1
-.include $ROOT/design/ulutia_amp.spice
-.include $ROOT/design/ulutia.spice
-.include $ROOT/benches/fixture.spice
-
-* high range at 0.9 uA
-xhigh vdd vss ibias pd_high out_high vref_high range_high ulutia
-xpd_high pd_high vss bench_photodiode
-xs_high out_high vss bench_sampler
-vrange_high rsrc_high vss 0
-rrange_high rsrc_high range_high 1k
-iin_high pd_high vss dc 0.9u
-
-* low range at 9 uA, own bias reference
-iref_low ibias_low vss 5u
-rref_low ibias_low vss 100meg
-xlow vdd vss ibias_low pd_low out_low vref_low range_low ulutia
-xpd_low pd_low vss bench_photodiode
-xs_low out_low vss bench_sampler
-vrange_low rsrc_low vss {vdd}
-rrange_low rsrc_low range_low 1k
-iin_low pd_low vss dc 9u
-
-.control
-save v(vdd) v(out_high) v(vref_high) v(out_low) v(vref_low)
-
-* the rail falls from 1.98 V to 1.62 V from 20 us to 21 us and comes back from 60 us to 61 us
-alter @vsup[pwl] = [ 0 1.98 20u 1.98 21u 1.62 60u 1.62 61u 1.98 1 1.98 ]
-alter @vrange_low[pwl] = [ 0 1.98 20u 1.98 21u 1.62 60u 1.62 61u 1.98 1 1.98 ]
-tran 5n 85u 0 20n
-let vo_high = v(out_high) - v(vref_high)
-let vo_low = v(out_low) - v(vref_low)
-let rail = v(vdd)
-
-* error 20 us after each edge against the level before the sag, in % of full scale (0.9 V)
-meas tran before_high avg vo_high from = 16u to = 20u
-meas tran before_low avg vo_low from = 16u to = 20u
-meas tran fall_high find vo_high at = 41u
-meas tran fall_low find vo_low at = 41u
-meas tran rise_high find vo_high at = 81u
-meas tran rise_low find vo_low at = 81u
-let error_high_pct = 100 * max(abs(fall_high - before_high), abs(rise_high - before_high)) / 0.9
-let error_low_pct = 100 * max(abs(fall_low - before_low), abs(rise_low - before_low)) / 0.9
-let dev_high = abs(vo_high - before_high)
-let dev_low = abs(vo_low - before_low)
-meas tran peak_high max dev_high from = 20u to = 81u
-meas tran peak_low max dev_low from = 20u to = 81u
-let dip_high_pct = 100 * peak_high / 0.9
-let dip_low_pct = 100 * peak_low / 0.9
-
-set wr_singlescale
-set wr_vecnames
-wrdata sag.txt rail vo_high vo_low
-print error_high_pct error_low_pct dip_high_pct dip_low_pct
-.endc
-.end

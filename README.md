@@ -30,36 +30,46 @@ The amplifier is a two-stage Miller opamp compensated for unity feedback, so eit
 
 ## Results
 
-The leaves `ulutia_bias`, `ulutia_input_stage`, `ulutia_output_stage` and `ulutia_feedback` are drawn, and every row below comes from `signoff run signoff/ulutia.toml` on their capacitance-only extraction. The reference `ulutia_reference` and the wires between the leaves (estimates in `ulutia_amp` and `ulutia`) are still schematic, so signoff reports these runs as schematic. The schematic columns come from `signoff sim signoff/design.toml BENCH --schematic`, which simulates the schematic leaves with their own wire estimates (`design/wires`). The worst corner is over tt, slow_cold, slow_hot, fast_cold and fast_hot.
-
-| Row | Bench | Schematic, tt | Schematic, worst | Extracted, tt | Extracted, worst | Limit |
-|---|---|---|---|---|---|---|
-| phase margin, unity feedback, 2 pF | `loop` | 66.7° | 63.5° (fast_hot) | 66.2° | 63.2° (fast_hot) | at least 55° |
-| bandwidth, 1 MΩ range | `ac` | 77.7 kHz | 57.1 kHz (slow_hot) | 76.3 kHz | 56.2 kHz (slow_hot) | at least 30 kHz (stretch 50 kHz) |
-| bandwidth, 100 kΩ range | `ac` | 310 kHz | 225 kHz (slow_hot) | 309 kHz | 224 kHz (slow_hot) | at least 150 kHz |
-| input-referred noise, 10 Hz to 30 kHz, 1 MΩ range | `noise` | 28.3 pA | tt only | 28.4 pA | tt only | at most 50 pA (stretch 35 pA) |
+The leaves `ulutia_bias`, `ulutia_input_stage`, `ulutia_output_stage` and `ulutia_feedback` are drawn, and every row below comes from `signoff run signoff/ulutia.toml` on their capacitance-only extraction. The reference `ulutia_reference` and the wires between the leaves (estimates in `ulutia_amp` and `ulutia`) are still schematic, so signoff reports these runs as schematic. The schematic column of the noise row comes from `make noise-schematic`, which simulates the schematic leaves with their own wire estimates (`design/wires`). The worst corner is over tt, slow_cold, slow_hot, fast_cold and fast_hot. The datasheet, `doc/datasheet.md`, gives the same rows with the pins, the operating conditions and the curves.
 
 | Row | Bench | Extracted, tt | Extracted, worst | Limit |
 |---|---|---|---|---|
+| phase margin, unity feedback, 2 pF | `loop` | 66.2° | 63.2° (fast_hot) | at least 55° |
+| bandwidth, 1 MΩ range | `ac` | 104.9 kHz | 76.7 kHz (slow_hot) | at least 30 kHz (stretch 50 kHz) |
+| bandwidth, 100 kΩ range | `ac` | 308.7 kHz | 224.4 kHz (slow_hot) | at least 150 kHz |
 | ratio of the transimpedances at 10 Hz | `ac` | 10.003 | 10.004 (fast_hot) | 9.7 to 10.3 |
 | deviation from a straight line, 1 MΩ range, 1.62 V | `linearity` | 0.0003 %FS | 0.0032 %FS (slow_hot) | at most 0.5 %FS |
+| input-referred noise, 10 Hz to 30 kHz, 1 MΩ range | `noise` | 28.2 pA (schematic 28.1 pA) | tt only | at most 50 pA (stretch 35 pA) |
 | output offset, 3σ about the mean of 30 samples | `offset` | −3.14 mV to +4.38 mV | tt only | ±15 mV |
 | supply current, dark | `supply` | 71.1 µA | tt only | at most 100 µA |
 | pulse transimpedance, 1 MΩ range | `step` | 999.8 kΩ | 1182 kΩ (slow_hot), 835 kΩ (fast_cold) | 700 kΩ to 1300 kΩ |
 | pulse transimpedance, 100 kΩ range | `step` | 99.92 kΩ | 118.2 kΩ (slow_hot), 83.4 kΩ (fast_cold) | 70 kΩ to 130 kΩ |
 | pulse-train error, both ranges, after power-up | `channel` | 0.082 % | tt only | at most 5 % |
-| model against transistors, both ranges | `model` | | | at most 10 %, open: the model is not built |
-| loop margin of the channel, 1 MΩ range | `tia_loop` | 78.9° | 75.5° (fast_hot) | at least 55° |
+| model bandwidth against transistors, 1 MΩ range | `model` | 0.59 % | 0.59 % (tt) | at most 10 % |
+| model bandwidth against transistors, 100 kΩ range | `model` | 1.75 % | 2.82 % (fast_hot) | at most 10 % |
+| loop margin of the channel, 1 MΩ range | `tia_loop` | 74.9° | 70.1° (fast_hot) | at least 55° |
 | loop margin of the channel, 100 kΩ range | `tia_loop` | 69.4° | 64.8° (fast_hot) | at least 55° |
-| half-scale against full-scale pulse, 1 MΩ range | `step` | 0.0004 % | 0.0032 % (slow_hot) | at most 1 % |
+| half-scale against full-scale pulse, 1 MΩ range | `step` | 0.0004 % | 0.0035 % (slow_hot) | at most 1 % |
 | half-scale against full-scale pulse, 100 kΩ range | `step` | 0.026 % | 0.026 % (tt) | at most 1 % |
 | F2 on-resistance over the swing | `switch` | 0.52 kΩ | 1.52 kΩ (slow_cold) | at most 2 kΩ |
 | S1 and S2 on-resistance over the swing | `switch` | 2.17 kΩ | 6.82 kΩ (slow_cold) | at most 10 kΩ |
 | off leakage into `s2`, 1 MΩ range | `switch` | 0.004 nA | 0.46 nA (fast_hot) | at most 1 nA |
-| error 20 µs after a sag from 1.98 V to 1.62 V and after its recovery, 1 MΩ range | `sag` | 0.0074 % | 0.030 % (slow_hot) | at most 0.1 % |
+| error 20 µs after a sag from 1.98 V to 1.62 V and after its recovery, 1 MΩ range | `sag` | 0.0077 % | 0.019 % (slow_hot) | at most 0.1 % |
 | the same, 100 kΩ range | `sag` | 0.0080 % | 0.028 % (fast_cold) | at most 0.1 % |
 
-Every row is met. The last nine rows are the project's own, added to the specification's. The noise row on the schematic is judged by `make noise-schematic` rather than by `signoff run`, for the reason given in `signoff/pending`. Open items (the model, its rows and its planted fault, and the datasheet) are listed in `signoff/pending`. The corners that the five leave out and the 300-sample mismatch run are recorded in `doc/corners.md`.
+Every row is met, and `signoff run signoff/ulutia.toml` ends SIGNOFF PASS. The last nine rows are the project's own, added to the specification's. The noise row on the schematic is judged by `make noise-schematic` rather than by `signoff run`, for the reason given in `signoff/pending`, which lists what is still open. The corners that the five leave out and the 300-sample mismatch run are recorded in `doc/corners.md`.
+
+Cf1 is four 0.5 pF units and Cf2 nine. With five and eight, the first drawn cut, the 1 MΩ range read 56.2 kHz at slow_hot and its error after a rail sag reached the 0.1% row there, as `doc/failures.md` records.
+
+## Model
+
+`model/ulutia_tia.va` is a Verilog-A model of the whole channel with the pins of `ulutia`, compiled by OpenVAF. The opamp is a gain with two poles and a right-half-plane zero, an input capacitance and smooth output limits that follow the rails. The feedback network is R1 and Cf1, with R2 and Cf2 joined through switch conductances that `range_lo` sets by a smooth step, half of each resistor's body capacitance at each end, and the shunt capacitance of the switches. `vref` is 2/9 of the supply through the divider's resistance and capacitor.
+
+The `model` bench (`benches/model.py`, a command bench) fits every parameter at the corner that signoff sets, from simulations of the opamp, the feedback leaf and the reference through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. The decks it runs are under `benches/model/`, and the fits are in `model/measure.py`. It writes the parameters into its run folder (`params.json`, `params.spice`), runs the `ac` bench on the transistors and on the model (`model/substitute.py` puts the model in place of each `ulutia` instance), and prints both bandwidths and their difference. The fitted Cf1 is the MIM capacitance less a sixth of R1's body capacitance, as a distributed line gives, which `tests/test_model_fit.py` checks on a 40-section ladder. `tests/test_model.py` checks the compiled model against its own equations.
+
+`make records` runs the long records on the model, with parameters from the `model` bench at tt, and keeps them in `doc/records.md`: a 2 s pulse-oximetry train with red, infrared and ambient phases, range changes and a 10% rail sag at each LED pulse, the linearity at 1.62 V, and a short train on both the model and the transistors. On the short train the model's samples differ from the transistors' by at most 0.022 %FS.
+
+The planted fault `miller_unit` leaves out the strap between the two Miller capacitor units' top plates, so Cc is one unit short. The model's fitted gain-bandwidth moves from 3.78 MHz to 7.38 MHz at tt, and the `phase_margin` row catches it (48.2° at fast_hot).
 
 ## Layout
 
@@ -70,11 +80,11 @@ Every row is met. The last nine rows are the project's own, added to the specifi
 | `ulutia_bias` | one diode unit, one straight 240 µm resistor unit on the substrate, its MIM | 9267 µm² | 139 fF | diode VSG at 5 µA, 1.231 V (0.95 V to 1.3 V) |
 | `ulutia_input_stage` | pair as a two-row common centroid (ABBA over BAAB) of 4-finger units with end dummies, in one n-well with the tail; mirror interdigitated with dummies | 2691 µm² | 450 fF | gm1, 84.3 µS (75 µS to 125 µS) |
 | `ulutia_output_stage` | ten load units in one row with end dummies, the second stage beside them, Cc as two MIM units with their bottom plates on `oa` | 3147 µm² | 311 fF | stage current, 49.84 µA (47.5 µA to 52.5 µA) |
-| `ulutia_feedback` | 20 resistor units in one row with R2 at the centre and a dummy at each end; 13 MIM units in a common centroid with a Cf1 unit at the centre and a ring of dummies, top plates on `inn` | 35726 µm² | 373 fF | ratio error of the two ranges, 0.040 % (at most 0.2 %) |
+| `ulutia_feedback` | 20 resistor units in one row with R2 at the centre and a dummy at each end; 13 MIM units in a common centroid, the four of Cf1 at the corners of a square about a Cf2 unit at the centre, in a ring of dummies, top plates on `inn` | 35726 µm² | 370 fF | ratio error of the two ranges, 0.040 % (at most 0.2 %) |
 
 Magic extracts a 1.41 µm p+ poly body as `sky130_fd_pr__res_high_po_1p41` with l equal to the length of the resistor marker, so the schematic units carry that name. Pictures of the four leaves are in `doc/layout_*.png`, drawn from the GDS by `doc/plot_layout.py`.
 
-Three planted faults are patches to the layout script that `signoff` applies to a copy and builds with `make layout`. With the vias from Cf2's bottom-plate lines to `s2` left out, the low range's loop margin falls to 37.5° (`tia_loop`, fast_hot). With the switches drawn as standard-threshold devices, F2 reads 886 kΩ in mid-swing (`switch`, slow_cold). With the top link of the two R2 units drawn one unit to the left, the ratio of the ranges reads 1.82 (`ac`, slow_cold). All three are caught.
+Four planted faults are patches to the layout script that `signoff` applies to a copy and builds with `make layout`. With the vias from Cf2's bottom-plate lines to `s2` left out, the low range's loop margin falls to 31.4° (`tia_loop`, fast_hot). With the switches drawn as standard-threshold devices, F2 reads 886 kΩ in mid-swing (`switch`, slow_cold). With the top link of the two R2 units drawn one unit to the left, the ratio of the ranges reads 1.82 (`ac`, slow_cold). With one Miller unit unconnected, the opamp's margin falls to 48.2° (`loop`, fast_hot). All four are caught.
 
 ## Verification
 
@@ -102,14 +112,17 @@ These figures were taken with the first cut's 2.5/6 mirror. The bench now steps 
 | Command | What it does |
 |---|---|
 | `make layout` | the four GDS files under `build/gds` |
-| `make test` | the GDS, the pytest tests, the schematic noise row, each leaf's configuration, then `signoff run signoff/ulutia.toml` over every corner |
+| `make model` | the compiled model, `build/model/ulutia_tia.osdi` |
+| `make test` | the GDS, the model, the pytest tests, the schematic noise row, each leaf's configuration, then `signoff run signoff/ulutia.toml` over every corner |
 | `make sim` | the whole channel at tt: the `channel` and `ac` benches, with their figures |
 | `make sizing`, `make noise-breakdown` | the sizing comparison at every corner and the noise of each device at tt, on the schematic |
 | `make noise-schematic` | the noise row on the schematic leaves with their wire estimates, which CI requires to be met |
-| `make crossings`, `make mismatch` | the runs recorded in `doc/corners.md` |
+| `make crossings`, `make mismatch` | the runs recorded in `doc/corners.md` (`make mismatch-offset` runs the offset half) |
+| `make records` | the long records on the model, written into `doc/records.md` |
+| `make datasheet` | the curves `doc/ds_*.png` of the datasheet, from the benches of the rows, the three decks of `signoff/datasheet.toml` and the offset samples of `make mismatch-offset`, and the layout pictures |
 | `make layout-png` | the pictures `doc/layout_*.png` from the GDS |
 
-The targets install the Python packages that the project imports (`requirements.txt`, which includes the klayout module). The layout script runs with `$PYTHON_EXE` where it is set, and with the project's Python otherwise. CI runs `.ci/run`, which installs what it uses and calls `make test`. On a clean clone with 8 cores and an empty HOME the whole `.ci/run` took 61 s, of which `make test` took 58 s. The project needs ngspice, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, and the sign-off tool `signoff`, which runs every bench at the five corners and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is on the pending list, `signoff/pending`, which CI prints.
+`SIM_FLAGS` passes flags to `signoff sim`, for example `make datasheet SIM_FLAGS="-j 1"` on a shared machine. The targets install the Python packages that the project imports (`requirements.txt`, which includes the klayout module and matplotlib). The layout script runs with `$PYTHON_EXE` where it is set, and with the project's Python otherwise. CI runs `.ci/run`, which installs what it uses and calls `make test`. On a clean clone with 8 cores and an empty HOME the whole `.ci/run` took 61 s, of which `make test` took 58 s. The project needs ngspice, OpenVAF, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, and the sign-off tool `signoff`, which runs every bench at the five corners and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is on the pending list, `signoff/pending`, which CI prints.
 
 ## Files
 
@@ -118,8 +131,8 @@ The targets install the Python packages that the project imports (`requirements.
 | `design/` | one hand-written SPICE subcircuit for each block, and the levels `ulutia_amp` and `ulutia` |
 | `design/wires/` | the drawn leaves with their wire estimates, written by `estimates.py` for the schematic runs |
 | `layout/` | the layout script |
-| `benches/` | ngspice testbenches, one for each group of rows and one for each drawn leaf, the shared fixture (supply, reference current, photodiode, sampler) and Tian's formula |
-| `model/` | sizing code, the measurement module, the noise breakdown and the mismatch summary |
+| `benches/` | ngspice testbenches, one for each group of rows and one for each drawn leaf, the shared fixture (supply, reference current, photodiode, sampler) and Tian's formula; the `model` bench and its decks under `model/`; the decks of three datasheet curves under `datasheet/` |
+| `model/` | the Verilog-A model, the measurement module, the long records, sizing code, the noise breakdown and the mismatch summary |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest tests, their inputs and the planted faults |
-| `doc/` | the design review, the design failures, the corner and mismatch records, and the layout pictures with their script |
+| `doc/` | the datasheet with its curves and their script, the long records, the design review, the design failures, the corner and mismatch records, and the layout pictures with their script |

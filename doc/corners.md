@@ -11,7 +11,7 @@ The five corners of the specification pair the slow process with high resistors 
 | slow_cold_rlow | ss | 1.62 V | −40 °C | low |
 | fast_hot_rhigh | ff | 1.98 V | 105 °C | high |
 
-Where the crossing left the supply open, 1.62 V was taken, because it is the worst case for the output swing and the switch thresholds. The figures come from the extracted leaves, with the reference and the wires between leaves still schematic. Every row was met.
+Where the crossing left the supply open, 1.62 V was taken, because it is the worst case for the output swing and the switch thresholds. The figures come from the extracted leaves, with the reference and the wires between leaves still schematic, and with four Cf1 units. Every row was met.
 
 | Row | Limit | fast_lowvdd_hot | typical_hot_rhigh | slow_cold_rlow | fast_hot_rhigh |
 |---|---|---|---|---|---|
@@ -19,14 +19,14 @@ Where the crossing left the supply open, 1.62 V was taken, because it is the wor
 | phase_margin | at least 55 deg | 63.49 | 66.45 | 65.42 | 66.55 |
 | function_1meg | at least 700, at most 1300 kohm | 899 | 1191 | 821.7 | 1201 |
 | function_100k | at least 70, at most 130 kohm | 89.81 | 119.1 | 82.07 | 120 |
-| halfscale_1meg | at most 1 % | 0.002071 | 0.01345 | 0.0004765 | 0.0007564 |
+| halfscale_1meg | at most 1 % | 0.002071 | 0.01374 | 0.0004765 | 0.0003944 |
 | halfscale_100k | at most 1 % | 0.02697 | 0.003865 | 0.07377 | 0.01453 |
 | ron_force | at most 2 kohm | 0.5746 | 0.6693 | 1.512 | 0.38 |
 | ron_sense_high | at most 10 kohm | 2.391 | 2.799 | 6.813 | 1.557 |
 | ron_sense_low | at most 10 kohm | 2.392 | 2.8 | 6.818 | 1.558 |
 | switch_leakage | at most 1 nA | 0.4137 | 0.006659 | 0.00378 | 0.4574 |
-| tia_pm_1meg | at least 55 deg | 75.3 | 80.14 | 77.36 | 80.28 |
-| tia_pm_100k | at least 55 deg | 64.68 | 70.68 | 67.64 | 70.86 |
+| tia_pm_1meg | at least 55 deg | 69.84 | 76.83 | 72.58 | 77.06 |
+| tia_pm_100k | at least 55 deg | 64.66 | 70.65 | 67.62 | 70.84 |
 
 The linearity row is read at 1.62 V at every corner, whatever the corner's supply. The smallest margin is the force switch at slow_cold_rlow (1.51 kΩ against 2 kΩ), the same figure as at slow_cold, because the switch resistance does not depend on the resistor corner. The offset at fast_lowvdd_hot, where the input pair has the least headroom, reads −2.71 mV to +4.77 mV as 3σ about the mean of 30 samples (`signoff sim signoff/crossings.toml offset --corner fast_lowvdd_hot`).
 
