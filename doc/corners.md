@@ -39,4 +39,4 @@ The linearity row is read at 1.62 V at every corner, whatever the corner's suppl
 | offset_mv | 0.595 mV | 1.166 mV | −1.99 mV | 3.56 mV | −2.90 mV | 4.09 mV | within ±15 mV, 3σ | yes |
 | zt_ratio | 10.003 | 0.0073 | 9.980 | 10.025 | 9.981 | 10.024 | 9.7 to 10.3 | yes |
 
-The 1 MΩ bandwidth of the same run spreads by 0.18 kHz (sigma) about 76.3 kHz, so mismatch does not bear on the bandwidth rows.
+The 1 MΩ bandwidth of the same run spreads by 0.30 kHz (sigma) about 104.9 kHz, so mismatch does not bear on the bandwidth rows. These figures were taken with four Cf1 units, and the offset and the ratio are the same as with five to the digits shown.
