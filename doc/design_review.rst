@@ -152,7 +152,19 @@ The first cut was read as a designer would read it, from its netlists, the ``cha
      - serious
      - ``sag`` bench in both ranges at every corner, rows ``sag_error_1meg`` and ``sag_error_100k`` (at most 0.1% FS 20 µs after the sag). The reference filter is 20 pF, chosen for this case (README, section Reference filter).
      - ``sag`` at every corner.
-     - closed: 0.048% worst (1 MΩ range, slow_hot) after the mirror units became 3.75/4 (doc/failures.md)
+     - closed: 0.019% worst (1 MΩ range, slow_hot) with four Cf1 units; the 0.048% first given here was read with two channels on one bias reference (doc/failures.md)
+   * - L1
+     - Once the leaves are drawn, every run still simulates the reference, the levels above and the wires between leaves from the schematic, and a figure called extracted would hide that.
+     - medium
+     - Each figure in the README, the datasheet and the curves' captions says that it comes from the extracted leaves with the reference and the wires between leaves schematic, and ``doc/plot_datasheet.py`` refuses a run whose netlist is of another kind.
+     - README and datasheet tables.
+     - closed in the documents; drawing the reference and assembling the channel are still to come
+   * - L2
+     - With Cf1 taken as its MIM value, a lumped model reads the 1 MΩ bandwidth about 10% low, because the resistor body lowers the effective Cf1 and a fit of the opamp cannot absorb it.
+     - serious
+     - The ``model`` bench fits R1, R2, the effective Cf1 and Cf2 and the shunt capacitances from the feedback leaf's simulated admittance at each corner, and the model puts half of each resistor's body capacitance at each end. ``tests/test_model_fit.py`` checks the fit on a 40-section ladder against Cf − Cb/6 and Cb/2.
+     - ``model`` rows in both ranges at every corner.
+     - closed: at most 0.59% (1 MΩ) and 2.82% (100 kΩ, fast_hot); the fitted Cf1 is 1.93 pF for 2.0 pF of MIM at tt
    * - L3
      - ``ulutia_bias`` had no ground port, so the substrate capacitance of its MIM and wires would land on an unlabelled node.
      - medium
