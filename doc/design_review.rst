@@ -152,7 +152,7 @@ The first cut was read as a designer would read it, from its netlists, the ``cha
      - serious
      - ``sag`` bench in both ranges at every corner, rows ``sag_error_1meg`` and ``sag_error_100k`` (at most 0.1% FS 20 µs after the sag). The reference filter is 20 pF, chosen for this case (README, section Reference filter).
      - ``sag`` at every corner.
-     - closed: 0.019% worst (1 MΩ range, slow_hot) with four Cf1 units; the 0.048% first given here was read with two channels on one bias reference (doc/failures.md)
+     - closed: 0.019% worst (1 MΩ range, slow_hot) with four Cf1 units on the present bench; ``doc/failures.md`` gives the figures of the earlier cuts and benches
    * - L1
      - Once the leaves are drawn, every run still simulates the reference, the levels above and the wires between leaves from the schematic, and a figure called extracted would hide that.
      - medium
