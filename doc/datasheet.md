@@ -11,7 +11,7 @@ ulutia is a transimpedance amplifier for the photodiode of a wrist-worn pulse ox
 | `ibias` | bias | a 5 µA current drawn out of the pin biases the opamp; the pin sits about 1.15 V below `vdd` at tt |
 | `pd` | input | photodiode cathode, the anode on `vss`; held at `vref` by the loop |
 | `out` | output | `vref` + I·R; drives a 2 pF sampling capacitor behind 200 Ω |
-| `vref` | output | 2/9 of `vdd` (0.40 V at 1.8 V) from a 39 kΩ divider with 20 pF on chip; a monitor for the sampler's differential input, not a source of current |
+| `vref` | output | 2/9 of `vdd` (0.40 V at 1.8 V) from a divider with a 39 kΩ source resistance and 20 pF on chip, so a high-impedance node |
 | `range_lo` | input | CMOS level; low selects 1 MΩ, high selects 100 kΩ |
 
 ## Operating conditions
@@ -130,6 +130,7 @@ The `model` bench (`benches/model.py`) fits the parameters at the corner that si
 | `ron_force`, `ron_sense` | 78 Ω, 469 Ω | F2 and the larger of S1 and S2 at the dark operating point |
 | `kref`, `rref`, `cref` | 0.2222, 38.9 kΩ, 20.0 pF | reference |
 | `vlo`, `vhi` | 11 mV, 2 mV | output limits from the rails, with 1 MΩ of load |
+| `rout`, `vcorner`, `vswitch`, `roff` | 100 Ω, 20 mV, 30 mV, 1 TΩ | not fitted: output resistance, width of the limits' corners, width of the range step, off switches |
 
 The parameters above come from `make records` (`build/records/model_tt/params.json`, fitted by `signoff sim signoff/ulutia.toml model --corner tt`). The model agrees with the transistors within 0.6% in the bandwidth of the 1 MΩ range and within 2.9% in the 100 kΩ range at every corner (rows above), and within 0.04% in the transimpedance at 10 Hz at every corner (`zt_error_high_pct` and `zt_error_low_pct`, printed by the same bench). On the short pulse train of `doc/records.md` its samples differ from the transistors' by at most 0.022 %FS.
 
