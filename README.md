@@ -69,7 +69,7 @@ The `model` bench (`benches/model.py`, a command bench) fits every parameter at 
 
 `make records` runs the long records on the model, with parameters from the `model` bench at tt, and keeps them in `doc/records.md`: a 2 s pulse-oximetry train with red, infrared and ambient phases, range changes and a 10% rail sag at each LED pulse, the linearity at 1.62 V, and a short train on both the model and the transistors. On the short train the model's samples differ from the transistors' by at most 0.022 %FS.
 
-The planted fault `miller_unit` leaves out the strap between the two Miller capacitor units' top plates, so Cc is one unit short. The model's fitted gain-bandwidth moves from 3.78 MHz to 7.38 MHz at tt, and the `phase_margin` row catches it (48.2° at fast_hot).
+The planted fault `miller_unit` leaves out the strap between the two Miller capacitor units' top plates, so Cc is one unit short. The model's fitted gain-bandwidth moves from 3.78 MHz to 7.38 MHz at tt (`model` bench run on a copy with the patch applied), and in `signoff run` the `phase_margin` row catches it (48.2° at fast_hot).
 
 ## Layout
 
