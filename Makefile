@@ -75,15 +75,15 @@ mismatch-offset: deps
 	signoff sim $(SIM_FLAGS) $(CONFIG) offset --corner tt --samples 300 | tee build/mismatch/offset.log
 	$(PYTHON) model/mismatch_summary.py build/signoff/ulutia.sim.offset/spec/offset offset_mv --samples 300
 
-# datasheet curves, from the benches of the rows and three of the datasheet's own. signoff sim
+# datasheet curves, from the benches of the rows and two of the datasheet's own. signoff sim
 # empties a bench's run folders first, so the ac bench takes its five corners in one call
 DATASHEET := signoff/datasheet.toml
-DATASHEET_TT := loop tia_loop noise sag linearity
+DATASHEET_TT := loop tia_loop noise sag linearity step channel
 
 datasheet: layout mismatch-offset
 	signoff sim $(SIM_FLAGS) $(CONFIG) ac --corner tt,slow_cold,slow_hot,fast_cold,fast_hot
 	for bench in $(DATASHEET_TT); do signoff sim $(SIM_FLAGS) $(CONFIG) $$bench --corner tt || exit 1; done
-	for bench in ds_pulse ds_psr ds_settle; do signoff sim $(SIM_FLAGS) $(DATASHEET) $$bench --corner tt || exit 1; done
+	for bench in ds_psr ds_settle; do signoff sim $(SIM_FLAGS) $(DATASHEET) $$bench --corner tt || exit 1; done
 	$(PYTHON) doc/plot_datasheet.py
 	$(MAKE) layout-png
 

@@ -72,6 +72,12 @@ meas tran high_settled when to_high = 0.0009 fall = last from = 420u to = 440u
 let range_settle_low_us = (low_settled - 400u) * 1e6
 let range_settle_high_us = (high_settled - 420u) * 1e6
 let range_dip_mv = 1e3 * (low_level - dip)
+
+* the curves for the datasheet
+let range_pin = v(range_lo)
+set wr_singlescale
+set wr_vecnames
+wrdata channel.txt vo range_pin
 print error1_pct error2_pct error3_pct error4_pct error5_pct gain_error_pct powerup_settle_us
 print range_settle_low_us range_settle_high_us range_dip_mv
 .endc

@@ -101,6 +101,8 @@ def fit_feedback():
 
     series_high, inn_high, oa_high = admittances(high_oa, high_inn)
     series_low, inn_low, oa_low = admittances(low_oa, low_inn)
+    # the fits stop where the resistor body's distributed delay starts to show: the series
+    # admittance near three times the closed-loop bandwidth, the shunt ones at 30 kHz
     g1, cf1 = fit_admittance(f, series_high, fmax=300e3)
     g2, cf2 = fit_admittance(f, series_low - series_high, fmax=1e6)
     c_inn_high, c_inn_low, c_oa_high, c_oa_low = (

@@ -70,6 +70,11 @@ meas tran back_low when vo_low = band_low fall = last
 let recovery_high_us = (back_high - 220.1u) * 1e6
 let recovery_low_us = (back_low - 220.1u) * 1e6
 
+
+* the curves for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata step.txt vo_high vo_low
 print zt_high_kohm zt_low_kohm halfscale_error_high_pct halfscale_error_low_pct
 print overshoot_high_pct overshoot_low_pct load_vsd_high_v load_vsd_low_v
 print recovery_high_us recovery_low_us

@@ -31,7 +31,7 @@ xr20 t18 inn vss sky130_fd_pr__res_high_po_1p41 l=240.02
 * cf1, 4 x 0.5 pF with bottom plates on oa
 * 0.5 pF is the largest unit that divides both capacitors. the body capacitance of r1
 * (0.7 pF, distributed) takes a sixth of itself off the feedback admittance, so 2 pF of
-* mim nets 1.94 pF. a rail sag drags pd through vref, and the dip decays with r1 cf1:
+* mim nets 1.93 pF. a rail sag drags pd through vref, and the dip decays with r1 cf1:
 * with 5 units the error 20 us after a sag was 0.1% at slow_hot
 xcf1 inn oa sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xcf2 inn oa sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66

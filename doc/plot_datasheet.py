@@ -184,21 +184,28 @@ def plot_noise():
 
 
 def plot_pulse():
-    run = Run("datasheet", "ds_pulse", "tt")
-    data = run.table("pulse.txt", ["vo_high", "vo_low", "vo_change", "range_pin"])
-    time = data["time"] * 1e6
+    step = Run("ulutia", "step", "tt")
+    channel = Run("ulutia", "channel", "tt")
+    pulses = step.table("step.txt", ["vo_high", "vo_low"])
+    changes = channel.table("channel.txt", ["vo", "range_pin"])
     fig, (pulse, change) = plt.subplots(1, 2, figsize=(9, 4.2))
-    pulse.plot(time, data["vo_high"], color="tab:blue",
-               label=f"1 Mohm, 0.9 uA: {run.figure('zt_high_kohm'):.1f} kohm")
-    pulse.plot(time, data["vo_low"], color="tab:red", linestyle="--",
-               label=f"100 kohm, 9 uA: {run.figure('zt_low_kohm'):.2f} kohm")
+    time = pulses["time"] * 1e6
+    shown = time <= 100
+    pulse.plot(time[shown], pulses["vo_high"][shown], color="tab:blue",
+               label=f"1 Mohm, 0.9 uA: {step.figure('zt_high_kohm'):.1f} kohm")
+    pulse.plot(time[shown], pulses["vo_low"][shown], color="tab:red", linestyle="--",
+               label=f"100 kohm, 9 uA: {step.figure('zt_low_kohm'):.2f} kohm")
     pulse.set_title("Full-scale pulse")
     pulse.legend(fontsize=8, loc="center right")
-    change.plot(time, data["vo_change"], color="k", label="out - vref")
-    change.plot(time, data["range_pin"] / 10, color="0.6", linewidth=0.8, label="range_lo (V) / 10")
+    time = changes["time"] * 1e6
+    shown = time >= 376
+    change.plot(time[shown], changes["vo"][shown], color="k", label="out - vref")
+    change.plot(time[shown], changes["range_pin"][shown] / 10, color="0.6", linewidth=0.8,
+                label="range_lo (V) / 10")
     change.set_title("Range change under 0.9 uA")
-    change.text(0.36, 0.4, f"to 100 kohm: {run.figure('range_settle_low_us'):.1f} us\n"
-                f"to 1 Mohm: {run.figure('range_settle_high_us'):.1f} us\n(to 0.9 mV)",
+    change.text(0.42, 0.3, f"to 100 kohm: {channel.figure('range_settle_low_us'):.1f} us, "
+                f"{channel.figure('range_dip_mv'):.1f} mV under\n"
+                f"to 1 Mohm: {channel.figure('range_settle_high_us'):.1f} us\n(to 0.9 mV)",
                 transform=change.transAxes, fontsize=8)
     change.legend(fontsize=8, loc="upper right")
     for axis in (pulse, change):
@@ -206,7 +213,7 @@ def plot_pulse():
         axis.set_ylabel("out - vref (V)")
         axis.set_ylim(-0.05, 1.05)
         axis.grid(True, alpha=0.3)
-    finish(fig, "ds_pulse.png", run.caption("tt"))
+    finish(fig, "ds_pulse.png", "signoff/ulutia.toml, benches step and channel, tt, " + NETLIST)
 
 
 def plot_sag():

@@ -74,7 +74,7 @@ Further figures at tt, from the runs of `make datasheet` on the same netlists:
 
 ## Curves
 
-Each curve is drawn by `doc/plot_datasheet.py` from the runs of `make datasheet`. Most come from the benches of the rows, which write their curves into their run folders (`signoff sim signoff/ulutia.toml BENCH`), and three from decks of their own under `benches/datasheet/` (`signoff sim signoff/datasheet.toml BENCH`), which load the channel with the same fixture. All are at tt on the extracted leaves with the reference schematic, except where a caption says otherwise.
+Each curve is drawn by `doc/plot_datasheet.py` from the runs of `make datasheet`. Most come from the benches of the rows, which write their curves into their run folders (`signoff sim signoff/ulutia.toml BENCH`), and two from decks of their own under `benches/datasheet/` (`signoff sim signoff/datasheet.toml BENCH`), which load the channel with the same fixture. All are at tt on the extracted leaves with the reference schematic, except where a caption says otherwise.
 
 ![Transimpedance against frequency](ds_zt.png)
 
@@ -90,7 +90,7 @@ Input-referred current noise density of the 1 MΩ range, with the row's band sha
 
 ![Pulse response and range change](ds_pulse.png)
 
-Full-scale pulses of 40 µs with 100 ns edges in both ranges (left), and 0.9 µA held while `range_lo` goes high at 30 µs and low at 60 µs, with 2 ns edges through 1 kΩ (right). Run: `ds_pulse` of `signoff/datasheet.toml`.
+Full-scale pulses of 40 µs with 100 ns edges in both ranges (left, run `step`), and 0.9 µA held while `range_lo` goes high at 400 µs and low at 420 µs, with 2 ns edges through 1 kΩ (right, the end of the `channel` run after power-up and its pulse train).
 
 ![Response to a rail sag](ds_sag.png)
 
