@@ -122,7 +122,7 @@ These figures were taken with the first cut's 2.5/6 mirror. The bench now steps 
 | `make datasheet` | the curves `doc/ds_*.png` of the datasheet, from the benches of the rows, the two decks of `signoff/datasheet.toml` and the offset samples of `make mismatch-offset`, and the layout pictures |
 | `make layout-png` | the pictures `doc/layout_*.png` from the GDS |
 
-`SIM_FLAGS` passes flags to `signoff sim`, for example `make datasheet SIM_FLAGS="-j 1"` on a shared machine. The targets install the Python packages that the project imports (`requirements.txt`, which includes the klayout module and matplotlib). The layout script runs with `$PYTHON_EXE` where it is set, and with the project's Python otherwise. CI runs `.ci/run`, which installs what it uses and calls `make test`. On a clean clone with 8 cores and an empty HOME the whole `.ci/run` took 83 s, of which `make test` took 81 s (78 pytest tests, four leaf configurations and `signoff run signoff/ulutia.toml`, each ending SIGNOFF PASS). The project needs ngspice, OpenVAF, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, and the sign-off tool `signoff`, which runs every bench at the five corners and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is on the pending list, `signoff/pending`, which CI prints.
+`SIM_FLAGS` passes flags to `signoff sim`, for example `make datasheet SIM_FLAGS="-j 1"` on a shared machine. The targets install the Python packages that the project imports (`requirements.txt`, which includes the klayout module and matplotlib). The layout script runs with `$PYTHON_EXE` where it is set, and with the project's Python otherwise. CI runs `.ci/run`, which installs what it uses and calls `make test`. On a clean clone with 8 cores and an empty HOME the whole `.ci/run` took 77 s, of which `make test` took 74 s (78 pytest tests, four leaf configurations and `signoff run signoff/ulutia.toml`, each ending SIGNOFF PASS). The project needs ngspice, OpenVAF, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, and the sign-off tool `signoff`, which runs every bench at the five corners and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is on the pending list, `signoff/pending`, which CI prints.
 
 ## Files
 
