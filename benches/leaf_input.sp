@@ -7,7 +7,7 @@ vsup vdd 0 {vdd}
 vgnd vss 0 0
 
 * tail bias, one mirror unit fed with the 5 uA reference
-xpb vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpb vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
 iref vbp vss 5u
 
 vinp inp vss dc 0.4 ac 0.5

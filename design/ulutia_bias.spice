@@ -2,7 +2,7 @@
 .subckt ulutia_bias vdd vss ibias vbp
 
 * pmos mirror unit, weak to moderate inversion at 5 uA so every copy saturates down to 0.15 V
-xp1 ibias vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xp1 ibias vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
 
 * gate filter, one 55.6 kohm unit into 2 pF of mim and the gates of the 13 mirror units
 * it keeps the reference source's noise and edges off every mirror copy

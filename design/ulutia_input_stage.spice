@@ -2,8 +2,8 @@
 .subckt ulutia_input_stage vdd vss vbp inp inn out1
 
 * tail, two mirror units for 10 uA
-xpt1 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpt2 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpt1 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
+xpt2 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
 
 * input pair, lvt so the sources stay below 1.15 V with inp at 0.36 V and VDD at 1.62 V
 * bulk on vdd: the body effect lifts the sources so the pair keeps 0.24 V of VSD above the
