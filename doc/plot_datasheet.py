@@ -10,10 +10,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "model"))
+from model.measure import MeasureError, read_figures  # noqa: E402
 
-from measure import MeasureError, read_figures  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
 
 SIGNOFF = ROOT / "build" / "signoff"
 DOC = ROOT / "doc"

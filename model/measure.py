@@ -2,13 +2,14 @@ from __future__ import annotations
 
 import math
 import re
+import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import least_squares
 
-__all__ = ["MeasureError", "Plot", "read_raw", "read_figures", "crossing",
+__all__ = ["MeasureError", "Plot", "run_deck", "read_raw", "read_figures", "crossing",
            "bandwidth_3db", "loop_margin", "fit_poles", "fit_admittance", "worst"]
 
 DB3 = 3.0103  # 20*log10(sqrt(2))
@@ -52,6 +53,27 @@ def _read_text(path) -> str:
     if not text.strip():
         raise MeasureError(f"{p}: file is empty")
     return text
+
+
+def run_deck(folder, name, text=None, suffix=".sp") -> Path:
+    """Run ngspice in batch on folder/name+suffix, written from text if given.
+
+    The log is kept beside the deck as name.log and its path returned. A non-zero exit or
+    a line that reports an error raises, so a deck that failed is never read as figures.
+    """
+    folder = Path(folder)
+    deck = folder / f"{name}{suffix}"
+    if text is not None:
+        deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = folder / f"{name}.log"
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise MeasureError(f"ngspice failed on {deck} (exit {result.returncode}), see {log}")
+    for line in (result.stdout + result.stderr).splitlines():
+        if re.search(r"\berror\b", line, re.IGNORECASE):
+            raise MeasureError(f"{deck}: {line.strip()}")
+    return log
 
 
 def read_raw(path) -> list[Plot]:

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import MeasureError, read_figures
+from model.measure import MeasureError, read_figures
 
 
 def main():

@@ -5,7 +5,7 @@ import os
 import re
 import sys
 
-from measure import MeasureError, read_raw
+from model.measure import MeasureError, read_raw
 
 GROUPS = [
     ("pair", r"\.xamp\.xin\.xp[ab]\d"),

@@ -13,11 +13,10 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "model"))
+from model.measure import MeasureError, read_figures, run_deck
+from model.substitute import on_model
 
-from measure import MeasureError, read_figures  # noqa: E402
-from substitute import on_model  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
 
 BUILD = ROOT / "build/records"
 FULL_SCALE = {"high": 0.9e-6, "low": 9e-6}
@@ -135,12 +134,8 @@ def run_model(name, text, model):
               if line.startswith((".temp", ".param vdd"))]
     title, _, body = on_model(text, card=str(model / "params.spice"),
                               osdi=str(model / "ulutia_tia.osdi")).partition("\n")
-    (work / f"{name}.sp").write_text("\n".join([title, *header, body.replace("$ROOT", str(ROOT))]))
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, capture_output=True, text=True)
-    (work / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower():
-        raise MeasureError(f"ngspice failed on {work / name}.sp, see {work / name}.log")
-    return read_figures(work / f"{name}.log")
+    text = "\n".join([title, *header, body.replace("$ROOT", str(ROOT))])
+    return read_figures(run_deck(work, name, text))
 
 
 def vdd_of(model):
@@ -241,7 +236,7 @@ def short_train():
     model = fitted_model("tt")
     text = deck("ulutia short pulse train", phases, period, frames, vdd_of(model))
     (BUILD / "short_train.sp").write_text(text)
-    signoff_sim("signoff/records.toml", "short_train", "--corner", "tt")
+    signoff_sim("sweeps/records.toml", "short_train", "--corner", "tt")
     log = ROOT / "build/signoff/records.sim.short_train/spec/short_train/tt/run.log"
     transistors = errors(phases, read_figures(log))
     on_model_errors = errors(phases, run_model("short_train", text, model))
@@ -252,7 +247,7 @@ def short_train():
         "pulse train, run on the transistors (extracted leaves, reference schematic) and on "
         "the model fitted at the same corner.",
         "",
-        "Command `make records`, corner tt: `signoff sim signoff/records.toml short_train "
+        "Command `make records`, corner tt: `signoff sim sweeps/records.toml short_train "
         "--corner tt` for the transistors, the model from `signoff sim signoff/ulutia.toml model "
         "--corner tt`.",
         "",

@@ -7,7 +7,7 @@ from pathlib import Path
 import control
 import numpy as np
 
-from measure import MeasureError, loop_margin, read_figures
+from model.measure import MeasureError, loop_margin, read_figures
 
 OP_FILE = "sizing_op.txt"
 BENCH_LOG = "run.log"

@@ -1,6 +1,6 @@
 import re
 
-from measure import MeasureError
+from model.measure import MeasureError
 
 
 def on_model(deck, card="params.spice", osdi="ulutia_tia.osdi"):

@@ -1,8 +1,6 @@
 import atexit
 import math
 import shutil
-import subprocess
-import sys
 import tempfile
 from pathlib import Path
 
@@ -10,11 +8,8 @@ import control
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "model"))  # model scripts import it as `measure`
-
-from measure import (MeasureError, Plot, bandwidth_3db, crossing, fit_poles,  # noqa: E402
-                     loop_margin, read_figures, read_raw, worst)
+from model.measure import (MeasureError, Plot, bandwidth_3db, crossing, fit_poles,
+                           loop_margin, read_figures, read_raw, run_deck, worst)
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -24,10 +19,8 @@ def run_rc_lowpass():
     work = Path(tempfile.mkdtemp(prefix="rc_lowpass_"))
     atexit.register(shutil.rmtree, work, ignore_errors=True)
     shutil.copy(CASES / "rc_lowpass.cir", work)
-    result = subprocess.run(["ngspice", "-b", "rc_lowpass.cir"], cwd=work,
-                            capture_output=True, text=True, check=True)
-    (work / "rc_lowpass.log").write_text(result.stdout)
-    return work / "rc_lowpass.raw", work / "rc_lowpass.log"
+    log = run_deck(work, "rc_lowpass", suffix=".cir")
+    return work / "rc_lowpass.raw", log
 
 
 RAW, LOG = run_rc_lowpass()

@@ -1,15 +1,13 @@
 import math
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "model"))
+from model.measure import read_figures, read_raw, run_deck
 
-from measure import read_figures, read_raw  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
 
 # every parasitic off, so the response is the opamp and the two feedback branches alone
 PARAMS = dict(a0=5000, p1=800, p2=15e6, z=40e6, cin=0, rout=1e-3, vlo=0.05, vhi=0.15,
@@ -33,11 +31,7 @@ def run(work, name, body, **changes):
         f"* {name}", ".option num_threads=1", f".model tia ulutia_tia {card}",
         "vsup vdd 0 1.8", "vss vss 0 0", "iref ibias vss 5u",
         body.replace(".control", ".control\npre_osdi ulutia_tia.osdi"), ".end"]) + "\n"
-    (work / f"{name}.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work,
-                            capture_output=True, text=True, check=True)
-    (work / f"{name}.log").write_text(result.stdout)
-    return read_figures(work / f"{name}.log")
+    return read_figures(run_deck(work, name, deck))
 
 
 def closed_form(f, low_range):

@@ -7,20 +7,17 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "model"))
+from model.measure import MeasureError, fit_admittance, fit_poles, read_raw, run_deck
 
-from measure import MeasureError, fit_admittance, fit_poles, read_raw  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
 
 CASES = Path(__file__).resolve().parent / "cases"
 
 
 def run_case(tmp_path, name, text=None):
     """Run a deck from tests/cases (or the text given) in tmp_path; return its plots."""
-    deck = tmp_path / f"{name}.cir"
-    deck.write_text(text if text is not None else (CASES / f"{name}.cir").read_text())
-    subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True,
-                   text=True, check=True)
+    text = text if text is not None else (CASES / f"{name}.cir").read_text()
+    run_deck(tmp_path, name, text, suffix=".cir")
     return read_raw(tmp_path / f"{name}.raw")
 
 
@@ -106,8 +103,7 @@ def test_fit_admittance_raises(freq, y, fmax):
 
 
 def test_fit_reads_no_garbled_raw_file(tmp_path):
-    (tmp_path / "ladder.cir").write_text(ladder_deck())
-    subprocess.run(["ngspice", "-b", "ladder.cir"], cwd=tmp_path, capture_output=True, check=True)
+    run_deck(tmp_path, "ladder", ladder_deck(), suffix=".cir")
     text = (tmp_path / "ladder.raw").read_text().splitlines()
     (tmp_path / "cut.raw").write_text("\n".join(text[:len(text) // 3]) + "\n")
     with pytest.raises(MeasureError):
@@ -120,7 +116,7 @@ def test_fit_reads_no_garbled_raw_file(tmp_path):
 
 def test_model_bench_fails_outside_signoff(tmp_path):
     environment = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
-    result = subprocess.run([sys.executable, str(ROOT / "benches/model.py")], cwd=ROOT,
+    result = subprocess.run([sys.executable, "-m", "benches.fit_model"], cwd=ROOT,
                             env=environment, capture_output=True, text=True)
     assert result.returncode != 0
     assert "SIGNOFF_DIR" in result.stderr
@@ -131,7 +127,7 @@ def test_model_bench_fails_on_a_missing_netlist(tmp_path):
                        SIGNOFF_HEADER=str(tmp_path / "header.spice"),
                        SIGNOFF_NETLIST=str(tmp_path / "cells.spice"))
     (tmp_path / "header.spice").write_text(".temp 27\n.param vdd=1.8\n")
-    result = subprocess.run([sys.executable, str(ROOT / "benches/model.py")], cwd=ROOT,
+    result = subprocess.run([sys.executable, "-m", "benches.fit_model"], cwd=ROOT,
                             env=environment, capture_output=True, text=True)
     assert result.returncode != 0
     assert "model bench failed" in result.stderr

@@ -1,16 +1,14 @@
 import math
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "model"))
+from model.measure import MeasureError, loop_margin, run_deck
 
-from measure import MeasureError, loop_margin  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -31,9 +29,7 @@ def analytic_loop(freq):
 
 def run_case(root: Path, work: Path):
     deck = (CASES / "tian_two_pole.cir").read_text().replace("$ROOT", str(root))
-    (work / "tian_two_pole.cir").write_text(deck)
-    subprocess.run(["ngspice", "-b", "tian_two_pole.cir"], cwd=work,
-                   capture_output=True, text=True, check=True)
+    run_deck(work, "tian_two_pole", deck, suffix=".cir")
     data = np.loadtxt(work / "tian_two_pole.txt")
     if data.ndim != 2 or data.shape[1] != 4:
         raise ValueError("tian_two_pole.txt: expected frequency, real, frequency, imag")

@@ -8,11 +8,10 @@ import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "model"))
+from model.measure import MeasureError, fit_admittance, fit_poles, read_figures, read_raw, run_deck
+from model.substitute import on_model
 
-from measure import MeasureError, fit_admittance, fit_poles, read_figures, read_raw  # noqa: E402
-from substitute import on_model  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
 
 BIAS_CURRENT = 5e-6       # the fixture's iref
 HALF_SCALE = 0.45e-6      # the opamp deck's input current
@@ -41,17 +40,7 @@ def simulate(name, deck, transistors=True, params=""):
     if params:
         head.append(params)
     text = "\n".join(head) + "\n" + body.replace("$ROOT", str(ROOT))
-    (RUN / f"{name}.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=RUN,
-                            capture_output=True, text=True)
-    log = RUN / f"{name}.log"
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise MeasureError(f"ngspice failed on {name}.sp (exit {result.returncode}), see {log}")
-    for line in (result.stdout + result.stderr).splitlines():
-        if re.search(r"\berror\b", line, re.IGNORECASE):
-            raise MeasureError(f"{name}.sp: {line.strip()}")
-    return read_figures(log)
+    return read_figures(run_deck(RUN, name, text))
 
 
 def need(figures, name, deck):

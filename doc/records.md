@@ -32,7 +32,7 @@ Command `make records`, corner tt at 1.62 V, parameters from `signoff sim signof
 
 Two frames of 1.1 ms, one in each range, with the same phases, levels and sag as the pulse train, run on the transistors (extracted leaves, reference schematic) and on the model fitted at the same corner.
 
-Command `make records`, corner tt: `signoff sim signoff/records.toml short_train --corner tt` for the transistors, the model from `signoff sim signoff/ulutia.toml model --corner tt`.
+Command `make records`, corner tt: `signoff sim sweeps/records.toml short_train --corner tt` for the transistors, the model from `signoff sim signoff/ulutia.toml model --corner tt`.
 
 | Range | Phase | Transistors | Model | Difference |
 |---|---|---|---|---|
