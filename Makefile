@@ -14,7 +14,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 # the layout script needs the klayout module, which the kit's tools carry in PYTHON_EXE
 PYTHON_EXE ?= $(PYTHON)
 
-.PHONY: all deps layout layout-png model records sim wires sizing noise-breakdown crossings mismatch mismatch-offset datasheet results test
+.PHONY: all deps layout layout-png model model-params records sim wires sizing noise-breakdown crossings mismatch mismatch-offset datasheet results test
 
 all: test
 
@@ -40,6 +40,11 @@ model: build/model/ulutia_tia.osdi
 build/model/ulutia_tia.osdi: model/ulutia_tia.va
 	mkdir -p build/model
 	openvaf $< -o $@
+
+# the model bench's fitted parameters at the five corners, committed under model/params
+model-params: deps layout
+	signoff sim $(SIM_FLAGS) $(CONFIG) model --corner tt,slow_cold,slow_hot,fast_cold,fast_hot
+	$(PYTHON) -m model.params
 
 # pulse train, linearity and the short train against the transistors, into doc/records.md
 records: deps layout model

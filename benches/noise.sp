@@ -1,4 +1,4 @@
-* ulutia input-referred noise, 1 Mohm range
+* ulutia input-referred noise in both ranges
 
 .option num_threads=1
 .include $ROOT/design/ulutia_amp.spice
@@ -11,6 +11,8 @@ xs out vss bench_sampler
 vrange rsrc vss 0
 rrange rsrc range_lo 1k
 iin pd vss dc 0 ac 1
+
+.csparam vdd_level={vdd}
 
 .control
 noise v(out) iin dec 20 10 30k 1
@@ -27,5 +29,12 @@ let density_fa = 1e15 * inoise_spectrum
 set wr_singlescale
 set wr_vecnames
 wrdata noise.txt density_fa
+
+* 100 kohm range, for the datasheet
+alter vrange dc = $&vdd_level
+noise v(out) iin dec 20 10 30k 1
+setplot noise6
+let in_rms_low_pa = 1e12 * inoise_total
+print in_rms_low_pa
 .endc
 .end
