@@ -41,7 +41,7 @@ build/model/ulutia_tia.osdi: model/ulutia_tia.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
-# the model bench's fitted parameters at the five corners, committed under model/params
+# the model bench's fitted parameters at the five corners, committed under model/fitted
 model-params: deps layout
 	signoff sim $(SIM_FLAGS) $(CONFIG) model --corner tt,slow_cold,slow_hot,fast_cold,fast_hot
 	$(PYTHON) -m model.params

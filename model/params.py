@@ -1,4 +1,4 @@
-"""Copies the model bench's fitted parameters at the five corners into model/params/.
+"""Copies the model bench's fitted parameters at the five corners into model/fitted/.
 
 Run by `make model-params` after the model bench has run at each corner. Each file is a
 .model card for ulutia_tia that a deck can include beside the compiled model.
@@ -16,7 +16,7 @@ CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
 
 
 def main():
-    out = ROOT / "model/params"
+    out = ROOT / "model/fitted"
     out.mkdir(exist_ok=True)
     for corner in CORNERS:
         source = RUNS / corner / "params.json"
@@ -28,7 +28,7 @@ def main():
                 f"signoff sim signoff/ulutia.toml model --corner {corner}\n"
                 f".model ulutia_fit ulutia_tia {card}\n")
         (out / f"{corner}.spice").write_text(text)
-        print(f"wrote model/params/{corner}.spice")
+        print(f"wrote model/fitted/{corner}.spice")
     return 0
 
 
