@@ -1,14 +1,13 @@
 * ulutia_input_stage
 .subckt ulutia_input_stage vdd vss vbp inp inn out1
 
-* tail, two mirror units for 10 uA
+* tail, two mirror units
 xpt1 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
 xpt2 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
 
-* input pair, lvt so the sources stay below 1.15 V with inp at 0.36 V and VDD at 1.62 V
-* bulk on vdd: the body effect lifts the sources so the pair keeps 0.24 V of VSD above the
-* nmos mirror at fast_hot. 4 x 50/2 a side: 400 um2 for offset and 1/f noise, and l=2
-* for a first-stage gain near 73, gm1 92 uS
+* input pair, 4 x 50/2 a side
+* lvt with the bulk on vdd: the body effect lifts the common source, so the pair keeps
+* its VSD above the nmos mirror at fast_hot with inp at 0.36 V
 xpa1 diode inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xpa2 diode inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xpa3 diode inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
@@ -18,10 +17,8 @@ xpb2 out1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=1
 xpb3 out1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xpb4 out1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
 
-* nmos mirror load, 15 um2 a unit and 30 um2 a side for 1/f noise and offset
-* 3.75/4 is near the second stage's current density, so out1 sits 18 mV above the diode
-* at tt, and the pair keeps 0.21 V of VSD at fast_hot with VDD at 1.62 V. A 2.5/6 unit left
-* the pair near triode there, and the offset moved 1.2 mV with the supply
+* nmos mirror load, 30 um2 a side for flicker noise
+* 3.75/4 sits near the second stage's current density, so the systematic offset is small
 xna1 diode diode vss vss sky130_fd_pr__nfet_01v8_lvt w=3.75 l=4 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
 xna2 diode diode vss vss sky130_fd_pr__nfet_01v8_lvt w=3.75 l=4 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
 xnb1 out1 diode vss vss sky130_fd_pr__nfet_01v8_lvt w=3.75 l=4 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
