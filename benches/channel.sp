@@ -56,10 +56,14 @@ let errors[3] = abs(error4_pct)
 let errors[4] = abs(error5_pct)
 let gain_error_pct = vecmax(errors)
 
-* power-up: dark output within 0.1% of full scale of its final value
+* power-up: dark output within 0.1% of full scale of its final value. here and below, a channel
+* still outside the band just before its level window moves the search past the end of the
+* window, so the measure fails and voids the run rather than returning an earlier crossing
 let deviation = abs(vo - dark1)
-meas tran settled when deviation = 0.0009 fall = last from = 0 to = 60u
-let powerup_settle_us = (settled - 10u) * 1e6
+meas tran late_dark max deviation from = 50u to = 56u
+let start_dark = 60u * (late_dark >= 0.0009)
+meas tran settled when deviation = 0.0009 fall = last from = $&start_dark to = 60u
+let powerup_settle_us = 1e6 * max(settled - 10u, 0)
 
 * range changes with 0.9 uA present: settling to 0.1% of full scale, and the dip below the low level
 meas tran low_level avg vo from = 416u to = 420u
@@ -67,11 +71,15 @@ meas tran high_level avg vo from = 436u to = 440u
 meas tran dip min vo from = 400u to = 420u
 let to_low = abs(vo - low_level)
 let to_high = abs(vo - high_level)
-meas tran low_settled when to_low = 0.0009 fall = last from = 400u to = 420u
-meas tran high_settled when to_high = 0.0009 fall = last from = 420u to = 440u
+meas tran late_low max to_low from = 410u to = 416u
+meas tran late_high max to_high from = 430u to = 436u
+let start_low = 400u + 20u * (late_low >= 0.0009)
+let start_high = 420u + 20u * (late_high >= 0.0009)
+meas tran low_settled when to_low = 0.0009 fall = last from = $&start_low to = 420u
+meas tran high_settled when to_high = 0.0009 fall = last from = $&start_high to = 440u
 let range_settle_low_us = (low_settled - 400u) * 1e6
 let range_settle_high_us = (high_settled - 420u) * 1e6
-let range_dip_mv = 1e3 * (low_level - dip)
+let range_dip_mv = 1e3 * abs(low_level - dip)
 
 * the curves for the datasheet
 let range_pin = v(range_lo)

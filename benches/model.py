@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "model"))
 from measure import MeasureError, fit_admittance, fit_poles, read_figures, read_raw  # noqa: E402
 from substitute import on_model  # noqa: E402
 
-BIAS_CURRENT = 5e-6       # the fixture's iref
+BIAS_CURRENT = 5e-6       # the fixture's bias sink
 HALF_SCALE = 0.45e-6      # the opamp deck's input current
 FEEDBACK_TEST = 1e6       # the opamp deck's rf
 

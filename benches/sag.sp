@@ -14,8 +14,7 @@ rrange_high rsrc_high range_high 1k
 iin_high pd_high vss dc 0.9u
 
 * high range in the dark, own bias reference
-iref_dark ibias_dark vss 5u
-rref_dark ibias_dark vss 100meg
+xbias_dark ibias_dark vss bench_bias
 xdark vdd vss ibias_dark pd_dark out_dark vref_dark range_dark ulutia
 xpd_dark pd_dark vss bench_photodiode
 xs_dark out_dark vss bench_sampler
@@ -23,8 +22,7 @@ vrange_dark rsrc_dark vss 0
 rrange_dark rsrc_dark range_dark 1k
 
 * low range at 9 uA
-iref_low ibias_low vss 5u
-rref_low ibias_low vss 100meg
+xbias_low ibias_low vss bench_bias
 xlow vdd vss ibias_low pd_low out_low vref_low range_low ulutia
 xpd_low pd_low vss bench_photodiode
 xs_low out_low vss bench_sampler
@@ -62,14 +60,16 @@ let dev_high = abs(vo_high - before_high)
 let dev_low = abs(vo_low - before_low)
 meas tran peak_high max dev_high from = 20u to = 81u
 meas tran peak_low max dev_low from = 20u to = 81u
+let headroom_high = v(vdd) - v(xhigh.oa)
 meas tran oa_high_max max v(xhigh.oa) from = 20u to = 81u
-meas tran vdd_at_peak find v(vdd) when v(xhigh.oa) = oa_high_max
+meas tran oa_high_headroom_v min headroom_high from = 20u to = 81u
 meas tran oa_dark_min min v(xdark.oa) from = 20u to = 81u
 let dip_high_pct = 100 * peak_high / 0.9
 let dip_low_pct = 100 * peak_low / 0.9
 set wr_singlescale
 set wr_vecnames
 wrdata sag.txt rail vo_high vo_low
-print error_high_pct error_low_pct error_dark_pct dip_high_pct dip_low_pct oa_high_max oa_dark_min
+print error_high_pct error_low_pct error_dark_pct dip_high_pct dip_low_pct
+print oa_high_max oa_high_headroom_v oa_dark_min
 .endc
 .end

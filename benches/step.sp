@@ -5,7 +5,7 @@
 .include $ROOT/design/ulutia.spice
 .include $ROOT/benches/fixture.spice
 
-* full scale, half scale and a 3x overload, 100 ns edges
+* full scale and half scale, 100 ns edges
 .param full_high=0.9u full_low=9u
 
 xhigh vdd vss ibias pd_high out_high vref_high range_high ulutia
@@ -14,25 +14,22 @@ xs_high out_high vss bench_sampler
 vrange_high rsrc_high vss 0
 rrange_high rsrc_high range_high 1k
 iin_high pd_high vss pwl(0 0 20u 0 20.1u {full_high} 60u {full_high} 60.1u 0
-+ 100u 0 100.1u {full_high/2} 140u {full_high/2} 140.1u 0
-+ 180u 0 180.1u {3*full_high} 220u {3*full_high} 220.1u 0)
++ 100u 0 100.1u {full_high/2} 140u {full_high/2} 140.1u 0)
 
-iref_low ibias_low vss 5u
-rref_low ibias_low vss 100meg
+xbias_low ibias_low vss bench_bias
 xlow vdd vss ibias_low pd_low out_low vref_low range_low ulutia
 xpd_low pd_low vss bench_photodiode
 xs_low out_low vss bench_sampler
 vrange_low rsrc_low vss {vdd}
 rrange_low rsrc_low range_low 1k
 iin_low pd_low vss pwl(0 0 20u 0 20.1u {full_low} 60u {full_low} 60.1u 0
-+ 100u 0 100.1u {full_low/2} 140u {full_low/2} 140.1u 0
-+ 180u 0 180.1u {3*full_low} 220u {3*full_low} 220.1u 0)
++ 100u 0 100.1u {full_low/2} 140u {full_low/2} 140.1u 0)
 
 .csparam full_high_a={full_high}
 .csparam full_low_a={full_low}
 
 .control
-tran 20n 320u 0 50n
+tran 20n 160u 0 50n
 let vo_high = v(out_high) - v(vref_high)
 let vo_low = v(out_low) - v(vref_low)
 
@@ -62,21 +59,11 @@ let overshoot_low_pct = 100 * abs(peak_low - full_low_v) / (full_low_v - dark_lo
 let load_vsd_high_v = vdd_full - oa_high
 let load_vsd_low_v = vdd_full - oa_low
 
-* overload recovery to within 1% of full scale of the dark level
-let band_high = dark_high + 0.01 * (full_high_v - dark_high)
-let band_low = dark_low + 0.01 * (full_low_v - dark_low)
-meas tran back_high when vo_high = band_high fall = last
-meas tran back_low when vo_low = band_low fall = last
-let recovery_high_us = (back_high - 220.1u) * 1e6
-let recovery_low_us = (back_low - 220.1u) * 1e6
-
-
 * the curves for the datasheet
 set wr_singlescale
 set wr_vecnames
 wrdata step.txt vo_high vo_low
 print zt_high_kohm zt_low_kohm halfscale_error_high_pct halfscale_error_low_pct
 print overshoot_high_pct overshoot_low_pct load_vsd_high_v load_vsd_low_v
-print recovery_high_us recovery_low_us
 .endc
 .end

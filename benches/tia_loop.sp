@@ -16,8 +16,7 @@ vinj_high inn_high pd_high dc 0 ac 1
 iinj_high vss inn_high dc 0 ac 0
 
 * low range
-iref_low ibias_low vss 5u
-rref_low ibias_low vss 100meg
+xbias_low ibias_low vss bench_bias
 xref_low vdd vss vref_low ulutia_reference
 xamp_low vdd vss ibias_low vref_low inn_low oa_low ulutia_amp
 xfb_low vdd vss pd_low oa_low out_low range_low ulutia_feedback

@@ -288,10 +288,10 @@ def plot_psr():
     fig, axis = plt.subplots(figsize=(7.5, 4.5))
     axis.semilogx(data["frequency"], data["gain_high_db"], color="tab:blue",
                   label=f"1 Mohm: {run.figure('psr_high_1khz_db'):.1f} dB at 1 kHz, "
-                        f"{run.figure('psr_high_worst_db'):+.1f} dB at most")
+                        f"{run.figure('psr_high_db'):+.1f} dB at most")
     axis.semilogx(data["frequency"], data["gain_low_db"], color="tab:red",
                   label=f"100 kohm: {run.figure('psr_low_1khz_db'):.1f} dB at 1 kHz, "
-                        f"{run.figure('psr_low_worst_db'):+.1f} dB at most")
+                        f"{run.figure('psr_low_db'):+.1f} dB at most")
     log_axis(axis, "frequency (Hz)", "out - vref over supply (dB)")
     axis.set_xlim(1, 1e8)
     axis.legend(fontsize=8)

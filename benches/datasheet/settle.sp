@@ -16,8 +16,7 @@ rrange_high rsrc_high range_high 1k
 iin_high pd_high vss pwl(0 0 10u 0 10.1u {full_high})
 
 * low range, own bias reference
-iref_low ibias_low vss 5u
-rref_low ibias_low vss 100meg
+xbias_low ibias_low vss bench_bias
 xlow vdd vss ibias_low pd_low out_low vref_low range_low ulutia
 xpd_low pd_low vss bench_photodiode
 xs_low out_low vss bench_sampler
