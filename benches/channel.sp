@@ -21,14 +21,14 @@ iin pd vss pwl(0 0 60u 0 60.1u 0.9u 100u 0.9u 100.1u 0
 + 200u 0 200.1u 9u 230u 9u 230.1u 0
 + 250u 0 250.1u 4.5u 280u 4.5u 280.1u 0
 + 330u 0 330.1u 0.9u 370u 0.9u 370.1u 0
-+ 380u 0 380.1u 0.9u 440u 0.9u 440.1u 0)
++ 380u 0 380.1u 0.9u 460u 0.9u 460.1u 0)
 
 .csparam vdd_level={vdd}
 
 .control
 * supply ramps from 0 in 10 us
 alter @vsup[pwl] = [ 0 0 10u $&vdd_level 1 $&vdd_level ]
-tran 20n 440u 0 50n
+tran 20n 460u 0 50n
 let vo = v(out) - v(vref)
 
 * each pulse against the 4 us before it, and against the nominal transimpedance
@@ -67,16 +67,16 @@ let powerup_settle_us = 1e6 * max(settled - 10u, 0)
 
 * range changes with 0.9 uA present: settling to 0.1% of full scale, and the dip below the low level
 meas tran low_level avg vo from = 416u to = 420u
-meas tran high_level avg vo from = 436u to = 440u
+meas tran high_level avg vo from = 456u to = 460u
 meas tran dip min vo from = 400u to = 420u
 let to_low = abs(vo - low_level)
 let to_high = abs(vo - high_level)
 meas tran late_low max to_low from = 410u to = 416u
-meas tran late_high max to_high from = 430u to = 436u
+meas tran late_high max to_high from = 450u to = 456u
 let start_low = 400u + 20u * (late_low >= 0.0009)
-let start_high = 420u + 20u * (late_high >= 0.0009)
+let start_high = 420u + 40u * (late_high >= 0.0009)
 meas tran low_settled when to_low = 0.0009 fall = last from = $&start_low to = 420u
-meas tran high_settled when to_high = 0.0009 fall = last from = $&start_high to = 440u
+meas tran high_settled when to_high = 0.0009 fall = last from = $&start_high to = 456u
 let range_settle_low_us = (low_settled - 400u) * 1e6
 let range_settle_high_us = (high_settled - 420u) * 1e6
 let range_dip_mv = 1e3 * abs(low_level - dip)
