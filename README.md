@@ -56,8 +56,25 @@ The leaves `ulutia_bias`, `ulutia_input_stage`, `ulutia_output_stage` and `uluti
 | off leakage into `s2`, 1 MΩ range | `switch` | 0.004 nA | 0.46 nA (fast_hot) | at most 1 nA |
 | error 20 µs after a sag from 1.98 V to 1.62 V and after its recovery, 1 MΩ range | `sag` | 0.0077 % | 0.019 % (slow_hot) | at most 0.1 % |
 | the same, 100 kΩ range | `sag` | 0.0080 % | 0.028 % (fast_cold) | at most 0.1 % |
+| settling to 0.1 %FS after a 10 µs supply ramp, both ranges, dark and at full scale | `powerup` | 20.8 µs | 40.8 µs (slow_hot) | at most 40 µs |
+| settling to 0.1 %FS after a change to the 1 MΩ range at 0.9 µA | `range` | 8.7 µs | 13.5 µs (slow_hot) | at most 15 µs |
+| settling to 0.1 %FS after a change to the 100 kΩ range at 0.9 µA | `range` | 2.8 µs | 3.6 µs (slow_hot) | at most 5 µs |
+| largest transfer from the supply source to `out − vref`, 1 MΩ range | `psr` | +4.7 dB | +6.1 dB (fast_hot) | stretch, at most 0 dB |
+| the same, 100 kΩ range | `psr` | −10.1 dB | −8.6 dB (fast_hot) | stretch, at most 0 dB |
 
-Every row is met, and `signoff run signoff/ulutia.toml` ends SIGNOFF PASS. The last nine rows are the project's own, added to the specification's. The noise row on the schematic is judged by `make noise-schematic` rather than by `signoff run`, for the reason given in `signoff/pending`, which lists what is still open. The corners that the five leave out and the 300-sample mismatch run are recorded in `doc/corners.md`.
+Every row but the power-up row is met, and `signoff run signoff/ulutia.toml` ends SIGNOFF OPEN. The last fourteen rows are the project's own, added to the specification's. The power-up row misses at slow_hot in the 1 MΩ range at full scale, where `inn` must be lifted from 0 V through R1 while `oa` is saturated (38.0 µs at slow_cold). It stands in `signoff/pending` until the input clamp holds `pd` near `vref` during saturation. The noise row on the schematic is judged by `make noise-schematic` rather than by `signoff run`, for the reason given in `signoff/pending`, which lists what is still open. The corners that the five leave out and the 300-sample mismatch run are recorded in `doc/corners.md`.
+
+The two supply rows are stretch rows that gate nothing. The supply transfer of the 1 MΩ range exceeds 0 dB in a band that the `psr` bench prints at each corner, and the 100 kΩ range stays below 0 dB at every corner.
+
+| Corner | Peak, 1 MΩ range | Band above 0 dB |
+|---|---|---|
+| tt | +4.7 dB | 42 kHz to 300 kHz |
+| slow_cold | +3.4 dB | 41 kHz to 239 kHz |
+| slow_hot | +3.6 dB | 37 kHz to 216 kHz |
+| fast_cold | +5.9 dB | 49 kHz to 423 kHz |
+| fast_hot | +6.1 dB | 45 kHz to 367 kHz |
+
+The `range` bench also prints the excursion past the new level. After a change to the 100 kΩ range at 0.9 µA the output falls 36.4 mV below its new level at tt and 56.9 mV at fast_hot, and neither slower edges on `range_lo` (up to 3 µs) nor a weaker range inverter reduces it at tt, so the range inverter is unchanged. After a change back it rises monotonically (4.1 mV of overshoot at fast_hot), but first steps 27.3 mV below the old level at tt (36.0 mV at fast_hot).
 
 Cf1 is four 0.5 pF units and Cf2 nine. With five and eight, the first drawn cut, the 1 MΩ range read 56.2 kHz at slow_hot and its error after a rail sag reached the 0.1% row there, as `doc/failures.md` records.
 
@@ -88,7 +105,7 @@ Four planted faults are patches to the layout script that `signoff` applies to a
 
 ## Verification
 
-Each bench is a plain ngspice deck that loads the channel as it is used: a 20 pF photodiode with a forward-clamping junction and 1 GΩ of shunt, a 2 pF sampling capacitor behind 200 Ω, a supply through 5 Ω and 2 nH, the 5 µA reference with 100 MΩ, and the range pin driven through 1 kΩ with 2 ns edges. The loop benches (`loop`, `tia_loop`) use one copy of Tian's return-ratio formula, `benches/tian.inc`, which `tests/test_tian.py` checks against a two-pole loop with a known margin. No bench of `signoff/ulutia.toml` reads a device or a capacitor by name, because extracted devices are renumbered.
+Each bench is a plain ngspice deck that loads the channel as it is used: a 20 pF photodiode with a forward-clamping junction and 1 GΩ of shunt, a 2 pF sampling capacitor behind 200 Ω, a supply through 5 Ω and 2 nH, the 5 µA reference with 100 MΩ (a sink that falls to zero at 0 V, so it never pulls `ibias` below ground while the rail rises), and the range pin driven through 1 kΩ with 2 ns edges. The loop benches (`loop`, `tia_loop`) use one copy of Tian's return-ratio formula, `benches/tian.inc`, which `tests/test_tian.py` checks against a two-pole loop with a known margin. No bench of `signoff/ulutia.toml` reads a device or a capacitor by name, because extracted devices are renumbered.
 
 Two make targets read devices by name and run on the schematic only (`signoff/design.toml`). `make sizing` prints the Miller-compensation prediction of `model/sizing.py` (GBW, p2, the right-half-plane zero, the mirror doublet and the margin) beside the measured margin at every corner, and at tt it predicts 68.0° against 66.7° from the bench. `make noise-breakdown` prints the contribution of each block and each device. At tt the feedback resistors give 21.7 pA, the NMOS mirror 12.6 pA, the reference divider 11.1 pA and the input pair 7.3 pA of the 28.3 pA total (schematic with wire estimates).
 
@@ -131,7 +148,7 @@ These figures were taken with the first cut's 2.5/6 mirror. The bench now steps 
 | `design/` | one hand-written SPICE subcircuit for each block, and the levels `ulutia_amp` and `ulutia` |
 | `design/wires/` | the drawn leaves with their wire estimates, written by `estimates.py` for the schematic runs |
 | `layout/` | the layout script |
-| `benches/` | ngspice testbenches, one for each group of rows and one for each drawn leaf, the shared fixture (supply, reference current, photodiode, sampler) and Tian's formula; the `model` bench and its decks under `model/`; the decks of two datasheet curves under `datasheet/` |
+| `benches/` | ngspice testbenches, one for each group of rows and one for each drawn leaf, the shared fixture (supply, reference current, photodiode, sampler) and Tian's formula; the `model` bench and its decks under `model/`; the deck of the settling curve of the datasheet under `datasheet/` |
 | `model/` | the Verilog-A model, the measurement module, the long records, sizing code, the noise breakdown and the mismatch summary |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest tests, their inputs and the planted faults |
