@@ -39,8 +39,15 @@ let band_high = 0.001 * (final_high - dark_high)
 let band_low = 0.001 * (final_low - dark_low)
 let off_high = abs(hold_high - final_high)
 let off_low = abs(hold_low - final_low)
-meas tran settled_high when off_high = band_high fall = last from = 10u to = 70u
-meas tran settled_low when off_low = band_low fall = last from = 10u to = 70u
+
+* a channel still outside the band just before the level window moves its search past the end of
+* the run, so the measure fails rather than returning an earlier crossing
+meas tran late_high max off_high from = 60u to = 66u
+meas tran late_low max off_low from = 60u to = 66u
+let start_high = 10u + 60u * (late_high >= band_high)
+let start_low = 10u + 60u * (late_low >= band_low)
+meas tran settled_high when off_high = band_high fall = last from = $&start_high to = 70u
+meas tran settled_low when off_low = band_low fall = last from = $&start_low to = 70u
 let settle_high_us = (settled_high - 10u) * 1e6
 let settle_low_us = (settled_low - 10u) * 1e6
 
