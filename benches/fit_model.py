@@ -13,7 +13,7 @@ from model.substitute import on_model
 
 ROOT = Path(__file__).resolve().parents[1]
 
-BIAS_CURRENT = 5e-6       # the fixture's iref
+BIAS_CURRENT = 5e-6       # the fixture's bias sink
 HALF_SCALE = 0.45e-6      # the opamp deck's input current
 FEEDBACK_TEST = 1e6       # the opamp deck's rf
 
