@@ -282,7 +282,7 @@ def plot_offset():
 
 
 def plot_psr():
-    run = Run("datasheet", "ds_psr", "tt")
+    run = Run("ulutia", "psr", "tt")
     data = run.table("psr.txt", ["gain_high_db", "gain_low_db"])
     fig, axis = plt.subplots(figsize=(7.5, 4.5))
     axis.semilogx(data["frequency"], data["gain_high_db"], color="tab:blue",
