@@ -8,5 +8,8 @@ xp1 ibias vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=4.64 as=9.28 pd=32.58 
 * it keeps the reference source's noise and edges off every mirror copy
 * named as the 1.41 um variant because Magic extracts that width under this name
 xr1 ibias vbp vss sky130_fd_pr__res_high_po_1p41 l=240.02
-xc1 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+
+* two 22 um units, because the kit's mim device stops at 30 um a side
+xc1 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xc2 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 .ends

@@ -52,6 +52,13 @@ BAR_GAP = 0.35
 # bottom-plate tab of a banded mim unit
 MIM_TAB = 0.8
 
+# res_high_po_1p41 unit, the l that magic extracts and the schematics carry
+RESISTOR_LENGTH = 240.02
+
+# pmos mirror unit, two 16/2 fingers, and the gap between units of a row
+MIRROR_W = 16
+MIRROR_GAP = 0.3
+
 
 def nm(value):
     return int(round(value * 1000))
@@ -259,47 +266,74 @@ def tie_dummy(cell, device):
     return box(cell, "met1", device["strips"][0][0], bar[1], device["strips"][-1][2], bar[3])
 
 
+def mirror_row(cell, x, y, count):
+    # every vbp mirror device is this unit: source, drain and source strips under two fingers,
+    # gate bar below. a dummy unit at each end gives the outer units the same neighbours as the inner ones
+    pitch = 2 * 2 + 3 * SD + MIRROR_GAP
+    devices = [mos(cell, x + k * pitch, y, MIRROR_W, 2, 2, "pfet_01v8", gate="bottom") for k in range(count + 2)]
+
+    # one implant over the row, so the gaps leave no slot under the implant spacing
+    box(cell, "psdm", *grow((x, y, devices[-1]["diff"][2], y + MIRROR_W), 0.125))
+    for dummy in (devices[0], devices[-1]):
+        tie_dummy(cell, dummy)
+    return devices[1:-1], (devices[0], devices[-1])
+
+
 def draw_ulutia_bias(layout):
     cell = layout.create_cell("ulutia_bias")
 
     # filter resistor, body on the substrate
-    ibias_end, vbp_end = res_high_po(cell, 0, 0, 240.02)
+    ibias_end, vbp_end = res_high_po(cell, 0, 0, RESISTOR_LENGTH)
     substrate = tap(cell, -2.16, -1.6, 10.0, -1.0, "p")
 
-    # diode unit in its own well, gate bar toward the resistor
-    diode = mos(cell, 0.5, 4.0, 8, 2, 2, "pfet_01v8", gate="bottom")
-    well_tap = tap(cell, 0.5, 12.5, 5.37, 13.0, "n")
-    box(cell, "nwell", 0.0, 2.8, 5.9, 13.4)
-    for strip in diode["strips"][0::2]:
+    # diode unit between its dummies in its own well, gate bars toward the resistor
+    # taps above and at both sides, because the 16 um fingers leave no room for one below
+    (diode,), dummies = mirror_row(cell, 1.8, 4.0, 1)
+    row_right = dummies[1]["diff"][2] + 1.3
+    well_tap = tap(cell, 0.5, 20.5, row_right, 21.0, "n")
+    for x in (0.5, row_right - 0.5):
+        side = tap(cell, x, 4.0, x + 0.5, 20.0, "n")
+        box(cell, "met1", side[0], side[1], side[2], well_tap[1] + 0.1)
+        box(cell, "nsdm", x - 0.125, 19.875, x + 0.625, 20.625)
+    box(cell, "nwell", 0.0, 2.8, row_right + 0.5, 21.4)
+    for strip in diode["strips"][0::2] + dummies[0]["strips"] + dummies[1]["strips"]:
         box(cell, "met1", strip[0], strip[3], strip[2], well_tap[1] + 0.1)
 
-    # mim from vbp (top plate) to vdd, tied to the well tap on met3
-    plate, top = mim(cell, 8.0, 5.0, 31, 31)
-    via(cell, (6.4, 12.35, 7.4, 13.15), "met1", "met3")
-    box(cell, "met1", well_tap[2] - 0.1, 12.35, 7.4, 13.15)
-    box(cell, "met3", 6.4, 12.35, plate[0] + 0.1, 13.15)
+    # mim from vbp (top plates) to vdd in two units, the kit's device stops at 30 um a side
+    mim_x, mim_y, mim_size = row_right + 1.6, 5.0, 22
+    first_plate, first_top = mim(cell, mim_x, mim_y, mim_size, mim_size)
+    second_plate, second_top = mim(cell, mim_x + mim_size + 2.0, mim_y, mim_size, mim_size)
+    box(cell, "met3", first_plate[2], first_plate[1], second_plate[0], first_plate[3])
+    box(cell, "met4", first_top[2] - 0.5, mim_y + 10.0, second_top[0] + 0.5, mim_y + 12.0)
+
+    # bottom plates tied to the well tap on met3
+    via(cell, (row_right + 0.2, 20.35, row_right + 1.2, 21.15), "met1", "met3")
+    box(cell, "met1", well_tap[2] - 0.1, 20.35, row_right + 1.2, 21.15)
+    box(cell, "met3", row_right + 0.2, 20.35, first_plate[0] + 0.1, 21.15)
 
     # ibias from the drain to the left end
-    drain_x = (diode["strips"][1][0] + diode["strips"][1][2]) / 2
+    drain_x = centre(diode["strips"][1])[0]
     via(cell, (drain_x - 0.2, 4.8, drain_x + 0.2, 5.3), "met1", "met2")
     via(cell, (-1.5, 0.45, -0.7, 0.95), "met1", "met2")
     wire(cell, "met2", drain_x, 5.05, drain_x, 0.7, 0.4)
     wire(cell, "met2", -1.1, 0.7, drain_x, 0.7, 0.5)
 
-    # vbp from the right end to the gate and the top plate
-    gate_x = 4.5
+    # vbp from the right end to the gate and the top plates
+    gate_x = diode["gate"][2] - 0.4
+    right_x = centre(vbp_end)[0]
     box(cell, "met1", gate_x - 0.2, 1.95, gate_x + 0.2, diode["gate"][3])
     via(cell, (gate_x - 0.2, 1.95, gate_x + 0.2, 2.45), "met1", "met2")
-    via(cell, (240.8, 0.45, 241.6, 0.95), "met1", "met2")
-    wire(cell, "met2", 241.2, 0.7, 241.2, 2.2, 0.5)
-    wire(cell, "met2", gate_x, 2.2, 241.2, 2.2, 0.5)
-    via(cell, (20.0, 1.8, 21.0, 2.6), "met2", "met4")
-    box(cell, "met4", 20.0, 1.8, 21.0, top[1] + 0.5)
+    via(cell, (right_x - 0.4, 0.45, right_x + 0.4, 0.95), "met1", "met2")
+    wire(cell, "met2", right_x, 0.7, right_x, 2.2, 0.5)
+    wire(cell, "met2", gate_x, 2.2, right_x, 2.2, 0.5)
+    riser_x = mim_x + 3.0
+    via(cell, (riser_x - 0.5, 1.8, riser_x + 0.5, 2.6), "met2", "met4")
+    box(cell, "met4", riser_x - 0.5, 1.8, riser_x + 0.5, first_top[1] + 0.5)
 
-    label(cell, "met1", substrate[0] + 0.3, (substrate[1] + substrate[3]) / 2, "vss")
-    label(cell, "met1", well_tap[0] + 0.3, (well_tap[1] + well_tap[3]) / 2, "vdd")
-    label(cell, "met1", ibias_end[0] + 0.3, (ibias_end[1] + ibias_end[3]) / 2, "ibias")
-    label(cell, "met1", vbp_end[0] + 0.3, (vbp_end[1] + vbp_end[3]) / 2, "vbp")
+    label(cell, "met1", substrate[0] + 0.3, centre(substrate)[1], "vss")
+    label(cell, "met1", well_tap[0] + 0.3, centre(well_tap)[1], "vdd")
+    label(cell, "met1", ibias_end[0] + 0.3, centre(ibias_end)[1], "ibias")
+    label(cell, "met1", vbp_end[0] + 0.3, centre(vbp_end)[1], "vbp")
     return cell
 
 
@@ -357,25 +391,31 @@ def draw_ulutia_input_stage(layout):
     for side, y in tracks.items():
         wire(cell, "met2", left, y, right, y, 0.6)
 
-    # tail, two mirror units as one four-finger device
-    tail = mos(cell, 23.7, 41.0, 8, 2, 4, "pfet_01v8", gate="bottom")
-    tail_bus = 45.0
-    for index, strip in enumerate(tail["strips"]):
-        if index % 2:
-            strap(cell, centre(strip)[0], tail_bus)
-        else:
-            box(cell, "met1", strip[0], strip[3], strip[2], 50.0)
-    wire(cell, "met2", tail_x, tail_bus, tail["strips"][-1][2], tail_bus, 0.6)
+    # tail, two mirror units between dummies, centred in the well
+    row_width = 4 * (2 * 2 + 3 * SD) + 3 * MIRROR_GAP
+    tail, dummies = mirror_row(cell, 28.5 - row_width / 2, 41.0, 2)
+    tail_bus, tail_top = 45.0, 58.2
+    for unit in tail:
+        for index, strip in enumerate(unit["strips"]):
+            if index % 2:
+                strap(cell, centre(strip)[0], tail_bus)
+            else:
+                box(cell, "met1", strip[0], strip[3], strip[2], tail_top)
+    for dummy in dummies:
+        for strip in dummy["strips"]:
+            box(cell, "met1", strip[0], strip[3], strip[2], tail_top)
+    tail_gate = box(cell, "met1", tail[0]["gate"][0], tail[0]["gate"][1], tail[1]["gate"][2], tail[0]["gate"][3])
+    wire(cell, "met2", tail_x, tail_bus, tail[1]["strips"][1][2], tail_bus, 0.6)
 
     # well taps around both pair rows and above the tail, one n-well, met1 joined at the sides
-    well_top = tap(cell, 5.0, 49.8, 52.0, 50.3, "n")
+    well_top = tap(cell, 5.0, 57.8, 52.0, 58.3, "n")
     tap(cell, 5.0, 38.9, 52.0, 39.4, "n")
     tap(cell, 5.0, 6.3, 52.0, 6.8, "n")
     for x in (5.0, 51.5):
         side = tap(cell, x, 7.2, x + 0.5, 38.5, "n")
-        box(cell, "met1", side[0], 6.4, side[2], 50.2)
-        box(cell, "nsdm", x - 0.125, 6.175, x + 0.625, 50.425)
-    box(cell, "nwell", 4.5, 5.8, 52.5, 50.7)
+        box(cell, "met1", side[0], 6.4, side[2], tail_top)
+        box(cell, "nsdm", x - 0.125, 6.175, x + 0.625, 58.425)
+    box(cell, "nwell", 4.5, 5.8, 52.5, 58.7)
 
     # mirror, dummy A BB A dummy on the substrate, drains on met2, gates on one met1 line
     # each 3.75/4 unit is two fingers of 1.875 so the row stays under the n-well
@@ -429,7 +469,7 @@ def draw_ulutia_input_stage(layout):
 
     label(cell, "met1", well_top[0] + 0.3, centre(well_top)[1], "vdd")
     label(cell, "met1", substrate[0] + 0.3, centre(substrate)[1], "vss")
-    label(cell, "met1", tail["gate"][0] + 0.2, centre(tail["gate"])[1], "vbp")
+    label(cell, "met1", tail_gate[0] + 0.2, centre(tail_gate)[1], "vbp")
     label(cell, "met2", left + 0.3, tracks["A"], "inn")
     label(cell, "met2", left + 0.3, tracks["B"], "inp")
     label(cell, "met2", out1_x - 0.5, mirror_out1, "out1")
@@ -465,31 +505,44 @@ def draw_ulutia_output_stage(layout):
         box(cell, implant, x - 3.005, row_y - 0.125, dummy["diff"][2] + 0.125, row_y + w + 0.125)
         return device, lower
 
-    # load, ten units as ten fingers with a dummy at each end, in one n-well
-    load, well_tap = device_row(0.5, 30.3, 3.88, 16, 10, "pfet_01v8", "n", "psdm")
-    box(cell, "nwell", 0.3, -0.3, 30.7, 19.6)
-
-    # second stage, two 15/2 fingers with dummies, on the substrate
-    stage, substrate = device_row(31.5, 43.0, 34.88, 15, 2, "nfet_01v8_lvt", "p", "nsdm")
-
-    # sources down to the taps, drains to the oa bus
-    for device, rail in ((load, well_tap), (stage, substrate)):
-        for index, strip in enumerate(device["strips"]):
+    # load, ten mirror units between dummies in one n-well, taps above and below
+    load, dummies = mirror_row(cell, 0.5, 2.3, 10)
+    load_right = dummies[1]["diff"][2]
+    well_tap = tap(cell, 0.5, 0.0, load_right, 0.5, "n")
+    upper = tap(cell, 0.5, 18.8, load_right, 19.3, "n")
+    box(cell, "nwell", 0.3, -0.3, load_right + 0.4, 19.6)
+    for dummy in dummies:
+        for strip in dummy["strips"]:
+            box(cell, "met1", strip[0], well_tap[3] - 0.1, strip[2], upper[1] + 0.1)
+    for unit in load:
+        for index, strip in enumerate(unit["strips"]):
             if index % 2:
                 to_bus(strip)
             else:
-                box(cell, "met1", strip[0], rail[3] - 0.1, strip[2], strip[1] + 0.1)
-    wire(cell, "met2", centre(load["strips"][1])[0], bus_y, centre(stage["strips"][1])[0], bus_y, 0.6)
+                box(cell, "met1", strip[0], strip[3] - 0.1, strip[2], upper[1] + 0.1)
+    gate_line = box(cell, "met1", load[0]["gate"][0], load[0]["gate"][1], load[-1]["gate"][2], load[0]["gate"][3])
 
-    # miller capacitor, two units on one met3 plate
-    left_plate, left_top = mim(cell, 1.0, 20.0, 29.86, 29.86)
-    right_plate, right_top = mim(cell, 32.86, 20.0, 29.86, 29.86)
+    # second stage, two 15/2 fingers with dummies, on the substrate beside the load
+    stage_left = load_right + 1.2
+    stage, substrate = device_row(stage_left, stage_left + 11.5, stage_left + 3.38, 15, 2, "nfet_01v8_lvt", "p", "nsdm")
+    for index, strip in enumerate(stage["strips"]):
+        if index % 2:
+            to_bus(strip)
+        else:
+            box(cell, "met1", strip[0], substrate[3] - 0.1, strip[2], strip[1] + 0.1)
+    wire(cell, "met2", centre(load[0]["strips"][1])[0], bus_y, centre(stage["strips"][1])[0], bus_y, 0.6)
+
+    # miller capacitor, two units on one met3 plate, the right one over the second stage
+    right_x = stage["diff"][2] + 3.0 - 29.86
+    left_plate, left_top = mim(cell, right_x - 31.86, 20.0, 29.86, 29.86)
+    right_plate, right_top = mim(cell, right_x, 20.0, 29.86, 29.86)
     box(cell, "met3", left_plate[2], left_plate[1], right_plate[0], left_plate[3])
     box(cell, "met4", left_top[2] - 0.5, 34.0, right_top[0] + 0.5, 36.0)
 
-    # bottom plate down to the oa bus between the wells
-    via(cell, (30.9, bus_y - 0.4, 31.7, bus_y + 0.4), "met2", "met3")
-    box(cell, "met3", 30.9, bus_y - 0.4, 31.7, left_plate[1] + 0.1)
+    # bottom plate down to the oa bus between the well and the second stage
+    plate_x = load_right + 0.6
+    via(cell, (plate_x - 0.4, bus_y - 0.4, plate_x + 0.4, bus_y + 0.4), "met2", "met3")
+    box(cell, "met3", plate_x - 0.4, bus_y - 0.4, plate_x + 0.4, left_plate[1] + 0.1)
 
     # out1, the high-impedance node, straight up from the gate bar to the top plate
     gate_x = centre(stage["gate"])[0]
@@ -498,9 +551,9 @@ def draw_ulutia_output_stage(layout):
 
     label(cell, "met1", *centre(well_tap), "vdd")
     label(cell, "met1", *centre(substrate), "vss")
-    label(cell, "met1", *centre(load["gate"]), "vbp")
+    label(cell, "met1", *centre(gate_line), "vbp")
     label(cell, "met1", stage["gate"][0] + 0.3, centre(stage["gate"])[1], "out1")
-    label(cell, "met2", centre(load["strips"][1])[0], bus_y, "oa")
+    label(cell, "met2", centre(load[0]["strips"][1])[0], bus_y, "oa")
     return cell
 
 
@@ -511,7 +564,7 @@ def draw_ulutia_feedback(layout):
     width = 1.41
     pitch = width + 0.48
     x_unit = [index * pitch for index in range(22)]
-    ends = [res_high_po_column(cell, x, 0, 240.02, width) for x in x_unit]
+    ends = [res_high_po_column(cell, x, 0, RESISTOR_LENGTH, width) for x in x_unit]
     low = (ends[0][0][1], ends[0][0][3])
     high = (ends[0][1][1], ends[0][1][3])
     top = high[1]
