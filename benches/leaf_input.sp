@@ -7,7 +7,10 @@ vsup vdd 0 {vdd}
 vgnd vss 0 0
 
 * tail bias, one mirror unit fed with the 5 uA reference
-xpb vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
+* as drawn, two 16/2 fingers, which the kit models 2.6% stronger than one 32/2 device at tt,
+* and the bias leaf extracts its diode as these two fingers
+xpb1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
+xpb2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
 iref vbp vss 5u
 
 vinp inp vss dc 0.4 ac 0.5

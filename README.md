@@ -69,7 +69,7 @@ The `model` bench (`benches/model.py`, a command bench) fits every parameter at 
 
 `make records` runs the long records on the model, with parameters from the `model` bench at tt, and keeps them in `doc/records.md`: a 2 s pulse-oximetry train with red, infrared and ambient phases, range changes and a 10% rail sag at each LED pulse, the linearity at 1.62 V, and a short train on both the model and the transistors. On the short train the model's samples differ from the transistors' by at most 0.022 %FS.
 
-The planted fault `miller_unit` leaves out the strap between the two Miller capacitor units' top plates, so Cc is one unit short. The model's fitted gain-bandwidth moves from 3.78 MHz to 7.38 MHz at tt (`model` bench run on a copy with the patch applied), and in `signoff run` the `phase_margin` row catches it (48.2° at fast_hot).
+The planted fault `miller_unit` leaves out the strap between the two Miller capacitor units' top plates, so Cc is one unit short. The model's fitted gain-bandwidth moves from 3.78 MHz to 7.55 MHz at tt (`model` bench run on a copy with the patch applied), and in `signoff run` the `phase_margin` row catches it (48.6° at fast_hot).
 
 ## Layout
 
@@ -77,14 +77,16 @@ The planted fault `miller_unit` leaves out the strap between the two Miller capa
 
 | Leaf | Matching | Area | Extracted wiring | Leaf row, worst of three corners |
 |---|---|---|---|---|
-| `ulutia_bias` | one diode unit, one straight 240 µm resistor unit on the substrate, its MIM | 9267 µm² | 139 fF | diode VSG at 5 µA, 1.231 V (0.95 V to 1.3 V) |
-| `ulutia_input_stage` | pair as a two-row common centroid (ABBA over BAAB) of 4-finger units with end dummies, in one n-well with the tail; mirror interdigitated with dummies | 2691 µm² | 450 fF | gm1, 84.3 µS (75 µS to 125 µS) |
-| `ulutia_output_stage` | ten load units in one row with end dummies, the second stage beside them, Cc as two MIM units with their bottom plates on `oa` | 3147 µm² | 311 fF | stage current, 49.84 µA (47.5 µA to 52.5 µA) |
+| `ulutia_bias` | the diode as one mirror unit between two dummy units, one straight 240 µm resistor unit on the substrate, two 22 µm MIM units | 7064 µm² | 174 fF | diode VSG at 5 µA, 0.985 V at slow_hot (0.95 V to 1.3 V) |
+| `ulutia_input_stage` | pair as a two-row common centroid (ABBA over BAAB) of 4-finger units with end dummies, in one n-well with the tail, whose two mirror units sit between two dummy units; NMOS mirror interdigitated with dummies | 3114 µm² | 494 fF | gm1, 81.9 µS at slow_hot (75 µS to 125 µS) |
+| `ulutia_output_stage` | ten load mirror units in one row between two dummy units, the second stage beside them, Cc as two MIM units with their bottom plates on `oa` | 3761 µm² | 422 fF | stage current, 49.86 µA to 49.87 µA (47.5 µA to 52.5 µA) |
 | `ulutia_feedback` | 20 resistor units in one row with R2 at the centre and a dummy at each end; 13 MIM units in a common centroid, the four of Cf1 at the corners of a square about a Cf2 unit at the centre, in a ring of dummies, top plates on `inn` | 35726 µm² | 370 fF | ratio error of the two ranges, 0.040 % (at most 0.2 %) |
 
-Magic extracts a 1.41 µm p+ poly body as `sky130_fd_pr__res_high_po_1p41` with l equal to the length of the resistor marker, so the schematic units carry that name. Pictures of the four leaves are in `doc/layout_*.png`, drawn from the GDS by `doc/plot_layout.py`.
+Every `vbp` mirror device (the bias diode, the two tail units and the ten load units) is one drawn unit of 32/2: two 16/2 fingers with the drain strip between them and a source strip at each side, gate bar below, as its own diffusion. Each row of units has a dummy unit at each end with gate, source and drain on `vdd`, so every active unit has the same neighbours. The 10:1 ratio that sets the second stage's current therefore rests on one layout in three leaves. No replica diode is drawn beside the load row, because the output stage has no reference current of its own: a diode on `vbp` there would take part of the 5 µA from the bias diode, and any other connection would need a new port.
 
-Four planted faults are patches to the layout script that `signoff` applies to a copy and builds with `make layout`. With the vias from Cf2's bottom-plate lines to `s2` left out, the low range's loop margin falls to 31.4° (`tia_loop`, fast_hot). With the switches drawn as standard-threshold devices, F2 reads 886 kΩ in mid-swing (`switch`, slow_cold). With the top link of the two R2 units drawn one unit to the left, the ratio of the ranges reads 1.82 (`ac`, slow_cold). With one Miller unit unconnected, the opamp's margin falls to 48.2° (`loop`, fast_hot). All four are caught.
+Magic extracts a 1.41 µm p+ poly body as `sky130_fd_pr__res_high_po_1p41` with l equal to the length of the resistor marker, so the schematic units carry that name. The layout script holds that length once, as `RESISTOR_LENGTH`. Pictures of the four leaves are in `doc/layout_*.png`, drawn from the GDS by `doc/plot_layout.py`.
+
+Four planted faults are patches to the layout script that `signoff` applies to a copy and builds with `make layout`. With the vias from Cf2's bottom-plate lines to `s2` left out, the low range's loop margin falls to 31.4° (`tia_loop`, fast_hot). With the switches drawn as standard-threshold devices, F2 reads 886 kΩ in mid-swing (`switch`, slow_cold). With the top link of the two R2 units drawn one unit to the left, the ratio of the ranges reads 1.82 (`ac`, slow_cold). With one Miller unit unconnected, the opamp's margin falls to 48.6° (`loop`, fast_hot). All four are caught.
 
 ## Verification
 
