@@ -34,28 +34,28 @@ The leaves `ulutia_bias`, `ulutia_input_stage`, `ulutia_output_stage` and `uluti
 
 | Row | Bench | Extracted, tt | Extracted, worst | Limit |
 |---|---|---|---|---|
-| phase margin, unity feedback, 2 pF | `loop` | 66.2° | 63.2° (fast_hot) | at least 55° |
+| phase margin, unity feedback, 2 pF | `loop` | 66.5° | 63.5° (fast_hot) | at least 55° |
 | bandwidth, 1 MΩ range | `ac` | 104.9 kHz | 76.7 kHz (slow_hot) | at least 30 kHz (stretch 50 kHz) |
-| bandwidth, 100 kΩ range | `ac` | 308.7 kHz | 224.4 kHz (slow_hot) | at least 150 kHz |
+| bandwidth, 100 kΩ range | `ac` | 308.6 kHz | 224.4 kHz (slow_hot) | at least 150 kHz |
 | ratio of the transimpedances at 10 Hz | `ac` | 10.003 | 10.004 (fast_hot) | 9.7 to 10.3 |
-| deviation from a straight line, 1 MΩ range, 1.62 V | `linearity` | 0.0003 %FS | 0.0032 %FS (slow_hot) | at most 0.5 %FS |
+| deviation from a straight line, 1 MΩ range, 1.62 V | `linearity` | 0.0004 %FS | 0.0022 %FS (slow_hot) | at most 0.5 %FS |
 | input-referred noise, 10 Hz to 30 kHz, 1 MΩ range | `noise` | 28.2 pA (schematic 28.1 pA) | tt only | at most 50 pA (stretch 35 pA) |
-| output offset, 3σ about the mean of 30 samples | `offset` | −3.14 mV to +4.38 mV | tt only | ±15 mV |
-| supply current, dark | `supply` | 71.1 µA | tt only | at most 100 µA |
+| output offset, 3σ about the mean of 30 samples | `offset` | −3.30 mV to +3.88 mV | tt only | ±15 mV |
+| supply current, dark | `supply` | 73.2 µA | tt only | at most 100 µA |
 | pulse transimpedance, 1 MΩ range | `step` | 999.8 kΩ | 1182 kΩ (slow_hot), 835 kΩ (fast_cold) | 700 kΩ to 1300 kΩ |
 | pulse transimpedance, 100 kΩ range | `step` | 99.92 kΩ | 118.2 kΩ (slow_hot), 83.4 kΩ (fast_cold) | 70 kΩ to 130 kΩ |
-| pulse-train error, both ranges, after power-up | `channel` | 0.082 % | tt only | at most 5 % |
+| pulse-train error, both ranges, after power-up | `channel` | 0.081 % | tt only | at most 5 % |
 | model bandwidth against transistors, 1 MΩ range | `model` | 0.59 % | 0.59 % (tt) | at most 10 % |
-| model bandwidth against transistors, 100 kΩ range | `model` | 1.75 % | 2.82 % (fast_hot) | at most 10 % |
+| model bandwidth against transistors, 100 kΩ range | `model` | 1.74 % | 2.83 % (fast_hot) | at most 10 % |
 | loop margin of the channel, 1 MΩ range | `tia_loop` | 74.9° | 70.1° (fast_hot) | at least 55° |
 | loop margin of the channel, 100 kΩ range | `tia_loop` | 69.4° | 64.8° (fast_hot) | at least 55° |
-| half-scale against full-scale pulse, 1 MΩ range | `step` | 0.0004 % | 0.0035 % (slow_hot) | at most 1 % |
+| half-scale against full-scale pulse, 1 MΩ range | `step` | 0.0005 % | 0.0021 % (slow_hot) | at most 1 % |
 | half-scale against full-scale pulse, 100 kΩ range | `step` | 0.026 % | 0.026 % (tt) | at most 1 % |
 | F2 on-resistance over the swing | `switch` | 0.52 kΩ | 1.52 kΩ (slow_cold) | at most 2 kΩ |
 | S1 and S2 on-resistance over the swing | `switch` | 2.17 kΩ | 6.82 kΩ (slow_cold) | at most 10 kΩ |
 | off leakage into `s2`, 1 MΩ range | `switch` | 0.004 nA | 0.46 nA (fast_hot) | at most 1 nA |
-| error 20 µs after a sag from 1.98 V to 1.62 V and after its recovery, 1 MΩ range | `sag` | 0.0077 % | 0.019 % (slow_hot) | at most 0.1 % |
-| the same, 100 kΩ range | `sag` | 0.0080 % | 0.028 % (fast_cold) | at most 0.1 % |
+| error 20 µs after a sag from 1.98 V to 1.62 V and after its recovery, 1 MΩ range | `sag` | 0.0072 % | 0.017 % (slow_hot) | at most 0.1 % |
+| the same, 100 kΩ range | `sag` | 0.0075 % | 0.028 % (fast_cold) | at most 0.1 % |
 
 Every row is met, and `signoff run signoff/ulutia.toml` ends SIGNOFF PASS. The last nine rows are the project's own, added to the specification's. The noise row on the schematic is judged by `make noise-schematic` rather than by `signoff run`, for the reason given in `signoff/pending`, which lists what is still open. The corners that the five leave out and the 300-sample mismatch run are recorded in `doc/corners.md`.
 
@@ -92,7 +92,7 @@ Four planted faults are patches to the layout script that `signoff` applies to a
 
 Each bench is a plain ngspice deck that loads the channel as it is used: a 20 pF photodiode with a forward-clamping junction and 1 GΩ of shunt, a 2 pF sampling capacitor behind 200 Ω, a supply through 5 Ω and 2 nH, the 5 µA reference with 100 MΩ, and the range pin driven through 1 kΩ with 2 ns edges. The loop benches (`loop`, `tia_loop`) use one copy of Tian's return-ratio formula, `benches/tian.inc`, which `tests/test_tian.py` checks against a two-pole loop with a known margin. No bench of `signoff/ulutia.toml` reads a device or a capacitor by name, because extracted devices are renumbered.
 
-Two make targets read devices by name and run on the schematic only (`signoff/design.toml`). `make sizing` prints the Miller-compensation prediction of `model/sizing.py` (GBW, p2, the right-half-plane zero, the mirror doublet and the margin) beside the measured margin at every corner, and at tt it predicts 68.0° against 66.7° from the bench. `make noise-breakdown` prints the contribution of each block and each device. At tt the feedback resistors give 21.7 pA, the NMOS mirror 12.6 pA, the reference divider 11.1 pA and the input pair 7.3 pA of the 28.3 pA total (schematic with wire estimates).
+Two make targets read devices by name and run on the schematic only (`signoff/design.toml`). `make sizing` prints the Miller-compensation prediction of `model/sizing.py` (GBW, p2, the right-half-plane zero, the mirror doublet and the margin) beside the measured margin at every corner, and at tt it predicts 67.9° against 66.6° from the bench. `make noise-breakdown` prints the contribution of each block and each device. At tt the feedback resistors give 21.6 pA, the NMOS mirror 12.4 pA, the reference divider 10.8 pA and the input pair 7.2 pA of the 28.1 pA total (schematic with wire estimates).
 
 ## Reference filter
 

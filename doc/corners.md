@@ -15,20 +15,20 @@ Where the crossing left the supply open, 1.62 V was taken, because it is the wor
 
 | Row | Limit | fast_lowvdd_hot | typical_hot_rhigh | slow_cold_rlow | fast_hot_rhigh |
 |---|---|---|---|---|---|
-| linearity | at most 0.5 %FS | 0.0013 | 0.01201 | 0.0002895 | 0.08685 |
-| phase_margin | at least 55 deg | 63.49 | 66.45 | 65.42 | 66.55 |
-| function_1meg | at least 700, at most 1300 kohm | 899 | 1191 | 821.7 | 1201 |
-| function_100k | at least 70, at most 130 kohm | 89.81 | 119.1 | 82.07 | 120 |
-| halfscale_1meg | at most 1 % | 0.002071 | 0.01374 | 0.0004765 | 0.0003944 |
-| halfscale_100k | at most 1 % | 0.02697 | 0.003865 | 0.07377 | 0.01453 |
-| ron_force | at most 2 kohm | 0.5746 | 0.6693 | 1.512 | 0.38 |
+| linearity | at most 0.5 %FS | 0.001468 | 0.01075 | 0.000309 | 0.08524 |
+| phase_margin | at least 55 deg | 63.82 | 66.70 | 65.79 | 66.84 |
+| function_1meg | at least 700, at most 1300 kohm | 899.0 | 1191 | 821.6 | 1201 |
+| function_100k | at least 70, at most 130 kohm | 89.81 | 119.1 | 82.07 | 120.0 |
+| halfscale_1meg | at most 1 % | 0.002408 | 0.01205 | 0.0004997 | 0.0004811 |
+| halfscale_100k | at most 1 % | 0.02631 | 0.001751 | 0.07363 | 0.01436 |
+| ron_force | at most 2 kohm | 0.5746 | 0.6693 | 1.512 | 0.3800 |
 | ron_sense_high | at most 10 kohm | 2.391 | 2.799 | 6.813 | 1.557 |
-| ron_sense_low | at most 10 kohm | 2.392 | 2.8 | 6.818 | 1.558 |
+| ron_sense_low | at most 10 kohm | 2.392 | 2.800 | 6.818 | 1.558 |
 | switch_leakage | at most 1 nA | 0.4137 | 0.006659 | 0.00378 | 0.4574 |
-| tia_pm_1meg | at least 55 deg | 69.84 | 76.83 | 72.58 | 77.06 |
-| tia_pm_100k | at least 55 deg | 64.66 | 70.65 | 67.62 | 70.84 |
+| tia_pm_1meg | at least 55 deg | 69.84 | 76.82 | 72.56 | 77.04 |
+| tia_pm_100k | at least 55 deg | 64.69 | 70.68 | 67.66 | 70.89 |
 
-The linearity row is read at 1.62 V at every corner, whatever the corner's supply. The smallest margin is the force switch at slow_cold_rlow (1.51 kΩ against 2 kΩ), the same figure as at slow_cold, because the switch resistance does not depend on the resistor corner. The offset at fast_lowvdd_hot, where the input pair has the least headroom, reads −2.71 mV to +4.77 mV as 3σ about the mean of 30 samples (`signoff sim signoff/crossings.toml offset --corner fast_lowvdd_hot`).
+The linearity row is read at 1.62 V at every corner, whatever the corner's supply. The smallest margin is the force switch at slow_cold_rlow (1.51 kΩ against 2 kΩ), the same figure as at slow_cold, because the switch resistance does not depend on the resistor corner. The offset at fast_lowvdd_hot, where the input pair has the least headroom, reads −2.80 mV to +4.33 mV as 3σ about the mean of 30 samples (`signoff sim signoff/crossings.toml offset --corner fast_lowvdd_hot`).
 
 ## Mismatch
 
@@ -36,7 +36,7 @@ The linearity row is read at 1.62 V at every corner, whatever the corner's suppl
 
 | Figure | Mean | Sigma | Min | Max | Mean − 3σ | Mean + 3σ | Limit | Met |
 |---|---|---|---|---|---|---|---|---|
-| offset_mv | 0.595 mV | 1.166 mV | −1.99 mV | 3.56 mV | −2.90 mV | 4.09 mV | within ±15 mV, 3σ | yes |
+| offset_mv | 0.643 mV | 1.148 mV | −2.36 mV | 4.56 mV | −2.80 mV | 4.09 mV | within ±15 mV, 3σ | yes |
 | zt_ratio | 10.003 | 0.0073 | 9.980 | 10.025 | 9.981 | 10.024 | 9.7 to 10.3 | yes |
 
 The 1 MΩ bandwidth of the same run spreads by 0.30 kHz (sigma) about 104.9 kHz, so mismatch does not bear on the bandwidth rows. These figures were taken with four Cf1 units, and the offset and the ratio are the same as with five to the digits shown.

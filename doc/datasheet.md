@@ -31,32 +31,32 @@ Every figure below comes from `signoff run signoff/ulutia.toml` on the design as
 
 | Characteristic | Bench | tt | Worst corner | Limit | Source |
 |---|---|---|---|---|---|
-| opamp phase margin, unity feedback, 2 pF | `loop` | 66.2° | 63.2° (fast_hot) | at least 55° | extracted leaves |
+| opamp phase margin, unity feedback, 2 pF | `loop` | 66.5° | 63.5° (fast_hot) | at least 55° | extracted leaves |
 | bandwidth, 1 MΩ range, 20 pF photodiode | `ac` | 104.9 kHz | 76.7 kHz (slow_hot) | at least 30 kHz (stretch 50 kHz) | extracted leaves |
-| bandwidth, 100 kΩ range | `ac` | 308.7 kHz | 224.4 kHz (slow_hot) | at least 150 kHz | extracted leaves |
+| bandwidth, 100 kΩ range | `ac` | 308.6 kHz | 224.4 kHz (slow_hot) | at least 150 kHz | extracted leaves |
 | ratio of the transimpedances at 10 Hz | `ac` | 10.003 | 10.004 (fast_hot) | 9.7 to 10.3 | extracted leaves |
-| deviation from a line, 0 to 0.9 µA, 1 MΩ range, 1.62 V | `linearity` | 0.0003 %FS | 0.0032 %FS (slow_hot) | at most 0.5 %FS | extracted leaves |
+| deviation from a line, 0 to 0.9 µA, 1 MΩ range, 1.62 V | `linearity` | 0.0004 %FS | 0.0022 %FS (slow_hot) | at most 0.5 %FS | extracted leaves |
 | input-referred noise, 10 Hz to 30 kHz, 1 MΩ range | `noise` | 28.2 pA | tt | at most 50 pA (stretch 35 pA) | extracted leaves |
 | the same on the schematic leaves with wire estimates | `noise`, `make noise-schematic` | 28.1 pA | tt | at most 50 pA | schematic |
-| output offset, 3σ about the mean, 30 samples | `offset` | −3.14 mV to +4.38 mV | tt | ±15 mV | extracted leaves |
-| supply current, dark | `supply` | 71.1 µA | tt | at most 100 µA | extracted leaves |
+| output offset, 3σ about the mean, 30 samples | `offset` | −3.30 mV to +3.88 mV | tt | ±15 mV | extracted leaves |
+| supply current, dark | `supply` | 73.2 µA | tt | at most 100 µA | extracted leaves |
 | pulse transimpedance, 1 MΩ range | `step` | 999.8 kΩ | 835 kΩ (fast_cold) to 1182 kΩ (slow_hot) | 700 kΩ to 1300 kΩ | extracted leaves |
 | pulse transimpedance, 100 kΩ range | `step` | 99.92 kΩ | 83.4 kΩ (fast_cold) to 118.2 kΩ (slow_hot) | 70 kΩ to 130 kΩ | extracted leaves |
-| pulse-train error after power-up, both ranges | `channel` | 0.082% | tt | at most 5% | extracted leaves |
+| pulse-train error after power-up, both ranges | `channel` | 0.081% | tt | at most 5% | extracted leaves |
 | channel loop margin, 1 MΩ range | `tia_loop` | 74.9° | 70.1° (fast_hot) | at least 55° | extracted leaves |
 | channel loop margin, 100 kΩ range | `tia_loop` | 69.4° | 64.8° (fast_hot) | at least 55° | extracted leaves |
-| half-scale against full-scale pulse, 1 MΩ range | `step` | 0.0004% | 0.0035% (slow_hot) | at most 1% | extracted leaves |
+| half-scale against full-scale pulse, 1 MΩ range | `step` | 0.0005% | 0.0021% (slow_hot) | at most 1% | extracted leaves |
 | half-scale against full-scale pulse, 100 kΩ range | `step` | 0.026% | 0.026% (tt) | at most 1% | extracted leaves |
 | F2 on-resistance over the swing | `switch` | 0.52 kΩ | 1.52 kΩ (slow_cold) | at most 2 kΩ | extracted feedback leaf |
 | S1 on-resistance over the swing | `switch` | 2.17 kΩ | 6.81 kΩ (slow_cold) | at most 10 kΩ | extracted feedback leaf |
 | S2 on-resistance over the swing | `switch` | 2.17 kΩ | 6.82 kΩ (slow_cold) | at most 10 kΩ | extracted feedback leaf |
 | off leakage into `s2`, 1 MΩ range | `switch` | 0.004 nA | 0.46 nA (fast_hot) | at most 1 nA | extracted feedback leaf |
-| error 20 µs after a sag from 1.98 V to 1.62 V and its recovery, 1 MΩ range | `sag` | 0.0077% | 0.019% (slow_hot) | at most 0.1% | extracted leaves |
-| the same, 100 kΩ range | `sag` | 0.0080% | 0.028% (fast_cold) | at most 0.1% | extracted leaves |
+| error 20 µs after a sag from 1.98 V to 1.62 V and its recovery, 1 MΩ range | `sag` | 0.0072% | 0.017% (slow_hot) | at most 0.1% | extracted leaves |
+| the same, 100 kΩ range | `sag` | 0.0075% | 0.028% (fast_cold) | at most 0.1% | extracted leaves |
 | model bandwidth against the transistors, 1 MΩ range | `model` | 0.59% | 0.59% (tt) | at most 10% | model and extracted leaves |
-| model bandwidth against the transistors, 100 kΩ range | `model` | 1.75% | 2.82% (fast_hot) | at most 10% | model and extracted leaves |
+| model bandwidth against the transistors, 100 kΩ range | `model` | 1.74% | 2.83% (fast_hot) | at most 10% | model and extracted leaves |
 
-The last nine rows before the model rows are the project's own, added to the specification's. The switch rows come from the feedback leaf alone, driven at its pins. Over 300 fixed-seed samples at tt (`make mismatch-offset`) the offset has a mean of 0.60 mV and a σ of 1.17 mV, so 3σ about the mean spans −2.90 mV to +4.09 mV. The offset is read in the dark and includes the 0.4 nA that the bench photodiode's 1 GΩ shunt draws at `vref`, 0.4 mV in the 1 MΩ range.
+The last nine rows before the model rows are the project's own, added to the specification's. The switch rows come from the feedback leaf alone, driven at its pins. Over 300 fixed-seed samples at tt (`make mismatch-offset`) the offset has a mean of 0.64 mV and a σ of 1.15 mV, so 3σ about the mean spans −2.80 mV to +4.09 mV. The offset is read in the dark and includes the 0.4 nA that the bench photodiode's 1 GΩ shunt draws at `vref`, 0.4 mV in the 1 MΩ range.
 
 Further figures at tt, from the runs of `make datasheet` on the same netlists:
 
@@ -142,9 +142,9 @@ The four leaves are drawn by `layout/ulutia_layout.py` and each passes Magic DRC
 
 | Leaf | Area |
 |---|---|
-| `ulutia_bias` | 9267 µm² |
-| `ulutia_input_stage` | 2691 µm² |
-| `ulutia_output_stage` | 3147 µm² |
+| `ulutia_bias` | 7064 µm² |
+| `ulutia_input_stage` | 3114 µm² |
+| `ulutia_output_stage` | 3761 µm² |
 | `ulutia_feedback` | 35726 µm² |
 
 ![Bias](layout_ulutia_bias.png)
