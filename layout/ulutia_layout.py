@@ -287,7 +287,8 @@ def draw_ulutia_bias(layout):
     substrate = tap(cell, -2.16, -1.6, 10.0, -1.0, "p")
 
     # diode unit between its dummies in its own well, gate bars toward the resistor
-    # taps above and at both sides, because the 16 um fingers leave no room for one below
+    # taps at both sides as well as above, because the foot of the 16 um fingers lies more than
+    # 15 um from the tap above (LU.3) and the gate and ibias wiring fills the room below
     (diode,), dummies = mirror_row(cell, 1.8, 4.0, 1)
     row_right = dummies[1]["diff"][2] + 1.3
     well_tap = tap(cell, 0.5, 20.5, row_right, 21.0, "n")
