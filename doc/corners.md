@@ -37,6 +37,6 @@ The linearity row is read at 1.62 V at every corner, whatever the corner's suppl
 | Figure | Mean | Sigma | Min | Max | Mean − 3σ | Mean + 3σ | Limit | Met |
 |---|---|---|---|---|---|---|---|---|
 | offset_mv | 0.643 mV | 1.148 mV | −2.36 mV | 4.56 mV | −2.80 mV | 4.09 mV | within ±15 mV, 3σ | yes |
-| zt_ratio | 10.003 | 0.0073 | 9.980 | 10.025 | 9.981 | 10.024 | 9.7 to 10.3 | yes |
+| zt_ratio | 10.003 | 0.0076 | 9.980 | 10.024 | 9.980 | 10.026 | 9.7 to 10.3 | yes |
 
-The 1 MΩ bandwidth of the same run spreads by 0.30 kHz (sigma) about 104.9 kHz, so mismatch does not bear on the bandwidth rows. These figures were taken with four Cf1 units, and the offset and the ratio are the same as with five to the digits shown.
+The 1 MΩ bandwidth of the same run spreads by 0.27 kHz (sigma) about 104.9 kHz, so mismatch does not bear on the bandwidth rows. These figures were taken with four Cf1 units, and the offset and the ratio are the same as with five to the digits shown.
