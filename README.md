@@ -34,28 +34,28 @@ The leaves `ulutia_bias`, `ulutia_input_stage`, `ulutia_output_stage` and `uluti
 
 | Row | Bench | Extracted, tt | Extracted, worst | Limit |
 |---|---|---|---|---|
-| phase margin, unity feedback, 2 pF | `loop` | 66.2° | 63.2° (fast_hot) | at least 55° |
+| phase margin, unity feedback, 2 pF | `loop` | 66.5° | 63.5° (fast_hot) | at least 55° |
 | bandwidth, 1 MΩ range | `ac` | 104.9 kHz | 76.7 kHz (slow_hot) | at least 30 kHz (stretch 50 kHz) |
-| bandwidth, 100 kΩ range | `ac` | 308.7 kHz | 224.4 kHz (slow_hot) | at least 150 kHz |
+| bandwidth, 100 kΩ range | `ac` | 308.6 kHz | 224.4 kHz (slow_hot) | at least 150 kHz |
 | ratio of the transimpedances at 10 Hz | `ac` | 10.003 | 10.004 (fast_hot) | 9.7 to 10.3 |
-| deviation from a straight line, 1 MΩ range, 1.62 V | `linearity` | 0.0003 %FS | 0.0032 %FS (slow_hot) | at most 0.5 %FS |
+| deviation from a straight line, 1 MΩ range, 1.62 V | `linearity` | 0.0004 %FS | 0.0022 %FS (slow_hot) | at most 0.5 %FS |
 | input-referred noise, 10 Hz to 30 kHz, 1 MΩ range | `noise` | 28.2 pA (schematic 28.1 pA) | tt only | at most 50 pA (stretch 35 pA) |
-| output offset, 3σ about the mean of 30 samples | `offset` | −3.14 mV to +4.38 mV | tt only | ±15 mV |
-| supply current, dark | `supply` | 71.1 µA | tt only | at most 100 µA |
+| output offset, 3σ about the mean of 30 samples | `offset` | −3.30 mV to +3.88 mV | tt only | ±15 mV |
+| supply current, dark | `supply` | 73.2 µA | tt only | at most 100 µA |
 | pulse transimpedance, 1 MΩ range | `step` | 999.8 kΩ | 1182 kΩ (slow_hot), 835 kΩ (fast_cold) | 700 kΩ to 1300 kΩ |
 | pulse transimpedance, 100 kΩ range | `step` | 99.92 kΩ | 118.2 kΩ (slow_hot), 83.4 kΩ (fast_cold) | 70 kΩ to 130 kΩ |
-| pulse-train error, both ranges, after power-up | `channel` | 0.082 % | tt only | at most 5 % |
+| pulse-train error, both ranges, after power-up | `channel` | 0.081 % | tt only | at most 5 % |
 | model bandwidth against transistors, 1 MΩ range | `model` | 0.59 % | 0.59 % (tt) | at most 10 % |
-| model bandwidth against transistors, 100 kΩ range | `model` | 1.75 % | 2.82 % (fast_hot) | at most 10 % |
+| model bandwidth against transistors, 100 kΩ range | `model` | 1.74 % | 2.83 % (fast_hot) | at most 10 % |
 | loop margin of the channel, 1 MΩ range | `tia_loop` | 74.9° | 70.1° (fast_hot) | at least 55° |
 | loop margin of the channel, 100 kΩ range | `tia_loop` | 69.4° | 64.8° (fast_hot) | at least 55° |
-| half-scale against full-scale pulse, 1 MΩ range | `step` | 0.0004 % | 0.0035 % (slow_hot) | at most 1 % |
+| half-scale against full-scale pulse, 1 MΩ range | `step` | 0.0005 % | 0.0021 % (slow_hot) | at most 1 % |
 | half-scale against full-scale pulse, 100 kΩ range | `step` | 0.026 % | 0.026 % (tt) | at most 1 % |
 | F2 on-resistance over the swing | `switch` | 0.52 kΩ | 1.52 kΩ (slow_cold) | at most 2 kΩ |
 | S1 and S2 on-resistance over the swing | `switch` | 2.17 kΩ | 6.82 kΩ (slow_cold) | at most 10 kΩ |
 | off leakage into `s2`, 1 MΩ range | `switch` | 0.004 nA | 0.46 nA (fast_hot) | at most 1 nA |
-| error 20 µs after a sag from 1.98 V to 1.62 V and after its recovery, 1 MΩ range | `sag` | 0.0077 % | 0.019 % (slow_hot) | at most 0.1 % |
-| the same, 100 kΩ range | `sag` | 0.0080 % | 0.028 % (fast_cold) | at most 0.1 % |
+| error 20 µs after a sag from 1.98 V to 1.62 V and after its recovery, 1 MΩ range | `sag` | 0.0072 % | 0.017 % (slow_hot) | at most 0.1 % |
+| the same, 100 kΩ range | `sag` | 0.0075 % | 0.028 % (fast_cold) | at most 0.1 % |
 | settling to 0.1 %FS after a 10 µs supply ramp, both ranges, dark and at full scale | `powerup` | 20.8 µs | 40.8 µs (slow_hot) | at most 40 µs |
 | settling to 0.1 %FS after a change to the 1 MΩ range at 0.9 µA | `range` | 8.7 µs | 13.5 µs (slow_hot) | at most 15 µs |
 | settling to 0.1 %FS after a change to the 100 kΩ range at 0.9 µA | `range` | 2.8 µs | 3.6 µs (slow_hot) | at most 5 µs |
@@ -86,7 +86,7 @@ The `model` bench (`benches/model.py`, a command bench) fits every parameter at 
 
 `make records` runs the long records on the model, with parameters from the `model` bench at tt, and keeps them in `doc/records.md`: a 2 s pulse-oximetry train with red, infrared and ambient phases, range changes and a 10% rail sag at each LED pulse, the linearity at 1.62 V, and a short train on both the model and the transistors. On the short train the model's samples differ from the transistors' by at most 0.022 %FS.
 
-The planted fault `miller_unit` leaves out the strap between the two Miller capacitor units' top plates, so Cc is one unit short. The model's fitted gain-bandwidth moves from 3.78 MHz to 7.38 MHz at tt (`model` bench run on a copy with the patch applied), and in `signoff run` the `phase_margin` row catches it (48.2° at fast_hot).
+The planted fault `miller_unit` leaves out the strap between the two Miller capacitor units' top plates, so Cc is one unit short. The model's fitted gain-bandwidth moves from 3.78 MHz to 7.55 MHz at tt (`model` bench run on a copy with the patch applied), and in `signoff run` the `phase_margin` row catches it (48.6° at fast_hot).
 
 ## Layout
 
@@ -94,20 +94,22 @@ The planted fault `miller_unit` leaves out the strap between the two Miller capa
 
 | Leaf | Matching | Area | Extracted wiring | Leaf row, worst of three corners |
 |---|---|---|---|---|
-| `ulutia_bias` | one diode unit, one straight 240 µm resistor unit on the substrate, its MIM | 9267 µm² | 139 fF | diode VSG at 5 µA, 1.231 V (0.95 V to 1.3 V) |
-| `ulutia_input_stage` | pair as a two-row common centroid (ABBA over BAAB) of 4-finger units with end dummies, in one n-well with the tail; mirror interdigitated with dummies | 2691 µm² | 450 fF | gm1, 84.3 µS (75 µS to 125 µS) |
-| `ulutia_output_stage` | ten load units in one row with end dummies, the second stage beside them, Cc as two MIM units with their bottom plates on `oa` | 3147 µm² | 311 fF | stage current, 49.84 µA (47.5 µA to 52.5 µA) |
+| `ulutia_bias` | the diode as one mirror unit between two dummy units, one straight 240 µm resistor unit on the substrate, two 22 µm MIM units | 7064 µm² | 174 fF | diode VSG at 5 µA, 0.985 V at slow_hot (0.95 V to 1.3 V) |
+| `ulutia_input_stage` | pair as a two-row common centroid (ABBA over BAAB) of 4-finger units with end dummies, in one n-well with the tail, whose two mirror units sit between two dummy units; NMOS mirror interdigitated with dummies | 3114 µm² | 494 fF | gm1, 81.9 µS at slow_hot (75 µS to 125 µS) |
+| `ulutia_output_stage` | ten load mirror units in one row between two dummy units, the second stage beside them, Cc as two MIM units with their bottom plates on `oa` | 3761 µm² | 422 fF | stage current, 49.86 µA to 49.87 µA (47.5 µA to 52.5 µA) |
 | `ulutia_feedback` | 20 resistor units in one row with R2 at the centre and a dummy at each end; 13 MIM units in a common centroid, the four of Cf1 at the corners of a square about a Cf2 unit at the centre, in a ring of dummies, top plates on `inn` | 35726 µm² | 370 fF | ratio error of the two ranges, 0.040 % (at most 0.2 %) |
 
-Magic extracts a 1.41 µm p+ poly body as `sky130_fd_pr__res_high_po_1p41` with l equal to the length of the resistor marker, so the schematic units carry that name. Pictures of the four leaves are in `doc/layout_*.png`, drawn from the GDS by `doc/plot_layout.py`.
+Every `vbp` mirror device (the bias diode, the two tail units and the ten load units) is one drawn unit of 32/2: two 16/2 fingers with the drain strip between them and a source strip at each side, gate bar below, as its own diffusion. Each row of units has a dummy unit at each end with gate, source and drain on `vdd`, so every active unit has the same neighbours. The 10:1 ratio that sets the second stage's current therefore rests on one layout in three leaves. No replica diode is drawn beside the load row, because the output stage has no reference current of its own: a diode on `vbp` there would take part of the 5 µA from the bias diode, and any other connection would need a new port.
 
-Four planted faults are patches to the layout script that `signoff` applies to a copy and builds with `make layout`. With the vias from Cf2's bottom-plate lines to `s2` left out, the low range's loop margin falls to 31.4° (`tia_loop`, fast_hot). With the switches drawn as standard-threshold devices, F2 reads 886 kΩ in mid-swing (`switch`, slow_cold). With the top link of the two R2 units drawn one unit to the left, the ratio of the ranges reads 1.82 (`ac`, slow_cold). With one Miller unit unconnected, the opamp's margin falls to 48.2° (`loop`, fast_hot). All four are caught.
+Magic extracts a 1.41 µm p+ poly body as `sky130_fd_pr__res_high_po_1p41` with l equal to the length of the resistor marker, so the schematic units carry that name. The layout script holds that length once, as `RESISTOR_LENGTH`. Pictures of the four leaves are in `doc/layout_*.png`, drawn from the GDS by `doc/plot_layout.py`.
+
+Four planted faults are patches to the layout script that `signoff` applies to a copy and builds with `make layout`. With the vias from Cf2's bottom-plate lines to `s2` left out, the low range's loop margin falls to 31.4° (`tia_loop`, fast_hot). With the switches drawn as standard-threshold devices, F2 reads 886 kΩ in mid-swing (`switch`, slow_cold). With the top link of the two R2 units drawn one unit to the left, the ratio of the ranges reads 1.82 (`ac`, slow_cold). With one Miller unit unconnected, the opamp's margin falls to 48.6° (`loop`, fast_hot). All four are caught.
 
 ## Verification
 
 Each bench is a plain ngspice deck that loads the channel as it is used: a 20 pF photodiode with a forward-clamping junction and 1 GΩ of shunt, a 2 pF sampling capacitor behind 200 Ω, a supply through 5 Ω and 2 nH, the 5 µA reference with 100 MΩ (a sink that falls to zero at 0 V, so it never pulls `ibias` below ground while the rail rises), and the range pin driven through 1 kΩ with 2 ns edges. The loop benches (`loop`, `tia_loop`) use one copy of Tian's return-ratio formula, `benches/tian.inc`, which `tests/test_tian.py` checks against a two-pole loop with a known margin. No bench of `signoff/ulutia.toml` reads a device or a capacitor by name, because extracted devices are renumbered.
 
-Two make targets read devices by name and run on the schematic only (`signoff/design.toml`). `make sizing` prints the Miller-compensation prediction of `model/sizing.py` (GBW, p2, the right-half-plane zero, the mirror doublet and the margin) beside the measured margin at every corner, and at tt it predicts 68.0° against 66.7° from the bench. `make noise-breakdown` prints the contribution of each block and each device. At tt the feedback resistors give 21.7 pA, the NMOS mirror 12.6 pA, the reference divider 11.1 pA and the input pair 7.3 pA of the 28.3 pA total (schematic with wire estimates).
+Two make targets read devices by name and run on the schematic only (`signoff/design.toml`). `make sizing` prints the Miller-compensation prediction of `model/sizing.py` (GBW, p2, the right-half-plane zero, the mirror doublet and the margin) beside the measured margin at every corner, and at tt it predicts 67.9° against 66.6° from the bench. `make noise-breakdown` prints the contribution of each block and each device. At tt the feedback resistors give 21.6 pA, the NMOS mirror 12.4 pA, the reference divider 10.8 pA and the input pair 7.2 pA of the 28.1 pA total (schematic with wire estimates).
 
 ## Reference filter
 
