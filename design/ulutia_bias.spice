@@ -1,15 +1,15 @@
 * ulutia_bias
 .subckt ulutia_bias vdd vss ibias vbp
 
-* pmos mirror unit, weak to moderate inversion at 5 uA so every copy saturates down to 0.15 V
+* pmos mirror unit, two 16/2 fingers
+* weak inversion at 5 uA, so every copy stays saturated down to about 0.15 V
 xp1 ibias vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
 
-* gate filter, one 55.6 kohm unit into 2 pF of mim and the gates of the 13 mirror units
-* it keeps the reference source's noise and edges off every mirror copy
-* named as the 1.41 um variant because Magic extracts that width under this name
+* gate filter, one 55.6 kohm unit into 2 pF
+* named as the 1.41 um variant, because Magic extracts that width under this name
 xr1 ibias vbp vss sky130_fd_pr__res_high_po_1p41 l=240.02
 
-* two 22 um units, because the kit's mim device stops at 30 um a side
+* filter capacitor, two 22 um units (the kit's mim stops at 30 um)
 xc1 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xc2 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 .ends

@@ -2,9 +2,7 @@
 .subckt ulutia_feedback vdd vss inn oa out range_lo
 
 * r1, 18 units from inn to oa
-* l=240.02 makes one unit 55.56 kohm at tt and 27 C, head resistance included
-* the 1.41 um body is named by its width, as magic extracts it, and l is the
-* length of the resistor marker, the drawn body plus 0.08 um into each head
+* l is the resistor marker's length, as Magic extracts it: 55.56 kohm a unit at tt
 xr1 inn t1 vss sky130_fd_pr__res_high_po_1p41 l=240.02
 xr2 t1 t2 vss sky130_fd_pr__res_high_po_1p41 l=240.02
 xr3 t2 t3 vss sky130_fd_pr__res_high_po_1p41 l=240.02
@@ -29,10 +27,7 @@ xr19 s2 t18 vss sky130_fd_pr__res_high_po_1p41 l=240.02
 xr20 t18 inn vss sky130_fd_pr__res_high_po_1p41 l=240.02
 
 * cf1, 4 x 0.5 pF with bottom plates on oa
-* 0.5 pF is the largest unit that divides both capacitors. the body capacitance of r1
-* (0.7 pF, distributed) takes a sixth of itself off the feedback admittance, so 2 pF of
-* mim nets 1.93 pF. a rail sag drags pd through vref, and the dip decays with r1 cf1:
-* with 5 units the error 20 us after a sag was 0.1% at slow_hot
+* r1's distributed body takes a sixth of its 0.7 pF off the feedback, so 2 pF nets 1.93 pF
 xcf1 inn oa sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xcf2 inn oa sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xcf3 inn oa sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
@@ -49,15 +44,12 @@ xcf11 inn s2 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xcf12 inn s2 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xcf13 inn s2 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
-* range inverter, standard vt since range_lo swings rail to rail
-* 1/0.15 and 2/0.15 charge the 0.5 pF of switch gates on range_hi in a few ns
+* range inverter
 xinvn range_hi range_lo vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinvp range_hi range_lo vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* all switches are lvt. with standard vt and body effect the two thresholds add up to more
-* than the supply at slow_cold, and neither device conducts in mid-swing
-* l=1 on both: the short lvt nfet has the higher threshold (reverse short-channel effect),
-* and for the same ron a pfet of l=0.5 leaks about five times more at fast_hot
+* switches are lvt, because standard thresholds with body effect add up to more than
+* the supply at slow_cold and leave mid-swing open. l=1 keeps the pfets' leakage low at fast_hot
 
 * force switch f2, oa to s2, on in the low range
 * 60/1 and 40/1 hold 1.5 kohm at slow_cold near 1 V, where both devices are weakest

@@ -1,8 +1,8 @@
 * ulutia_output_stage
 .subckt ulutia_output_stage vdd vss vbp out1 oa
 
-* common source, 2 x 15/2 lvt at 50 uA, gm2 about 570 uS, six times gm1
-* its current density is near the mirror's: out1 sits 18 mV above the diode at tt, 0.8 mV at the input
+* common source, gm2 about six times gm1
+* near the nmos mirror's current density, which keeps the systematic offset small
 xn1 oa out1 vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xn2 oa out1 vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
@@ -18,9 +18,8 @@ xp8 oa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=4.64 as=9.28 pd=32.58 ps=
 xp9 oa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
 xp10 oa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
 
-* miller capacitor, 3.6 pF: GBW near 4 MHz with gm1 of 92 uS
-* no nulling resistor, so the right-half-plane zero at gm2/Cc costs atan(gm1/gm2), about 10 deg
-* two units of 1.80 pF, because the kit's mim device stops at 30 um a side
+* miller capacitor, 3.6 pF for about 4 MHz of gbw
+* no nulling resistor: the right-half-plane zero at gm2/Cc costs about 10 deg
 xcc1 out1 oa sky130_fd_pr__cap_mim_m3_1 w=29.86 l=29.86
 xcc2 out1 oa sky130_fd_pr__cap_mim_m3_1 w=29.86 l=29.86
 .ends
