@@ -57,3 +57,27 @@ The `sag` bench wired its 1 MΩ channel and its dark channel to the one 5 µA re
 ## Rail-sag error at the row's edge with five Cf1 units
 
 With the bench corrected, the error 20 µs after a sag was 0.1000% at slow_hot in the 1 MΩ range. The sag moves `vref`, `pd` follows it and charges the photodiode's 20 pF through the feedback, and the dip of `out − vref` decays with the closed-loop time constant of the range, about R1·Cf1 (2.9 µs at slow_hot). Cf1 is now four MIM units instead of five and Cf2 nine instead of eight, so the 100 kΩ range keeps its 6.5 pF. The error is now 0.019% at slow_hot and 0.028% at worst (100 kΩ range, fast_cold), the 1 MΩ bandwidth rose from 56.2 kHz to 76.7 kHz at slow_hot, and the channel's loop margin in that range fell from 75.5° to 70.1° at fast_hot (`signoff run signoff/ulutia.toml`, extracted leaves).
+
+## Power-up settled after 40.8 µs at slow_hot
+
+The new `powerup` bench ramps the supply in 10 µs with four channels, both ranges, dark and at full scale. With 0.9 µA in the 1 MΩ range the output settled to 0.1% FS 40.8 µs after the ramp at slow_hot and 38.0 µs at slow_cold, over the 40 µs row (extracted leaves, before the input clamp). `inn` starts at 0 V and is lifted through R1 while `oa` is saturated, and the photocurrent takes its share of that current. The input clamp, which holds `pd` near `vref` while `oa` is at a rail, is the fix.
+
+## Range-change undershoot resisted cheap remedies
+
+After a change to the 100 kΩ range at 0.9 µA the output falls below its new level by 36.4 mV at tt and 56.9 mV at fast_hot (`range` bench, extracted leaves). On the schematic, slower `range_lo` edges of 200 ns, 1 µs and 3 µs moved the undershoot at tt from 32.8 mV to 32.4 mV, 32.3 mV and 33.2 mV (fast_hot 52.5 mV to 44.9 mV, with the settling to 100 kΩ stretched to 4.2 µs), and a range inverter of 1/4 or 0.42/8 devices left it at 32.7 mV. F2's NMOS gate is driven straight from `range_lo`, so F2 turns on abruptly whatever the inverter does. A precharge of `s2` cannot work, because R2 ties `s2` to `inn`: holding `s2` near `oa` or near `vref` before the change moved the 1 MΩ output by 843 mV and 488 mV. Eleven Cf2 units instead of nine lowered the undershoot to 24.8 mV at tt but cost the 100 kΩ range a fifth of its bandwidth at slow_hot (186 kHz). Nothing was changed, and the settling rows hold (13.5 µs to the 1 MΩ range and 3.6 µs to the 100 kΩ range at slow_hot).
+
+## Channel bench left too little time after the last range change
+
+The `channel` bench held the 1 MΩ range for 20 µs after the last range change. At slow_cold and slow_hot the output was still outside the 0.1% band at the end of that window, so the settling measure would have returned an earlier crossing. With a guard that voids the run in that case, both runs voided. The high range is now held for 40 µs.
+
+## Sag measure printed none
+
+`sag` took the supply voltage at the moment `oa` equalled its own maximum, and a `when` measure finds no crossing at an exact extremum, so it printed `none` at slow_hot. It now prints the least headroom of `oa` over a window.
+
+## Bias leaf and input stage drawing errors
+
+With 16 µm fingers and an n-tap above the diode only, the foot of the bias diode row lay more than 15 µm from a tap, and Magic reported nine latch-up errors. The diode row now has an n-tap at each side. The side taps first stopped 0.5 µm short of the top tap, which left an nsdm slot that the KLayout deck flagged, and an nsdm bridge closes it. In the input stage two gate lines shared one variable name, so the `vbp` label landed on the NMOS mirror's gate line and LVS found `vbp` on the `diode` net. The tail's gate line has its own name now.
+
+## Leaf benches biased from a device unlike the drawn unit
+
+The output stage's leaf bench biased the load from one 32/2 device, while the drawn unit is two 16/2 fingers, which the kit models 2.6% stronger at tt. The extracted leaf then read 51.13 µA at tt and 51.54 µA at fast_cold against 49.86 µA on the schematic. The input and output stage leaf benches now bias from two 16/2 fingers, as drawn, and read 49.86 µA.
