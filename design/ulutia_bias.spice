@@ -1,9 +1,10 @@
 * ulutia_bias
 .subckt ulutia_bias vdd vss ibias vbp
 
-* pmos mirror unit, two 16/2 fingers
+* pmos mirror unit, two 16/2 fingers sharing the drain
 * weak inversion at 5 uA, so every copy stays saturated down to about 0.15 V
-xp1 ibias vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
+xp1a ibias vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
+xp1b ibias vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
 
 * gate filter, one 55.6 kohm unit into 2 pF
 * named as the 1.41 um variant, because Magic extracts that width under this name

@@ -1,9 +1,11 @@
 * ulutia_input_stage
 .subckt ulutia_input_stage vdd vss vbp inp inn out1
 
-* tail, two mirror units
-xpt1 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
-xpt2 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
+* tail, two mirror units of two fingers each
+xpt1a tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
+xpt1b tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
+xpt2a tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
+xpt2b tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
 
 * input pair, 4 x 50/2 a side
 * lvt with the bulk on vdd: the body effect lifts the common source, so the pair keeps
