@@ -1,6 +1,9 @@
 * ulutia dc linearity, 1 Mohm range
 
 .option num_threads=1
+* the clamp's detectors are latches, and a sweep point that runs out of iterations falls back
+* to stepping, which lands millivolts off
+.option itl1=500 itl2=2000
 .include $ROOT/design/ulutia_amp.spice
 .include $ROOT/design/ulutia.spice
 .include $ROOT/benches/fixture.spice
@@ -28,6 +31,19 @@ let error_pct = 100 * (vo - line) / span
 set wr_singlescale
 set wr_vecnames
 wrdata linearity.txt vo error_pct
+let base = vo[0]
+set base_value = $&base
+set span_value = $&span
 print nonlinearity_pct zt_dc_kohm load_vsd_v vdd_v
+
+* headroom, 0.9 uA to 105% of full scale against the same line extrapolated
+dc iin 0.9u 0.945u 0.005u
+let vo_top = v(out) - v(vref)
+let current_top = 0.9u + 0.005u * vector(length(vo_top))
+let line_top = $base_value + $span_value * current_top / 0.9u
+let headroom_pct = 100 * vecmax(abs(vo_top - line_top)) / $span_value
+let top = length(vo_top) - 1
+let load_vsd_top_v = v(vdd)[top] - v(xdut.oa)[top]
+print headroom_pct load_vsd_top_v
 .endc
 .end

@@ -5,7 +5,7 @@
 .include $ROOT/benches/fixture.spice
 
 xref vdd vss vref ulutia_reference
-xamp vdd vss ibias vref inn oa ulutia_amp
+xamp vdd vss ibias vref inn oa vbp ulutia_amp
 cl oa vss 2p
 
 * loop broken at the inverting input, Tian's two injections

@@ -6,7 +6,7 @@
 
 * high range, loop broken at the amplifier's inverting input
 xref_high vdd vss vref_high ulutia_reference
-xamp_high vdd vss ibias vref_high inn_high oa_high ulutia_amp
+xamp_high vdd vss ibias vref_high inn_high oa_high vbp_high ulutia_amp
 xfb_high vdd vss pd_high oa_high out_high range_high ulutia_feedback
 xpd_high pd_high vss bench_photodiode
 xs_high out_high vss bench_sampler
@@ -18,7 +18,7 @@ iinj_high vss inn_high dc 0 ac 0
 * low range
 xbias_low ibias_low vss bench_bias
 xref_low vdd vss vref_low ulutia_reference
-xamp_low vdd vss ibias_low vref_low inn_low oa_low ulutia_amp
+xamp_low vdd vss ibias_low vref_low inn_low oa_low vbp_low ulutia_amp
 xfb_low vdd vss pd_low oa_low out_low range_low ulutia_feedback
 xpd_low pd_low vss bench_photodiode
 xs_low out_low vss bench_sampler

@@ -1,5 +1,5 @@
 * ulutia_amp
-.subckt ulutia_amp vdd vss ibias inp inn oa
+.subckt ulutia_amp vdd vss ibias inp inn oa vbp
 xbias vdd vss ibias vbp ulutia_bias
 xin vdd vss vbp inp inn out1 ulutia_input_stage
 xout vdd vss vbp out1 oa ulutia_output_stage

@@ -6,7 +6,7 @@
 
 * feedback resistor for the operating point, oa at half scale
 xref vdd vss vref ulutia_reference
-xamp vdd vss ibias vref inn oa ulutia_amp
+xamp vdd vss ibias vref inn oa vbp ulutia_amp
 rf inn oa 1meg
 iin vss inn dc -0.45u ac 1
 
