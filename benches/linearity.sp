@@ -31,19 +31,21 @@ let error_pct = 100 * (vo - line) / span
 set wr_singlescale
 set wr_vecnames
 wrdata linearity.txt vo error_pct
-let base = vo[0]
-set base_value = $&base
-set span_value = $&span
 print nonlinearity_pct zt_dc_kohm load_vsd_v vdd_v
 
-* headroom, 0.9 uA to 105% of full scale against the same line extrapolated
-dc iin 0.9u 0.945u 0.005u
-let vo_top = v(out) - v(vref)
-let current_top = 0.9u + 0.005u * vector(length(vo_top))
-let line_top = $base_value + $span_value * current_top / 0.9u
-let headroom_pct = 100 * vecmax(abs(vo_top - line_top)) / $span_value
-let top = length(vo_top) - 1
+* headroom at 1.62 V whatever the corner's supply: 0 to 105% of full scale against the line
+* through 0 and full scale of the same sweep, since vref and the offset move with the supply
+alter vsup dc = 1.62
+dc iin 0 0.945u 0.005u
+let vo_low = v(out) - v(vref)
+let full = 180
+let span_low = vo_low[full] - vo_low[0]
+let index_low = vector(length(vo_low))
+let line_low = vo_low[0] + span_low * index_low / full
+let headroom_pct = 100 * vecmax(abs(vo_low - line_low)) / span_low
+let top = length(vo_low) - 1
 let load_vsd_top_v = v(vdd)[top] - v(xdut.oa)[top]
-print headroom_pct load_vsd_top_v
+let vdd_top_v = v(vdd)[top]
+print headroom_pct load_vsd_top_v vdd_top_v
 .endc
 .end
