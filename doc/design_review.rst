@@ -272,3 +272,97 @@ The ``sag`` bench first fed its 1 MΩ channel and its dark channel from one 5 µ
 
 The reviewer also found sound, in its channel: the sag error with four units (0.017% at slow_hot against 0.092% with five), the mirror-image error on the recovery, recovery of the dark channel with ``oa`` at its bottom rail, the effective Cf1 flat from 1 kHz to 1 MHz, no peaking in the 1 MΩ range at any corner, the 100 kΩ range unchanged within 1%, and the common centroid of both capacitors. It did not check the project's own opamp and switches, the layout's coupling between ``oa`` and ``s2`` in the array, the loop margins, the noise or the crossings.
 
+
+Review of the signed-off channel
+--------------------------------
+
+The signed-off channel was read as a designer would read it, from its netlists and extracted leaves, the waveforms of ``step``, ``channel``, ``sag``, ``loop`` and ``tia_loop`` at every corner and device operating points. It was also tried as a new user and an integrator would try it. The plan's section beyond the specification (input clamp, ambient-light cancellation, the whole channel drawn, power-down) then went to one reviewer who read only the specification and that section. K2 to K5 belong to later steps and are not repeated here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 8 26 17 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - D1
+     - 3× full scale in the 1 MΩ range pulls ``pd`` to −0.33 V (tt) and −0.40 V (slow_cold) while ``oa`` sits at VDD, so F2 and S2 see 2.06 V to 2.31 V, and recovery to 0.1% FS takes 18.7 µs to 26.1 µs.
+     - serious
+     - The input clamp ``ulutia_clamp``: @CLAMP@
+     - ``overload`` rows ``overload_vmax``, ``overload_pd``, ``recovery_1meg``, ``recovery_100k`` and ``overload_ring`` at every corner, and the clamp's own configuration ``signoff/ulutia_clamp.toml``.
+     - @D1@
+   * - D2
+     - Supply ripple reaches ``out − vref`` at +4.7 dB near 126 kHz in the 1 MΩ range at tt and +6.1 dB at fast_hot.
+     - medium
+     - No change to the reference, which the ``sag`` rows need fast. The supply-rejection deck is now the ``psr`` bench of the sign-off, which prints the largest transfer in each range and the band where it exceeds 0 dB, with stretch rows at 0 dB. The datasheet states the rail's ripple limit in that band.
+     - ``psr`` stretch rows ``psr_1meg`` and ``psr_100k`` at every corner.
+     - recorded: +6.1 dB at fast_hot, above 0 dB from 45 kHz to 367 kHz (1 MΩ range, stretch row missed, gates nothing); the 100 kΩ range stays at −8.6 dB or below
+   * - D3
+     - The range-change undershoot is 57.4 mV at fast_hot against 36.7 mV at tt, and only three corners were recorded.
+     - medium
+     - A ``range`` bench at every corner with rows of the project's own: at most 15 µs to settle to 0.1% FS after a change to the 1 MΩ range and 5 µs after a change to the 100 kΩ range, with 0.9 µA present. Slower ``range_lo`` edges, a weaker range inverter, a precharge of ``s2`` and more Cf2 units were tried (``doc/failures.md``); only more Cf2 reduced the undershoot, at a fifth of the low range's bandwidth, so nothing was changed.
+     - ``range`` rows ``range_settle_1meg`` and ``range_settle_100k`` at every corner.
+     - @D3@
+   * - D4
+     - At slow_hot and 1.62 V the output load keeps 0.194 V of VSD against 0.147 V of VDSAT at full scale, so the channel leaves saturation 4% above full scale.
+     - medium
+     - Every PMOS mirror unit is 32/2 instead of 16/2, so the load's VDSAT is lower at the same current. ``linearity`` prints ``headroom_pct``, the deviation from the line at 105% of full scale at 1.62 V.
+     - ``linearity`` row ``headroom_105`` at every corner.
+     - @D4@
+   * - D5
+     - The bias MIM is 31 µm a side and the reference's two are 70.5 µm, beyond the kit's 30 µm device.
+     - minor
+     - The bias capacitor is two 22 µm units. The reference is not drawn yet, and its capacitor will be split into units of at most 30 µm when it is.
+     - LVS of ``ulutia_bias``.
+     - closed for the bias leaf; open for the reference until it is drawn
+   * - D6
+     - The PMOS mirror was drawn as 2 × 8/2 in the bias diode, 4 × 8/2 in the tail and 10 × 16/2 in the load, so the 10:1 ratio rested on unlike layouts.
+     - medium
+     - One drawn unit everywhere: two 16/2 fingers sharing the drain, with a dummy unit at each end of each row, and the schematics list the same two fingers. No replica diode is drawn beside the load row, because the output stage has no reference current of its own: a diode on ``vbp`` there would take part of the 5 µA, and any other connection needs a port.
+     - ``supply`` and ``loop`` rows, and the output stage's leaf row.
+     - @D6@
+   * - D7
+     - Power-up was checked dark, in the 1 MΩ range, at tt only, and the bench's ideal 5 µA sink pulled ``ibias`` to −1.25 V before the rail rose.
+     - medium
+     - The fixture's bias source is a sink that falls to zero at 0 V, and the ``powerup`` bench ramps the supply with four channels, both ranges, dark and at full scale.
+     - ``powerup`` row at every corner, at most 40 µs.
+     - @D7@
+   * - D8
+     - ``sag`` printed ``vdd_at_peak=none`` at slow_hot, and ``step`` measured its recovery with ``fall = last`` and no window.
+     - minor
+     - Windows on every settling and extremum measure of ``sag``, ``step``, ``channel``, ``powerup``, ``range`` and the settling curve, and a guard that makes a settling measure fail, and so void the run, when the output is still outside its band at the end of the window. The step bench's overload recovery moved to the ``overload`` bench.
+     - ``sag``, ``step``, ``channel``.
+     - closed: a run whose output had not settled was voided, as intended
+   * - N1
+     - On a system Python that refuses pip every make target stopped at ``make deps``, ``SIM_FLAGS`` reached three targets, and the README gave its two commands last and a stale power-up figure.
+     - medium
+     - The Makefile keeps the Python packages in a virtual environment under ``build/`` and puts it first on ``PATH``, every ``signoff`` line takes ``SIM_FLAGS``, and the README opens with the design, its results and the two commands. The results table is written from the run by ``doc/results.py``.
+     - ``.ci/run`` on a clean clone with an empty HOME.
+     - @N1@
+   * - N2
+     - The datasheet gave timing at tt only, no noise for the 100 kΩ range, supply current at tt only, no rule for sampling ``out`` against ``vref``, and no fitted model parameters outside a run folder.
+     - medium
+     - Worst-corner timing, noise of both ranges (the ``noise`` bench now prints the 100 kΩ range too), supply current at every corner, an ADC interface section, the control pins' levels, the model's limits, and the fitted parameter sets of the five corners in ``model/fitted``, written by ``model/params.py`` (``make model-params``).
+     - ``make datasheet``, ``make model-params``.
+     - @N2@
+   * - S1
+     - Four configurations in ``signoff/`` were not run by CI, and the schematic noise row carried a ``tool:`` reason that is no limit of the command.
+     - serious
+     - ``signoff/`` holds only what CI signs off, and ``make test`` runs every configuration in it whole. The configurations of make targets moved to ``sweeps/``. The noise row on the schematic leaves with their wire estimates is the configuration ``signoff/ulutia_schematic.toml``, with its own typical corner, and ``noise_schematic`` left ``signoff/pending``.
+     - ``.ci/run``.
+     - @S1@
+   * - A1
+     - About 15% of the comments were bare labels, netlist comments carried design history, the results table stood twice and had drifted, and ``benches/model.py`` sat beside ``benches/model/``.
+     - minor
+     - Netlist comments are labels with one reason where a size needs it, and the history is in ``doc/failures.md``. The results table is generated into the README and the datasheet. The model bench is ``benches/fit_model.py``, run as a module. Every Python bench and test runs its decks through ``model.measure.run_deck``, and no script edits ``sys.path`` (``pytest.ini`` puts the project's root on the path of the tests). The layout script names the resistor length once.
+     - read at the next review.
+     - closed
+   * - K1
+     - A clamp whose current is set by ``oa`` adds a transconductance to the feedback path, and the channel's margin falls to −1.7° (tt) and −4.9° (slow_hot) at 10× full scale in the 100 kΩ range.
+     - serious
+     - The clamp holds ``pd`` itself with an NMOS and a PMOS follower that ``oa`` only enables, through detectors with hysteresis. No current set by ``oa`` reaches ``pd``. While disabled the followers' gates sit at the rails.
+     - ``overload`` row ``overload_ring`` in both ranges and both directions.
+     - @K1@
