@@ -11,7 +11,7 @@ The first cut changed the plan in these points, which the third review covered:
 * The gm, Cc and margin budget is the one the sizing code gives for the measured operating point (gm1 92 µS, gm2 570 µS, Cc 3.6 pF).
 * The verification adds the ``tia_loop``, ``switch`` and half-scale rows.
 
-The status of R1 to C6 is that of the first cut, from the schematic netlists with estimated wire loads at the corner named, except C3, which the crossing runs on the extracted leaves closed.
+Each status in this document gives the present state of the design. Its figures come from the benches named, each run alone at the corner named on the extracted leaves with the reference and the wires between the leaves schematic, unless the status names another run.
 
 .. list-table::
    :header-rows: 1
@@ -28,49 +28,49 @@ The status of R1 to C6 is that of the first cut, from the schematic netlists wit
      - serious
      - Mirror devices of 30 µm² a side near 0.2 V overdrive, sized apart from the second stage.
      - ``noise`` at tt, with each group's contribution printed by ``model/noise_report.py``.
-     - closed: 27.9 pA, mirror 11.7 pA of it
+     - closed: 28.2 pA extracted at tt. On the schematic 28.1 pA, of which the NMOS mirror gives 12.4 pA (``make noise-breakdown``)
    * - R2
      - The larger mirror's pole near 18 MHz sits close to an 8.7 MHz GBW and takes 16° of margin.
      - serious
      - GBW lowered to about 4 MHz, Cc from the quadratic in Cc/CL for a 9° lag from p2.
      - ``loop`` at every corner, with the sizing code's lags printed beside ``pm_deg``.
-     - closed: 61.6° worst (fast_hot)
+     - closed: 63.5° worst (fast_hot)
    * - R3
      - With resistors 20% high at 105 °C and 1.62 V, full scale reaches 1.43 V and clips against a load that needs 0.2 V.
      - serious
      - Corner slow_hot, a weak-inversion PMOS unit, Ron of F2 at most 2 kΩ at the top of the swing.
      - ``linearity`` at 1.62 V and ``step`` at every corner, both printing the load's VSD at full scale.
-     - closed: 0.196 V of VSD at slow_hot, 0.0031 %FS
+     - closed: 0.195 V of VSD at slow_hot, 0.0022 %FS
    * - R4
      - A ±20% window on the pulse transimpedance is narrower than the untrimmed res_high_po spread.
      - serious
      - ±30% window, units 1.41 µm wide.
      - ``step`` at every corner. Crossing runs outside CI.
-     - corners closed (834 kΩ to 1181 kΩ). Crossings not run yet
+     - closed: 835 kΩ (fast_cold) to 1182 kΩ (slow_hot) at the corners, and 822 kΩ to 1201 kΩ at the crossings (``make crossings``, recorded in ``doc/corners.md``)
    * - R5
      - Phase margin is worst with fast devices, the MIM low and cold, a case no corner held.
      - serious
      - Corner fast_cold.
      - ``loop`` at fast_cold.
-     - closed: 64.2°
+     - closed: 65.9°
    * - R6
      - A bench photodiode without a junction drove ``inn`` to −7.6 V on a range change at full scale.
      - minor
      - Junction that clamps in forward bias beside the 20 pF and 1 GΩ.
-     - ``step`` overload record.
-     - closed: recovery to 1% FS 20 µs after a 3× overload (high range, tt)
+     - ``overload`` bench (D1).
+     - closed for the fixture, whose photodiode clamps in forward bias in every bench. The overload record left ``step`` for the ``overload`` bench of the input clamp (D8)
    * - R7
      - Power-up was said to settle in 1.6 µs, but ``inn`` is lifted through R1 while ``oa`` is saturated.
      - minor
      - First pulse 50 µs after the ramp.
-     - ``channel`` at tt.
-     - closed: settles to 0.1% FS 16.8 µs after the ramp
+     - ``channel`` at tt, ``powerup`` at every corner.
+     - closed: 10.3 µs to 0.1% FS after the ramp, dark, 1 MΩ range (``channel``, tt). The ``powerup`` row holds both ranges, dark and lit, at every corner (D7)
    * - R8
      - White noise budgeted at 16 nV/√Hz, while the pair alone gives that and the mirror adds more.
      - minor
      - Budget of about 20 nV/√Hz.
      - ``noise`` with contributions.
-     - closed: pair 7.3 pA, within budget
+     - closed: pair 7.2 pA (``make noise-breakdown``, schematic)
    * - S1
      - At slow_cold the standard thresholds add up to more than 1.62 V, so standard transmission gates are off in mid-swing. F2 then conducts only near the top and half-scale pulses come out about 10% small, while no row looks there.
      - serious
@@ -88,13 +88,13 @@ The status of R1 to C6 is that of the first cut, from the schematic netlists wit
      - serious
      - Cc raised from 3.1 pF to 3.6 pF and the second stage to 50 µA (gm2/gm1 near 6). The nulling resistor that the review suggested is not used, because the design keeps the plain Miller capacitor. The sizing code counts the gate capacitance in CL.
      - ``loop`` at every corner with the sizing prediction beside it.
-     - closed: 61.6° at fast_hot, prediction within 1.1°
+     - closed: 63.5° at fast_hot. The sizing prediction is not available while ``make sizing`` fails (F1)
    * - C2
      - A photodiode junction with 1 pA saturation current leaks 14 nA at 105 °C, which alone takes 16 mV of output at slow_hot.
      - serious
      - The bench junction is fixed at 10 fA (n = 1.05). Its dark current with the 1 GΩ shunt is printed beside the offset (``pd_dark_pa``). A photodiode that leaks more is a signal the system subtracts, not an amplifier offset.
      - ``offset`` with ``pd_dark_pa``.
-     - closed: 0.45 nA at slow_hot, 0.53 nA at fast_hot
+     - closed: 0.45 nA at slow_hot, 0.53 nA at fast_hot (``offset``, two samples at each)
    * - C3
      - At the crossing ff, 105 °C, 1.62 V the pair keeps only 0.15 V and the systematic offset reaches 2.3 mV.
      - minor
@@ -105,20 +105,20 @@ The status of R1 to C6 is that of the first cut, from the schematic netlists wit
      - A range change with current present does not settle monotonically. High to low dips about 1% FS, low to high first moves the wrong way.
      - minor
      - Range-change dip and settling recorded rather than claimed monotonic.
-     - ``channel`` prints ``range_settle_low_us``, ``range_settle_high_us`` and ``range_dip_mv``.
-     - recorded: 10 mV dip, 2.4 µs and 13.3 µs to 0.1% FS at tt
+     - ``channel`` prints ``range_settle_low_us``, ``range_settle_high_us`` and ``range_dip_mv``, and the ``range`` rows hold the settling at every corner (D3).
+     - closed: 2.8 µs and 8.7 µs to 0.1% FS at tt, 3.6 µs and 13.5 µs at slow_hot, and 35.9 mV below the new level at tt (``range``)
    * - C5
      - In overload ``oa`` goes to VDD − 3 mV, not VDD − 0.15 V, and the photodiode does not clamp at twice full scale.
      - minor
      - The model's output limit must come from the simulated rail.
      - ``step`` overload record, and the model when it is built.
-     - open: model not built yet
+     - closed: the ``model`` bench fits the limits from a DC sweep of the opamp at each corner, 1.0 mV to 1.8 mV below ``vdd`` and 7.4 mV to 17.7 mV above ``vss`` (``model/fitted``, ``make model-params``)
    * - C6
      - ``vref`` was said to settle in 1.6 µs, which is one time constant. Settling to 0.1% takes about 11 µs.
      - minor
      - Power-up judged on the whole channel.
-     - ``channel`` at tt.
-     - closed: 16.8 µs to 0.1% FS
+     - ``channel`` at tt, ``powerup`` at every corner.
+     - closed: 10.3 µs to 0.1% FS (``channel``, tt), and the ``powerup`` row at every corner (D7)
 
 Review of the first cut, and of the layout and model plan
 ---------------------------------------------------------
@@ -138,9 +138,9 @@ The first cut was read as a designer would read it, from its netlists, the ``cha
    * - F1
      - ``loop`` read operating points and wire estimates by device name for the sizing comparison, and the noise report grouped devices by name, which voids both once the leaves are extracted and renumbered.
      - serious
-     - ``loop`` measures the margin alone. The sizing comparison (``benches/sizing.sp``) and the per-device noise report run from ``signoff/design.toml`` with ``--schematic`` only, as ``make sizing`` and ``make noise-breakdown``.
+     - ``loop`` measures the margin alone. The sizing comparison (``benches/sizing.sp``) and the per-device noise report run from ``sweeps/design.toml`` with ``--schematic`` only, as ``make sizing`` and ``make noise-breakdown``.
      - ``signoff run`` with layout keys set, and the two make targets.
-     - closed on the schematic: ``make sizing`` at tt predicts 66.2° against 65.2° from the bench
+     - closed for the sign-off, whose ``loop`` reads no device. ``make noise-breakdown`` runs (28.1 pA at tt). ``make sizing`` fails at every corner, because ``benches/sizing.sp`` still names the tail and load devices that the schematics now list as two fingers each
    * - F2
      - Tian's formula was written out three times with no test, and its sign was wrong once.
      - serious
@@ -152,7 +152,7 @@ The first cut was read as a designer would read it, from its netlists, the ``cha
      - serious
      - ``sag`` bench in both ranges at every corner, rows ``sag_error_1meg`` and ``sag_error_100k`` (at most 0.1% FS 20 µs after the sag). The reference filter is 20 pF, chosen for this case (README, section Reference filter).
      - ``sag`` at every corner.
-     - closed: 0.019% worst (1 MΩ range, slow_hot) with four Cf1 units on the present bench; ``doc/failures.md`` gives the figures of the earlier cuts and benches
+     - closed: 0.017% in the 1 MΩ range at slow_hot, its worst corner, with four Cf1 units on the present bench. ``doc/failures.md`` gives the figures of the earlier cuts and benches
    * - L1
      - Once the leaves are drawn, every run still simulates the reference, the levels above and the wires between leaves from the schematic, and a figure called extracted would hide that.
      - medium
@@ -164,7 +164,7 @@ The first cut was read as a designer would read it, from its netlists, the ``cha
      - serious
      - The ``model`` bench fits R1, R2, the effective Cf1 and Cf2 and the shunt capacitances from the feedback leaf's simulated admittance at each corner, and the model puts half of each resistor's body capacitance at each end. ``tests/test_model_fit.py`` checks the fit on a 40-section ladder against Cf − Cb/6 and Cb/2.
      - ``model`` rows in both ranges at every corner.
-     - closed: at most 0.59% (1 MΩ) and 2.82% (100 kΩ, fast_hot); the fitted Cf1 is 1.93 pF for 2.0 pF of MIM at tt
+     - closed: at most 0.59% (1 MΩ) and 2.83% (100 kΩ, fast_hot), and the fitted Cf1 is 1.93 pF for 2.0 pF of MIM at tt (``make model-params``)
    * - L3
      - ``ulutia_bias`` had no ground port, so the substrate capacitance of its MIM and wires would land on an unlabelled node.
      - medium
@@ -174,9 +174,9 @@ The first cut was read as a designer would read it, from its netlists, the ``cha
    * - L4
      - Wire estimates in a drawn leaf fail LVS, and the noise row must also hold on the schematic while a layout key makes every run extracted.
      - medium
-     - The leaves' own estimates are removed, and the wires between leaves keep estimates in ``ulutia_amp`` and ``ulutia``. A command bench for the schematic noise was tried, but signoff requires a command to read ``$SIGNOFF_NETLIST``, which is extracted once a leaf is drawn, so ``make noise-schematic`` (``signoff sim`` of ``noise`` with ``--schematic`` at tt) stands in, runs in CI and is listed in ``signoff/pending`` with a ``tool:`` reason.
-     - ``noise`` (extracted) and ``make noise-schematic`` at tt.
-     - 28.3 pA on the schematic (``signoff/design.toml``), 28.4 pA extracted, at tt
+     - The leaves' own estimates are removed, and the wires between leaves keep estimates in ``ulutia_amp`` and ``ulutia``. The noise row on the schematic leaves is the configuration ``signoff/ulutia_schematic.toml``, which has no layout key, so signoff judges the schematic there (S1).
+     - ``noise`` (extracted) and ``noise_schematic`` of ``signoff/ulutia_schematic.toml`` at tt.
+     - closed: 28.1 pA on the schematic and 28.2 pA extracted, at tt
    * - L5
      - Magic extracts a p+ poly body as ``res_high_po`` with its own length rule, and a width-named variant only at its exact width, so a schematic unit of another name or length fails the device match.
      - minor
@@ -204,31 +204,31 @@ The mirror resizing, the 20 pF reference, the bias port, the wire estimates and 
      - medium
      - The ``sag`` bench now falls from 1.98 V to 1.62 V and comes back to 1.98 V at every corner, and its rows take the worse of the two errors 20 µs after each edge. It also prints the peak of ``oa`` on the recovery.
      - ``sag`` at every corner, extracted leaves.
-     - closed: 0.019% worst (1 MΩ range, slow_hot), with four Cf1 units and each channel on its own bias (the 0.030% first given here came from a bench that fed two channels from one bias reference, see below); ``oa`` peaks at 1.88 V with VDD at 1.98 V and recovers
+     - closed: 0.017% in the 1 MΩ range at slow_hot, with four Cf1 units and each channel on its own bias (the 0.030% first given here came from a bench that fed two channels from one bias reference, see below). ``oa`` peaks at 1.88 V with VDD at 1.98 V and recovers
    * - G2
      - The schematic noise figure is produced by ``signoff sim`` and no row of ``signoff run`` judges it.
      - medium
-     - The row on the schematic cannot be held by ``signoff run`` once the leaves are drawn (a command bench must read the extracted netlist), so it is listed in ``signoff/pending`` with a ``tool:`` reason. The stand-in is signoff's own row verdict from ``signoff sim signoff/design.toml noise --schematic``, which CI requires to read met.
-     - ``make noise-schematic`` in CI.
-     - stand-in in place, row pending with ``tool:``
+     - The row on the schematic is ``noise_schematic`` of ``signoff/ulutia_schematic.toml``, a configuration with no layout key that ``make test`` signs off whole (S1). It replaced a stand-in run by ``signoff sim --schematic``, which stood in ``signoff/pending`` with a ``tool:`` reason.
+     - ``signoff run signoff/ulutia_schematic.toml`` in ``make test``.
+     - closed: 28.1 pA at tt, met (``signoff sim signoff/ulutia_schematic.toml noise``), and the row has left ``signoff/pending``
    * - G3
      - With their estimates removed for LVS, the schematic leaves were simulated with no wire load inside them, while the specification asks for estimated wire loads on schematics.
      - medium
-     - ``design/wires/estimates.py`` writes each drawn leaf's schematic with its estimates into ``design/wires``, and ``signoff/design.toml`` simulates those copies. LVS and the extracted runs use ``design/``.
-     - ``make noise-schematic``, ``make sizing``, and ``signoff sim signoff/design.toml loop --schematic``.
-     - closed: 63.5° at fast_hot and 28.3 pA at tt on the schematic with estimates
+     - ``design/wires/estimates.py`` writes each drawn leaf's schematic with its estimates into ``design/wires``, and ``signoff/ulutia_schematic.toml`` and ``sweeps/design.toml`` simulate those copies. LVS and the extracted runs use ``design/``.
+     - ``noise_schematic``, ``make noise-breakdown``, and ``signoff sim sweeps/design.toml loop --schematic``.
+     - closed: 63.5° at fast_hot and 28.1 pA at tt on the schematic with estimates
    * - G4
      - The plan's mirror rule (30 µm² a device, overdrive near 0.2 V, gm3/gm1 at most 0.45, pole near 18 MHz) no longer holds for 3.75/4 units, and the margin at fast_cold was not reported.
      - minor
      - The input stage's comments and the README give the new figures: 15 µm² a unit and 30 µm² a side, gm3/gm1 of 0.66, a mirror pole near 28 MHz (``make sizing`` at tt). The margin is reported at every corner.
      - ``loop`` at every corner.
-     - closed: 65.4° at fast_cold extracted
+     - closed: 65.9° at fast_cold extracted
    * - G5
      - A sag in the dark pulls ``oa`` down to about 0.18 V in the reviewer's model, the bottom of the output range, and no bench looked at it.
      - minor
      - The ``sag`` bench carries a third channel in the dark and prints its error and the lowest ``oa``.
      - ``sag`` at every corner.
-     - recorded: ``oa`` falls to 0.018 V at fast_cold and the error 20 µs after each edge is 0.019% at worst (fast_hot)
+     - recorded: ``oa`` falls to 0.019 V at fast_cold and the error 20 µs after each edge is 0.024% at worst (fast_hot)
    * - G6
      - Figures tied to the 40 pF reference (settling in 1.6 µs, a 16% dip, the 51 pF MIM budget) are out of date.
      - minor
@@ -255,8 +255,8 @@ The ``sag`` bench first fed its 1 MΩ channel and its dark channel from one 5 µ
      - A change from the high to the low range at 0.9 µA undershoots. Closing F2 puts Cf2's charge onto ``inn``, and with 4.5 pF behind F2 and less on Cf1 the dip below the new level grows (31.5 mV against 10.5 mV at tt in the reviewer's channel), so the plan's claim that the output settles monotonically does not hold.
      - medium
      - Not changed. The ``channel`` bench prints the dip and the settling time after each range change. On the extracted leaves the dip is 36.7 mV at tt, 28.8 mV at slow_hot and 41.5 mV at fast_cold, against 12.5 mV and 20.8 mV (tt, fast_cold) with five Cf1 units, which also undershot. The output is within 0.1% of full scale 2.8 µs after the change at tt and 3.6 µs at slow_hot (2.5 µs before), well inside a 100 µs LED phase, and the change back to 1 MΩ now settles in 8.7 µs instead of 13.5 µs at tt. The reviewer's remedy, a slower edge on F2's gates, was not tried. The datasheet gives the dip.
-     - ``channel`` at tt, slow_hot and fast_cold, extracted leaves.
-     - recorded, no row
+     - ``range`` at every corner, extracted leaves.
+     - closed by the ``range`` rows (D3), 3.6 µs to the 100 kΩ range at slow_hot. The undershoot is printed, 35.9 mV at tt and 56.4 mV at fast_hot
    * - H2
      - With R1·Cf1 shorter, the part of the sag error that is left is the static shift of ``out − vref`` with VDD. In the low range it comes from F2's on-resistance changing with its gate drive, and a small F2 (the reviewer's substitute) reads 0.101% at fast_cold.
      - minor
@@ -299,13 +299,13 @@ The signed-off channel was read as a designer would read it, from its netlists a
      - medium
      - No change to the reference, which the ``sag`` rows need fast. The supply-rejection deck is now the ``psr`` bench of the sign-off, which prints the largest transfer in each range and the band where it exceeds 0 dB, with stretch rows at 0 dB. The datasheet states the rail's ripple limit in that band.
      - ``psr`` stretch rows ``psr_1meg`` and ``psr_100k`` at every corner.
-     - recorded: +6.1 dB at fast_hot, above 0 dB from 45 kHz to 367 kHz (1 MΩ range, stretch row missed, gates nothing); the 100 kΩ range stays at −8.6 dB or below
+     - recorded: +6.1 dB at fast_hot, above 0 dB from 45 kHz to 366 kHz (1 MΩ range, stretch row missed, gates nothing). The 100 kΩ range stays at −8.6 dB or below. The datasheet gives the ripple limit in that band (section Supply rejection)
    * - D3
      - The range-change undershoot is 57.4 mV at fast_hot against 36.7 mV at tt, and only three corners were recorded.
      - medium
      - A ``range`` bench at every corner with rows of the project's own: at most 15 µs to settle to 0.1% FS after a change to the 1 MΩ range and 5 µs after a change to the 100 kΩ range, with 0.9 µA present. Slower ``range_lo`` edges, a weaker range inverter, a precharge of ``s2`` and more Cf2 units were tried (``doc/failures.md``); only more Cf2 reduced the undershoot, at a fifth of the low range's bandwidth, so nothing was changed.
      - ``range`` rows ``range_settle_1meg`` and ``range_settle_100k`` at every corner.
-     - @D3@
+     - closed: met at every corner, at most 13.5 µs to the 1 MΩ range and 3.6 µs to the 100 kΩ range (slow_hot). The undershoot is 35.9 mV at tt and 56.4 mV at fast_hot (``range`` at each corner)
    * - D4
      - At slow_hot and 1.62 V the output load keeps 0.194 V of VSD against 0.147 V of VDSAT at full scale, so the channel leaves saturation 4% above full scale.
      - medium
@@ -323,13 +323,13 @@ The signed-off channel was read as a designer would read it, from its netlists a
      - medium
      - One drawn unit everywhere: two 16/2 fingers sharing the drain, with a dummy unit at each end of each row, and the schematics list the same two fingers. No replica diode is drawn beside the load row, because the output stage has no reference current of its own: a diode on ``vbp`` there would take part of the 5 µA, and any other connection needs a port.
      - ``supply`` and ``loop`` rows, and the output stage's leaf row.
-     - @D6@
+     - closed: ``supply`` reads 71.3 µA to 75.8 µA over the five corners, ``loop`` 63.5° at worst (fast_hot), and the output stage's leaf row 49.86 µA to 49.87 µA at tt, slow_hot and fast_cold (``leaf_output`` on the extracted leaf)
    * - D7
      - Power-up was checked dark, in the 1 MΩ range, at tt only, and the bench's ideal 5 µA sink pulled ``ibias`` to −1.25 V before the rail rose.
      - medium
      - The fixture's bias source is a sink that falls to zero at 0 V, and the ``powerup`` bench ramps the supply with four channels, both ranges, dark and at full scale.
      - ``powerup`` row at every corner, at most 40 µs.
-     - @D7@
+     - open: the fixture and the bench are in place. The row misses at slow_hot, where the 1 MΩ range at 0.9 µA settles 40.4 µs after the ramp (38.0 µs at slow_cold, 20.9 µs at tt), and stands in ``signoff/pending`` until the input clamp holds ``pd`` (D1)
    * - D8
      - ``sag`` printed ``vdd_at_peak=none`` at slow_hot, and ``step`` measured its recovery with ``fall = last`` and no window.
      - minor
@@ -341,19 +341,19 @@ The signed-off channel was read as a designer would read it, from its netlists a
      - medium
      - The Makefile keeps the Python packages in a virtual environment under ``build/`` and puts it first on ``PATH``, every ``signoff`` line takes ``SIM_FLAGS``, and the README opens with the design, its results and the two commands. The results table is written from the run by ``doc/results.py``.
      - ``.ci/run`` on a clean clone with an empty HOME.
-     - @N1@
+     - done in the files: ``build/venv``, ``SIM_FLAGS`` on every ``signoff`` line, and a README that opens with the design, the block diagram, the results table between the markers of ``doc/results.py`` and the two commands, whose ``make sim`` took 7.9 s and 9.2 s of CPU time in two runs. Not run: ``.ci/run`` on a clean clone with an empty HOME, and ``make results``, so the table between the markers still holds the figures of an earlier ``signoff run``
    * - N2
      - The datasheet gave timing at tt only, no noise for the 100 kΩ range, supply current at tt only, no rule for sampling ``out`` against ``vref``, and no fitted model parameters outside a run folder.
      - medium
      - Worst-corner timing, noise of both ranges (the ``noise`` bench now prints the 100 kΩ range too), supply current at every corner, an ADC interface section, the control pins' levels, the model's limits, and the fitted parameter sets of the five corners in ``model/fitted``, written by ``model/params.py`` (``make model-params``).
      - ``make datasheet``, ``make model-params``.
-     - @N2@
+     - done in the datasheet except the curves: timing at the worst corner, the noise of both ranges and the supply current at each corner (``noise`` and ``supply`` run alone at each corner), the ADC interface, the range pin, the ripple limit and the model's limits. ``make model-params`` wrote ``model/fitted`` at the five corners. ``make datasheet`` has not been run since, so the curves are those of its earlier run, drawn before the input clamp
    * - S1
      - Four configurations in ``signoff/`` were not run by CI, and the schematic noise row carried a ``tool:`` reason that is no limit of the command.
      - serious
      - ``signoff/`` holds only what CI signs off, and ``make test`` runs every configuration in it whole. The configurations of make targets moved to ``sweeps/``. The noise row on the schematic leaves with their wire estimates is the configuration ``signoff/ulutia_schematic.toml``, with its own typical corner, and ``noise_schematic`` left ``signoff/pending``.
      - ``.ci/run``.
-     - @S1@
+     - done in the files: ``sweeps/`` holds the crossings, datasheet, design and records configurations, and ``signoff/pending`` lists only the power-up row. ``noise_schematic`` reads 28.1 pA at tt, met (``signoff sim signoff/ulutia_schematic.toml noise --corner tt``). Not run: ``signoff run`` of each configuration in ``signoff/`` and the whole ``.ci/run``
    * - A1
      - About 15% of the comments were bare labels, netlist comments carried design history, the results table stood twice and had drifted, and ``benches/model.py`` sat beside ``benches/model/``.
      - minor

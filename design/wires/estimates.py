@@ -1,7 +1,8 @@
 """Writes design/wires/<leaf>.spice: each drawn leaf's schematic with its estimated wire loads.
 
 The drawn leaves carry no ideal capacitors, because LVS refuses them. Runs on the schematic
-(signoff/design.toml) read these copies instead, so that they see wire loads inside the leaves.
+(signoff/ulutia_schematic.toml, sweeps/design.toml) read these copies instead, so that they
+see wire loads inside the leaves.
 """
 
 from pathlib import Path

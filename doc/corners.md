@@ -2,7 +2,7 @@
 
 ## Crossings
 
-The five corners of the specification pair the slow process with high resistors and the fast process with low ones. The crossings below break those pairings, and the shortest bench of each block runs at each of them with `make crossings`, which calls `signoff sim signoff/crossings.toml BENCH --corner CORNER` for the benches `loop`, `switch`, `step`, `linearity` and `tia_loop`. `signoff/crossings.toml` includes `signoff/ulutia.toml` and adds the four corners.
+The five corners of the specification pair the slow process with high resistors and the fast process with low ones. The crossings below break those pairings, and the shortest bench of each block runs at each of them with `make crossings`, which calls `signoff sim sweeps/crossings.toml BENCH --corner CORNER` for the benches `loop`, `switch`, `step`, `linearity` and `tia_loop`. `sweeps/crossings.toml` includes `signoff/ulutia.toml` and adds the four corners. It is a configuration of a make target, so CI does not run it.
 
 | Corner | Process | VDD | Temperature | R and C |
 |---|---|---|---|---|
@@ -28,7 +28,7 @@ Where the crossing left the supply open, 1.62 V was taken, because it is the wor
 | tia_pm_1meg | at least 55 deg | 69.84 | 76.82 | 72.56 | 77.04 |
 | tia_pm_100k | at least 55 deg | 64.69 | 70.68 | 67.66 | 70.89 |
 
-The linearity row is read at 1.62 V at every corner, whatever the corner's supply. The smallest margin is the force switch at slow_cold_rlow (1.51 kΩ against 2 kΩ), the same figure as at slow_cold, because the switch resistance does not depend on the resistor corner. The offset at fast_lowvdd_hot, where the input pair has the least headroom, reads −2.80 mV to +4.33 mV as 3σ about the mean of 30 samples (`signoff sim signoff/crossings.toml offset --corner fast_lowvdd_hot`).
+The linearity row is read at 1.62 V at every corner, whatever the corner's supply. The smallest margin is the force switch at slow_cold_rlow (1.51 kΩ against 2 kΩ), the same figure as at slow_cold, because the switch resistance does not depend on the resistor corner. The offset at fast_lowvdd_hot, where the input pair has the least headroom, reads −2.80 mV to +4.33 mV as 3σ about the mean of 30 samples (`signoff sim sweeps/crossings.toml offset --corner fast_lowvdd_hot`).
 
 ## Mismatch
 

@@ -1,6 +1,6 @@
 # ulutia datasheet
 
-ulutia is a transimpedance amplifier for the photodiode of a wrist-worn pulse oximeter, in SKY130. It converts the photocurrent drawn out of `pd` into a voltage above the reference `vref`, with 1 MΩ in the high range and 100 kΩ in the low range, selected by the pin `range_lo`. Full scale is 0.9 µA in the high range and 9 µA in the low range, which puts `out` 0.9 V above `vref` in either range. The amplifier is a two-stage Miller opamp. The 1 MΩ feedback resistor stays in the loop in both ranges, and the low range adds 111 kΩ and its capacitor through a force switch inside the loop, while the output is sensed through switches that carry no DC current, so no switch resistance is in series with the gain.
+ulutia is a transimpedance amplifier for the photodiode of a wrist-worn pulse oximeter, in SKY130. It converts the photocurrent drawn out of `pd` into a voltage above the reference `vref`, with 1 MΩ in the high range and 100 kΩ in the low range, selected by the pin `range_lo`. Full scale is 0.9 µA in the high range and 9 µA in the low range, which puts `out` 0.9 V above `vref` in either range. The amplifier is a two-stage Miller opamp. The 1 MΩ feedback resistor stays in the loop in both ranges, and the low range adds 111 kΩ and its capacitor through a force switch inside the loop, while the output is sensed through switches that carry no DC current, so no switch resistance is in series with the gain. Above full scale, and when current is forced into `pd`, the input clamp holds `pd` near `vref` with two followers that detectors on the amplifier output enable.
 
 ## Pins
 
@@ -8,11 +8,13 @@ ulutia is a transimpedance amplifier for the photodiode of a wrist-worn pulse ox
 |---|---|---|
 | `vdd` | supply | 1.62 V to 1.98 V |
 | `vss` | supply | ground, substrate |
-| `ibias` | bias | a 5 µA current drawn out of the pin biases the opamp; the pin sits about 1.15 V below `vdd` at tt |
-| `pd` | input | photodiode cathode, the anode on `vss`; held at `vref` by the loop |
-| `out` | output | `vref` + I·R; drives a 2 pF sampling capacitor behind 200 Ω |
-| `vref` | output | 2/9 of `vdd` (0.40 V at 1.8 V) from a divider with a 39 kΩ source resistance and 20 pF on chip, so a high-impedance node |
-| `range_lo` | input | CMOS level; low selects 1 MΩ, high selects 100 kΩ |
+| `ibias` | bias | a 5 µA current drawn out of the pin biases the opamp and the clamp |
+| `pd` | input | photodiode cathode, the anode on `vss`, held at `vref` by the loop |
+| `out` | output | `vref` + I·R through a sense switch (ADC interface) |
+| `vref` | output | 2/9 of `vdd` (0.40 V at 1.8 V) from a divider decoupled on chip, a high-impedance node (ADC interface) |
+| `range_lo` | input | CMOS input on `vdd`, low for 1 MΩ and high for 100 kΩ (Range pin) |
+
+The bias diode holds `ibias` 1.10 V below `vdd` at tt, 0.985 V at slow_hot and 1.19 V at fast_cold (`leaf_bias` bench on the extracted bias leaf, run alone at each of the three corners).
 
 ## Operating conditions
 
@@ -20,14 +22,17 @@ ulutia is a transimpedance amplifier for the photodiode of a wrist-worn pulse ox
 |---|---|
 | supply | 1.62 V to 1.98 V, with sags of 10% at the LED pulses |
 | junction temperature | −40 °C to 105 °C |
-| bias current | 5 µA into an external sink |
+| bias current | 5 µA into an external sink that stops at 0 V |
 | photodiode | 20 pF, cathode on `pd` |
-| load | 2 pF behind 200 Ω |
+| load on `out` | 2 pF behind 200 Ω, no DC load |
+| load on `vref` | none beyond a MOS gate (ADC interface) |
 | input current | 0 to 0.9 µA (high range), 0 to 9 µA (low range) |
 
 ## Characteristics
 
-Every figure below comes from `signoff run signoff/ulutia.toml` on the design as committed with this datasheet, unless another run is named. In that run the four drawn leaves (bias, input stage, output stage, feedback) are simulated from their capacitance-only extraction, and the reference and the wires between the leaves from their schematic with estimated wire loads, which the Source column calls extracted leaves. The model rows compare the model with those netlists. The worst corner is over tt, slow_cold, slow_hot, fast_cold and fast_hot (corner definitions in `signoff/ulutia.limits.toml`). Rows marked tt are judged at the typical corner only.
+The table is written by `doc/results.py` (`make results`) from the last `signoff run signoff/ulutia.toml`. In that run each drawn leaf is simulated from its capacitance-only extraction, and every other block and the wires between the leaves from their schematic with estimated wire loads. The reference is not drawn yet. The model rows compare the model with those netlists. The worst corner is over tt, slow_cold, slow_hot, fast_cold and fast_hot (corner definitions in `signoff/ulutia.limits.toml`). Rows after the specification's are the project's own, and the input clamp's figures are its `overload` rows and the linearity headroom row.
+
+<!-- results: written by doc/results.py from signoff run signoff/ulutia.toml -->
 
 | Characteristic | Bench | tt | Worst corner | Limit | Source |
 |---|---|---|---|---|---|
@@ -37,7 +42,7 @@ Every figure below comes from `signoff run signoff/ulutia.toml` on the design as
 | ratio of the transimpedances at 10 Hz | `ac` | 10.003 | 10.004 (fast_hot) | 9.7 to 10.3 | extracted leaves |
 | deviation from a line, 0 to 0.9 µA, 1 MΩ range, 1.62 V | `linearity` | 0.0004 %FS | 0.0022 %FS (slow_hot) | at most 0.5 %FS | extracted leaves |
 | input-referred noise, 10 Hz to 30 kHz, 1 MΩ range | `noise` | 28.2 pA | tt | at most 50 pA (stretch 35 pA) | extracted leaves |
-| the same on the schematic leaves with wire estimates | `noise`, `make noise-schematic` | 28.1 pA | tt | at most 50 pA | schematic |
+| the same on the schematic leaves with wire estimates | `noise` of `signoff/ulutia_schematic.toml` | 28.1 pA | tt | at most 50 pA | schematic |
 | output offset, 3σ about the mean, 30 samples | `offset` | −3.30 mV to +3.88 mV | tt | ±15 mV | extracted leaves |
 | supply current, dark | `supply` | 73.2 µA | tt | at most 100 µA | extracted leaves |
 | pulse transimpedance, 1 MΩ range | `step` | 999.8 kΩ | 835 kΩ (fast_cold) to 1182 kΩ (slow_hot) | 700 kΩ to 1300 kΩ | extracted leaves |
@@ -56,25 +61,80 @@ Every figure below comes from `signoff run signoff/ulutia.toml` on the design as
 | model bandwidth against the transistors, 1 MΩ range | `model` | 0.59% | 0.59% (tt) | at most 10% | model and extracted leaves |
 | model bandwidth against the transistors, 100 kΩ range | `model` | 1.74% | 2.83% (fast_hot) | at most 10% | model and extracted leaves |
 
-The last nine rows before the model rows are the project's own, added to the specification's. The switch rows come from the feedback leaf alone, driven at its pins. Over 300 fixed-seed samples at tt (`make mismatch-offset`) the offset has a mean of 0.64 mV and a σ of 1.15 mV, so 3σ about the mean spans −2.80 mV to +4.09 mV. The offset is read in the dark and includes the 0.4 nA that the bench photodiode's 1 GΩ shunt draws at `vref`, 0.4 mV in the 1 MΩ range.
+<!-- results end -->
 
-Further figures at tt, from the runs of `make datasheet` on the same netlists:
+The switch rows come from the feedback leaf alone, driven at its pins. Over 300 fixed-seed samples at tt (`make mismatch-offset`) the offset has a mean of 0.64 mV and a σ of 1.15 mV, so 3σ about the mean spans −2.80 mV to +4.09 mV. The offset is read in the dark and includes the 0.4 nA that the bench photodiode's 1 GΩ shunt draws at `vref`, 0.4 mV in the 1 MΩ range.
 
-| Characteristic | 1 MΩ range | 100 kΩ range |
-|---|---|---|
-| settling of the 2 pF sampler to 0.1% after a full-scale step | 9.2 µs | 3.3 µs |
-| settling after a range change under 0.9 µA, to 0.9 mV | 8.7 µs (to 1 MΩ) | 2.8 µs (to 100 kΩ) |
-| undershoot below the new level after a change to 100 kΩ under 0.9 µA | | 36.7 mV (28.8 mV at slow_hot, 41.5 mV at fast_cold, `channel`) |
-| dip of `out − vref` during a sag from 1.98 V to 1.62 V in 1 µs, full scale | 47.5 %FS | 8.3 %FS |
-| supply to `out − vref`, 1 kHz, dark | −31.8 dB | −52.0 dB |
-| supply to `out − vref`, largest | +4.7 dB near 120 kHz | −10.1 dB near 250 kHz |
-| input-referred noise density at 4 kHz | 141 fA/√Hz | |
-| opamp gain and unity-gain frequency, unity feedback, 2 pF | 75.4 dB, 3.72 MHz | |
-| channel loop crossing | 322 kHz | 892 kHz |
+### At each corner
+
+Noise and supply current are rows at tt only. The figures below come from the `noise` and `supply` benches of `signoff/ulutia.toml`, each run alone at each corner (`signoff sim signoff/ulutia.toml supply --corner slow_hot`), on the extracted leaves with the reference schematic.
+
+| Corner | Supply current, dark | Input-referred noise, 1 MΩ range | Input-referred noise, 100 kΩ range |
+|---|---|---|---|
+| tt | 73.2 µA | 28.2 pA | 119.0 pA |
+| slow_cold | 71.5 µA | 24.0 pA | 98.4 pA |
+| slow_hot | 71.3 µA | 30.4 pA | 117.1 pA |
+| fast_cold | 75.8 µA | 26.1 pA | 119.0 pA |
+| fast_hot | 75.3 µA | 32.8 pA | 141.9 pA |
+
+The supply current is the average drawn from the supply source in the dark, and includes the 5 µA that leaves through `ibias`. The noise is integrated from 10 Hz to 30 kHz. On the schematic leaves with their wire estimates the two ranges read 28.1 pA and 118.7 pA at tt (`signoff sim signoff/ulutia_schematic.toml noise --corner tt`).
+
+## Timing
+
+The times run from the event until `out − vref` stays within 0.1% of full scale (0.9 mV) of its final level, and for the step until the hold capacitor stays within 0.1% of the step. The sag rows give the error left 20 µs after each edge. All come from the extracted leaves with the reference schematic, each bench run alone at each corner with `signoff sim`.
+
+| Event | Range | tt | Worst corner | Bench |
+|---|---|---|---|---|
+| full-scale step, 100 ns edge, on the 2 pF hold capacitor | 1 MΩ | 9.2 µs | 13.6 µs (slow_hot) | `ds_settle` of `sweeps/datasheet.toml` |
+| | 100 kΩ | 3.3 µs | 4.8 µs (slow_hot) | `ds_settle` |
+| range change at 0.9 µA | to 1 MΩ | 8.7 µs | 13.5 µs (slow_hot) | `range` |
+| | to 100 kΩ | 2.8 µs | 3.6 µs (slow_hot) | `range` |
+| supply ramp from 0 V in 10 µs, from the end of the ramp, dark and at full scale | both | 20.9 µs | 40.4 µs (slow_hot) | `powerup` |
+| rail sag from 1.98 V to 1.62 V in 1 µs and back, error 20 µs after each edge | 1 MΩ | 0.0072% FS | 0.017% FS (slow_hot) | `sag` |
+| | 100 kΩ | 0.0075% FS | 0.028% FS (fast_cold) | `sag` |
+| overload of 10× full scale falling to half scale | both | in the table above | in the table above | `overload` |
+
+A range change does not settle monotonically. After a change to the 100 kΩ range the output falls below its new level by 35.9 mV at tt and 56.4 mV at fast_hot. After a change back it first steps below the old level, by 27.3 mV at tt and 35.5 mV at fast_hot, and then rises with at most 4.1 mV of overshoot (fast_hot). The power-up figure is the worst of four channels. At slow_hot the 1 MΩ range settles in 15.1 µs dark and 40.4 µs at 0.9 µA, over the 40 µs row, because `inn` is lifted from 0 V through R1 while `oa` is saturated. The 100 kΩ range settles within 6.0 µs there. During the sag `out − vref` dips by 47.5% FS at tt and 52.4% FS at fast_hot in the 1 MΩ range, and by 8.3% FS and 9.2% FS in the 100 kΩ range.
+
+## ADC interface
+
+The signal is `out − vref`. `vref` is 2/9 of the supply and follows it, with its ripple, and `out` follows `vref`, so an ADC must sample `out` differentially against `vref`. Sampled against ground, the output would carry 2/9 of every movement of the supply.
+
+`vref` is the tap of the divider. Its source resistance is 32.5 kΩ (fast_cold) to 46.0 kΩ (slow_hot) with 17.8 pF to 22.4 pF to `vss`, as the `model` bench fits it at the five corners (`rref` and `cref`, Model). The loop holds `pd` at `vref`, so a current drawn from `vref`, or a charge that a sampling capacitor takes from it, moves `pd` and charges the photodiode's 20 pF through the feedback resistor, and the error appears in `out − vref` as a rail sag's does. No bench loads `vref` beyond the opamp's input and a 30 fF wire estimate, so the figures of this datasheet hold only for an ADC input on `vref` that draws no current and takes no charge, such as a MOS gate or a buffer. A switched-capacitor input must reach `vref` through a buffer.
+
+`out` is taken from the amplifier output through the sense switch S1 (1 MΩ range) or S2 (100 kΩ range), outside the loop. Their on-resistance reaches 6.8 kΩ at slow_cold (`switch` rows), so a resistive load on `out` divides the output, and the ADC input must draw no DC current. Every row and curve is taken with 2 pF behind 200 Ω on `out`, which is the largest load that the benches have run. The hold capacitor settles to 0.1% of a full-scale step in 13.6 µs in the 1 MΩ range and 4.8 µs in the 100 kΩ range at slow_hot (Timing), and the hold capacitor must not be read earlier.
+
+## Range pin
+
+`range_lo` is a CMOS input referred to `vdd` and `vss`. It drives the gates of F2's NMOS devices, S1's PMOS and S2's NMOS directly, and the range inverter that drives the others, so it draws no DC current. The switch rows are taken with the pin at `vdd` or `vss` through 1 kΩ, and a high level below `vdd` raises F2's on-resistance, so the pin must be driven rail to rail from the channel's own supply and never left floating. The benches drive it with 2 ns edges, and a range change is complete after the settling times of Timing.
+
+## Supply rejection
+
+The `psr` bench applies the ripple at the supply source, ahead of the fixture's 5 Ω and 2 nH, and reads `out − vref` with the photodiode dark. Below the closed-loop bandwidth the transfer rises at 20 dB a decade, because `vref` carries 2/9 of the ripple and the photodiode's 20 pF, which follows `vref`, is charged through the feedback resistor. In the 1 MΩ range it exceeds 0 dB in a band at every corner.
+
+| Corner | 1 MΩ range, 1 kHz | 1 MΩ range, peak | Band above 0 dB | 100 kΩ range, peak |
+|---|---|---|---|---|
+| tt | −31.8 dB | +4.7 dB | 42 kHz to 300 kHz | −10.1 dB |
+| slow_cold | −31.0 dB | +3.4 dB | 41 kHz to 239 kHz | −11.4 dB |
+| slow_hot | −30.3 dB | +3.6 dB | 37 kHz to 216 kHz | −11.2 dB |
+| fast_cold | −33.4 dB | +5.9 dB | 49 kHz to 423 kHz | −8.9 dB |
+| fast_hot | −32.7 dB | +6.1 dB | 45 kHz to 366 kHz | −8.6 dB |
+
+The worst corner is fast_hot. There, ripple between 45 kHz and 366 kHz reaches `out − vref` up to 2.0 times larger in the 1 MΩ range, so the rail's ripple in that band must stay below 0.44 mV for its share of `out − vref` to stay under 0.1% of full scale (0.9 mV). The 100 kΩ range attenuates by at least 8.6 dB at every corner, which allows 2.4 mV for the same share. The stretch rows `psr_1meg` and `psr_100k` hold the peak to 0 dB and gate nothing.
+
+## Further figures at tt
+
+| Characteristic | 1 MΩ range | 100 kΩ range | Bench |
+|---|---|---|---|
+| input-referred noise density at 4 kHz | 141 fA/√Hz | | `noise` |
+| opamp gain and unity-gain frequency, unity feedback, 2 pF | 75.2 dB, 3.71 MHz | | `loop` |
+| channel loop crossing | 322 kHz | 892 kHz | `tia_loop` |
+
+These come from the runs of those benches at tt on the extracted leaves with the reference schematic.
 
 ## Curves
 
-Each curve is drawn by `doc/plot_datasheet.py` from the runs of `make datasheet`. Most come from the benches of the rows, which write their curves into their run folders (`signoff sim signoff/ulutia.toml BENCH`), and two from decks of their own under `benches/datasheet/` (`signoff sim signoff/datasheet.toml BENCH`), which load the channel with the same fixture. All are at tt on the extracted leaves with the reference schematic, except where a caption says otherwise.
+Each curve is drawn by `doc/plot_datasheet.py` from the runs of `make datasheet`. Most come from the benches of the rows, which write their curves into their run folders (`signoff sim signoff/ulutia.toml BENCH`), and the settling curve from a deck of its own, `benches/datasheet/settle.sp` (`signoff sim sweeps/datasheet.toml ds_settle`), which loads the channel with the same fixture. All are at tt on the extracted leaves with the reference schematic, except where a caption says otherwise. The curves were drawn before the input clamp was added to the channel.
 
 ![Transimpedance against frequency](ds_zt.png)
 
@@ -106,33 +166,49 @@ Offset of `out` from `vref` in the dark over 300 fixed-seed mismatch samples. Ru
 
 ![Supply to output](ds_psr.png)
 
-Transfer from the supply source, ahead of the fixture's 5 Ω and 2 nH, to `out − vref` with the photodiode dark. Below the closed-loop bandwidth it rises at 20 dB a decade, because `vref` carries 2/9 of the ripple and the photodiode's 20 pF, which follows `vref`, is charged through the feedback resistor. Run: `ds_psr` of `signoff/datasheet.toml`.
+Transfer from the supply source, ahead of the fixture's 5 Ω and 2 nH, to `out − vref` with the photodiode dark, in both ranges. Run: `psr`.
 
 ![Settling of the sampler](ds_settle.png)
 
-Voltage on the 2 pF hold capacitor behind 200 Ω after a full-scale step, with the 0.1% band. Run: `ds_settle` of `signoff/datasheet.toml`.
+Voltage on the 2 pF hold capacitor behind 200 Ω after a full-scale step, with the 0.1% band. Run: `ds_settle` of `sweeps/datasheet.toml`.
 
 ## Model
 
-`model/ulutia_tia.va` stands for the whole channel with the pins of `ulutia`, for system simulation and long records. It compiles with OpenVAF (`make model` writes `build/model/ulutia_tia.osdi`) and loads in ngspice with `pre_osdi`. The opamp is a gain A0 with poles p1 and p2 and a right-half-plane zero z, driven by `vref − pd`, followed by smooth limits at `vlo` above `vss` and `vhi` below `vdd` and an output resistance. R1 and Cf1 join `pd` and `oa` in both ranges, R2 and Cf2 join `pd` and `s2`, and F2, S1 and S2 are conductances that `range_lo` sets through a smooth step at half the supply. Half of each resistor's body capacitance sits at each of its ends. `vref` is 2/9 of the supply through the divider's resistance and capacitor, so a sagging rail reaches the output as on the transistors. The model has no offset and no noise.
+`model/ulutia_tia.va` stands for the whole channel with the pins of `ulutia`, for system simulation and long records. It compiles with OpenVAF (`make model` writes `build/model/ulutia_tia.osdi`) and loads in ngspice with `pre_osdi`. The opamp is a gain A0 with poles p1 and p2 and a right-half-plane zero z, driven by `vref − pd`, followed by smooth limits at `vlo` above `vss` and `vhi` below `vdd` and an output resistance. R1 and Cf1 join `pd` and `oa` in both ranges, R2 and Cf2 join `pd` and `s2`, and F2, S1 and S2 are conductances that `range_lo` sets through a smooth step at half the supply. Half of each resistor's body capacitance sits at each of its ends. `vref` is 2/9 of the supply through the divider's resistance and capacitor, so a sagging rail reaches the output as on the transistors.
 
-The `model` bench (`benches/model.py`) fits the parameters at the corner that signoff sets. It simulates the opamp as a transimpedance stage loaded by the sampler and reads A0, p1, p2 and z from its gain, the input capacitance from its input admittance and the output limits from a DC sweep. It simulates the feedback leaf alone at the dark operating point in both ranges and reads R1 and the effective Cf1 from the admittance between `inn` and `oa`, R2 and Cf2 from the difference between the ranges, and the shunt capacitances and switch resistances. It reads the reference's ratio, resistance and capacitance in the same way. It then runs the `ac` bench on the transistors and on the model and prints both bandwidths and their difference. The fit runs through `model/measure.py`, which `tests/test_model_fit.py` checks on a distributed feedback resistor, a two-stage Miller amplifier and garbled input, and `tests/test_model.py` checks the compiled model against its own equations.
+The model leaves out these effects of the transistors:
 
-| Parameter | tt | Meaning |
-|---|---|---|
-| `a0` | 6236 (75.9 dB) | opamp DC gain, loaded by the sampler |
-| `p1`, `p2` | 607 Hz, 16.6 MHz | opamp poles, so 3.78 MHz of gain-bandwidth |
-| `z` | 19.3 MHz | right-half-plane zero |
-| `cin` | 0.70 pF | opamp input capacitance |
-| `r1`, `cf1` | 1.000 MΩ, 1.93 pF | high-range feedback, Cf1 net of the resistor body |
-| `r2`, `cf2` | 111.1 kΩ, 4.50 pF | added in the low range |
-| `cb1` | 0.71 pF | body capacitance of R1 |
-| `ron_force`, `ron_sense` | 78 Ω, 469 Ω | F2 and the larger of S1 and S2 at the dark operating point |
-| `kref`, `rref`, `cref` | 0.2222, 38.9 kΩ, 20.0 pF | reference |
-| `vlo`, `vhi` | 11 mV, 2 mV | output limits from the rails, with 1 MΩ of load |
-| `rout`, `vcorner`, `vswitch`, `roff` | 100 Ω, 20 mV, 30 mV, 1 TΩ | not fitted: output resistance, width of the limits' corners, width of the range step, off switches |
+* switch charge injection, so a range change on the model shows no undershoot
+* supply rejection other than through `vref` and the output limits, because the opamp sees only `vref − pd`
+* offset and noise
+* the input clamp, so above full scale the model's output stops at its limit and only the deck's photodiode holds `pd`
+* the change of switch resistance over the swing, because `ron_force` and `ron_sense` are taken at the dark operating point
 
-The parameters above come from `make records` (`build/records/model_tt/params.json`, fitted by `signoff sim signoff/ulutia.toml model --corner tt`). The model agrees with the transistors within 0.6% in the bandwidth of the 1 MΩ range and within 2.9% in the 100 kΩ range at every corner (rows above), and within 0.04% in the transimpedance at 10 Hz at every corner (`zt_error_high_pct` and `zt_error_low_pct`, printed by the same bench). On the short pulse train of `doc/records.md` its samples differ from the transistors' by at most 0.022 %FS.
+The `model` bench (`benches/fit_model.py`) fits the parameters at the corner that signoff sets. It simulates the opamp as a transimpedance stage loaded by the sampler and reads A0, p1, p2 and z from its gain, the input capacitance from its input admittance and the output limits from a DC sweep. It simulates the feedback leaf alone at the dark operating point in both ranges and reads R1 and the effective Cf1 from the admittance between `inn` and `oa`, R2 and Cf2 from the difference between the ranges, and the shunt capacitances and switch resistances. It reads the reference's ratio, resistance and capacitance in the same way. It then runs the `ac` bench on the transistors and on the model and prints both bandwidths and their difference. The fit runs through `model/measure.py`, which `tests/test_model_fit.py` checks on a distributed feedback resistor, a two-stage Miller amplifier and garbled input, and `tests/test_model.py` checks the compiled model against its own equations.
+
+`make model-params` runs the `model` bench at the five corners and writes each parameter set into `model/fitted/CORNER.spice` as a `.model ulutia_fit ulutia_tia` card, which a deck includes beside the compiled model. The sets below are those files, fitted on the extracted leaves with the reference schematic.
+
+| Parameter | tt | slow_cold | slow_hot | fast_cold | fast_hot | Meaning |
+|---|---|---|---|---|---|---|
+| `a0` | 6187 (75.8 dB) | 6349 (76.1 dB) | 5303 (74.5 dB) | 6637 (76.4 dB) | 5706 (75.1 dB) | opamp DC gain, loaded by the sampler |
+| `p1` | 611 Hz | 611 Hz | 576 Hz | 751 Hz | 676 Hz | first pole |
+| a0·p1 | 3.78 MHz | 3.88 MHz | 3.06 MHz | 4.98 MHz | 3.86 MHz | gain-bandwidth, from the two above |
+| `p2` | 16.6 MHz | 20.0 MHz | 13.6 MHz | 20.7 MHz | 14.0 MHz | second pole |
+| `z` | 19.8 MHz | 22.2 MHz | 14.9 MHz | 27.1 MHz | 18.1 MHz | right-half-plane zero |
+| `cin` | 0.70 pF | 0.72 pF | 0.74 pF | 0.66 pF | 0.69 pF | opamp input capacitance |
+| `r1` | 1000.0 kΩ | 1097.5 kΩ | 1182.5 kΩ | 834.7 kΩ | 899.3 kΩ | high-range feedback resistor |
+| `cf1` | 1.93 pF | 2.17 pF | 2.16 pF | 1.71 pF | 1.70 pF | Cf1, net of the resistor body |
+| `r2` | 111.1 kΩ | 121.9 kΩ | 131.4 kΩ | 92.7 kΩ | 99.9 kΩ | added in the low range |
+| `cf2` | 4.50 pF | 5.08 pF | 5.08 pF | 3.97 pF | 3.97 pF | added in the low range |
+| `cb1` | 0.71 pF | 0.84 pF | 0.84 pF | 0.58 pF | 0.58 pF | body capacitance of R1 |
+| `ron_force` | 78 Ω | 67 Ω | 129 Ω | 48 Ω | 93 Ω | F2 at the dark operating point |
+| `ron_sense` | 469 Ω | 402 Ω | 771 Ω | 289 Ω | 558 Ω | the larger of S1 and S2 at the dark operating point |
+| `rref` | 38.9 kΩ | 42.7 kΩ | 46.0 kΩ | 32.5 kΩ | 35.0 kΩ | source resistance of `vref` |
+| `cref` | 20.0 pF | 22.4 pF | 22.4 pF | 17.8 pF | 17.8 pF | capacitance on `vref` |
+| `vlo`, `vhi` | 11.2 mV, 1.4 mV | 8.7 mV, 1.0 mV | 17.7 mV, 1.4 mV | 7.4 mV, 1.3 mV | 14.3 mV, 1.8 mV | output limits from `vss` and `vdd` |
+| `iq` | 67.5 µA | 65.7 µA | 65.5 µA | 70.1 µA | 69.6 µA | supply current besides the bias pin |
+
+`rout` (100 Ω), `vcorner` (20 mV), `vswitch` (30 mV) and `roff` (1 TΩ) are not fitted and keep the values of the model's source. The model agrees with the transistors within 0.59% in the bandwidth of the 1 MΩ range and within 2.83% in the 100 kΩ range at every corner (`model` rows), and within 0.04% in the transimpedance at 10 Hz at every corner (`zt_error_high_pct` and `zt_error_low_pct`, printed by the same bench in the run of `make model-params`).
 
 The long records of `make records` (a 2 s pulse-oximetry train with range changes and a rail sag at each LED pulse, and the linearity at 1.62 V on the model) are kept in `doc/records.md`.
 
