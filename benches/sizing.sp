@@ -50,7 +50,7 @@ foreach dev xpb1 xpb2 xpb3 xpb4
 end
 
 * tail, only to check that the pair's lists are whole
-foreach dev xpt1 xpt2
+foreach dev xpt1a xpt1b xpt2a xpt2b
   let id_tail = id_tail + abs(@m.xamp.xin.{$dev}.msky130_fd_pr__pfet_01v8[id])
 end
 
@@ -88,7 +88,7 @@ end
 * second-stage load
 * the lists name devices one by one: sizing.py refuses the file when a stage's currents
 * disagree, which is how a device left off a list shows
-foreach dev xp1 xp2 xp3 xp4 xp5 xp6 xp7 xp8 xp9 xp10
+foreach dev xp1a xp1b xp2a xp2b xp3a xp3b xp4a xp4b xp5a xp5b xp6a xp6b xp7a xp7b xp8a xp8b xp9a xp9b xp10a xp10b
   let id_load = id_load + abs(@m.xamp.xout.{$dev}.msky130_fd_pr__pfet_01v8[id])
   let gds2 = gds2 + @m.xamp.xout.{$dev}.msky130_fd_pr__pfet_01v8[gds]
   let cload = cload + @m.xamp.xout.{$dev}.msky130_fd_pr__pfet_01v8[cdd] + @m.xamp.xout.{$dev}.msky130_fd_pr__pfet_01v8[capbd] + @m.xamp.xout.{$dev}.msky130_fd_pr__pfet_01v8[cgdo]
