@@ -88,7 +88,7 @@ Each status in this document gives the present state of the design. Its figures 
      - serious
      - Cc raised from 3.1 pF to 3.6 pF and the second stage to 50 µA (gm2/gm1 near 6). The nulling resistor that the review suggested is not used, because the design keeps the plain Miller capacitor. The sizing code counts the gate capacitance in CL.
      - ``loop`` at every corner with the sizing prediction beside it.
-     - closed: 63.5° at fast_hot. The sizing prediction is not available while ``make sizing`` fails (F1)
+     - closed: 63.5° at fast_hot. ``make sizing`` on the schematic predicts 65.2° there against 63.5° simulated, 1.7° apart
    * - C2
      - A photodiode junction with 1 pA saturation current leaks 14 nA at 105 °C, which alone takes 16 mV of output at slow_hot.
      - serious
@@ -140,7 +140,7 @@ The first cut was read as a designer would read it, from its netlists, the ``cha
      - serious
      - ``loop`` measures the margin alone. The sizing comparison (``benches/sizing.sp``) and the per-device noise report run from ``sweeps/design.toml`` with ``--schematic`` only, as ``make sizing`` and ``make noise-breakdown``.
      - ``signoff run`` with layout keys set, and the two make targets.
-     - closed for the sign-off, whose ``loop`` reads no device. ``make noise-breakdown`` runs (28.1 pA at tt). ``make sizing`` fails at every corner, because ``benches/sizing.sp`` still names the tail and load devices that the schematics now list as two fingers each
+     - closed for the sign-off, whose ``loop`` reads no device. ``make noise-breakdown`` runs (28.1 pA at tt). ``make sizing`` runs at the five corners, with its prediction within 1.9° of the simulated margin
    * - F2
      - Tian's formula was written out three times with no test, and its sign was wrong once.
      - serious
