@@ -1,0 +1,38 @@
+* ulutia_clamp hold level at 127 uA each way, and its leakage into pd while disabled
+
+.option num_threads=1
+.include $ROOT/design/ulutia_clamp.spice
+
+vsup vdd 0 {vdd}
+vgnd vss 0 0
+vref vref vss {vdd/2}
+
+* one mirror unit fed with the 5 uA reference, as the bias leaf draws it
+xpb1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
+xpb2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
+iref vbp vss 5u
+
+* photocurrent overload, oa at its upper rail
+voa_draw oa_draw vss {vdd}
+xdraw vdd vss vbp vref oa_draw pd_draw ulutia_clamp
+idraw pd_draw vss 127u
+
+* current pushed into pd, oa at its lower rail
+voa_push oa_push vss 0
+xpush vdd vss vbp vref oa_push pd_push ulutia_clamp
+ipush vss pd_push 127u
+
+* disabled, oa mid-supply and pd held at vref
+voa_idle oa_idle vss {vdd/2}
+xidle vdd vss vbp vref oa_idle pd_idle ulutia_clamp
+vpd_idle pd_idle vref 0
+
+.control
+op
+let draw_v = v(pd_draw) - v(vref)
+let push_v = v(pd_push) - v(vref)
+let hold_v = max(abs(draw_v), abs(push_v))
+let leak_na = 1e9 * i(vpd_idle)
+print hold_v draw_v push_v leak_na
+.endc
+.end
