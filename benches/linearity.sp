@@ -1,9 +1,6 @@
-* ulutia dc linearity, 1 Mohm range
+* ulutia static linearity to 105% of full scale, 1 Mohm range, from a staircase of settled steps
 
 .option num_threads=1
-* the clamp's detectors are latches, and a sweep point that runs out of iterations falls back
-* to stepping, which lands millivolts off
-.option itl1=500 itl2=2000
 .include $ROOT/design/ulutia_amp.spice
 .include $ROOT/design/ulutia.spice
 .include $ROOT/benches/fixture.spice
@@ -13,39 +10,67 @@ xpd pd vss bench_photodiode
 xs out vss bench_sampler
 vrange rsrc vss 0
 rrange rsrc range_lo 1k
-iin pd vss dc 0
+
+* steps of 5% of full scale, each held 40 us, about 14 closed-loop time constants at slow_hot.
+* a staircase replaces the dc sweep because the kit runs in hspice compatibility, where each
+* sweep point is solved afresh with gmin stepping, and with the clamp's latches in the channel
+* a few points landed 1.9 mV off the curve
+.param hold=40u
+iin pd vss pwl(0 0 {1*hold} 0.000u {1*hold+1u} 0.045u {2*hold} 0.045u {2*hold+1u} 0.090u
++ {3*hold} 0.090u {3*hold+1u} 0.135u {4*hold} 0.135u {4*hold+1u} 0.180u {5*hold} 0.180u
++ {5*hold+1u} 0.225u {6*hold} 0.225u {6*hold+1u} 0.270u {7*hold} 0.270u {7*hold+1u} 0.315u
++ {8*hold} 0.315u {8*hold+1u} 0.360u {9*hold} 0.360u {9*hold+1u} 0.405u {10*hold} 0.405u
++ {10*hold+1u} 0.450u {11*hold} 0.450u {11*hold+1u} 0.495u {12*hold} 0.495u {12*hold+1u} 0.540u
++ {13*hold} 0.540u {13*hold+1u} 0.585u {14*hold} 0.585u {14*hold+1u} 0.630u {15*hold} 0.630u
++ {15*hold+1u} 0.675u {16*hold} 0.675u {16*hold+1u} 0.720u {17*hold} 0.720u {17*hold+1u} 0.765u
++ {18*hold} 0.765u {18*hold+1u} 0.810u {19*hold} 0.810u {19*hold+1u} 0.855u {20*hold} 0.855u
++ {20*hold+1u} 0.900u {21*hold} 0.900u {21*hold+1u} 0.945u {22*hold} 0.945u)
 
 .control
-dc iin 0 0.9u 0.01u
-let vo = v(out) - v(vref)
-let last = length(vo) - 1
-let span = vo[last] - vo[0]
-let index = vector(length(vo))
-let line = vo[0] + span * index / last
-let deviation = abs(vo - line)
-let nonlinearity_pct = 100 * vecmax(deviation) / span
+tran 20n 880u 0 200n
+let vo_t = v(out) - v(vref)
+let oa_t = v(xdut.oa)
+let vdd_t = v(vdd)
+set transient = $curplot
+
+* level of each step over its last 4 us before the next edge, and its drift across that window
+let levels = vector(22)
+let drift = vector(22)
+let step = 0
+while step < 22
+  let stop = (step + 1) * 40u - 0.2u
+  let start = stop - 4u
+  meas tran level avg vo_t from = $&start to = $&stop
+  meas tran early find vo_t at = $&start
+  meas tran late find vo_t at = $&stop
+  let levels[step] = level
+  let drift[step] = abs(late - early)
+  let step = step + 1
+end
+meas tran oa_full find oa_t at = 839.8u
+meas tran oa_top find oa_t at = 879.8u
+meas tran vdd_v find vdd_t at = 879.8u
+
+* endpoint line through 0 and full scale (step 20), and the step at 105% (21) against it
+let span = levels[20] - levels[0]
+let line = levels[0] + span * vector(22) / 20
+let deviation = levels - line
+let nonlinearity_pct = 100 * vecmax(abs(deviation[0,20])) / span
+let headroom_pct = 100 * abs(deviation[21]) / span
 let zt_dc_kohm = span / 0.9u / 1e3
-let load_vsd_v = v(vdd)[last] - v(xdut.oa)[last]
-let vdd_v = v(vdd)[0]
-let error_pct = 100 * (vo - line) / span
+let load_vsd_v = vdd_v - oa_full
+let load_vsd_top_v = vdd_v - oa_top
+let settle_drift_uv = 1e6 * vecmax(drift)
+print nonlinearity_pct headroom_pct zt_dc_kohm load_vsd_v load_vsd_top_v vdd_v settle_drift_uv
+
+* the curve for the datasheet, against the input current
+setplot new
+let current = 0.045u * vector(22)
+setscale current
+let vo = {$transient}.levels
+let error_pct = 100 * {$transient}.deviation / {$transient}.span
 set wr_singlescale
 set wr_vecnames
 wrdata linearity.txt vo error_pct
-print nonlinearity_pct zt_dc_kohm load_vsd_v vdd_v
-
-* headroom at 1.62 V whatever the corner's supply: 0 to 105% of full scale against the line
-* through 0 and full scale of the same sweep, since vref and the offset move with the supply
-alter vsup dc = 1.62
-dc iin 0 0.945u 0.005u
-let vo_low = v(out) - v(vref)
-let full = 180
-let span_low = vo_low[full] - vo_low[0]
-let index_low = vector(length(vo_low))
-let line_low = vo_low[0] + span_low * index_low / full
-let headroom_pct = 100 * vecmax(abs(vo_low - line_low)) / span_low
-let top = length(vo_low) - 1
-let load_vsd_top_v = v(vdd)[top] - v(xdut.oa)[top]
-let vdd_top_v = v(vdd)[top]
-print headroom_pct load_vsd_top_v vdd_top_v
 .endc
 .end

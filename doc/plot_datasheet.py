@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 SIGNOFF = ROOT / "build" / "signoff"
 DOC = ROOT / "doc"
 CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
-LEAVES = ["ulutia_bias", "ulutia_input_stage", "ulutia_output_stage", "ulutia_feedback"]
+LEAVES = ["ulutia_bias", "ulutia_input_stage", "ulutia_output_stage", "ulutia_feedback", "ulutia_clamp"]
 NETLIST = "extracted leaves, reference schematic"
 OFFSET_SAMPLES = 300
 DPI = 100
@@ -250,7 +250,7 @@ def plot_linearity():
     run = Run("ulutia", "linearity", "tt_vdd_1.62")
     data = run.table("linearity.txt", ["vo", "error_pct"])
     fig, axis = plt.subplots(figsize=(7.5, 4.2))
-    axis.plot(data["i-sweep"] * 1e6, data["error_pct"], color="k")
+    axis.plot(data["current"] * 1e6, data["error_pct"], color="k", marker=".")
     axis.set_xlabel("input current (uA)")
     axis.set_ylabel("deviation from the endpoint line (% FS)")
     axis.set_title(f"Linearity, 1 Mohm range, VDD {run.figure('vdd_v'):.2f} V: "
