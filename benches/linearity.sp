@@ -12,7 +12,7 @@ vrange rsrc vss 0
 rrange rsrc range_lo 1k
 
 * steps of 5% of full scale, each held 40 us, about 14 closed-loop time constants at slow_hot.
-* a staircase replaces the dc sweep because the kit runs in hspice compatibility, where each
+* a staircase replaces the dc sweep because signoff runs ngspice in hspice compatibility, where each
 * sweep point is solved afresh with gmin stepping, and with the clamp's latches in the channel
 * a few points landed 1.9 mV off the curve
 .param hold=40u

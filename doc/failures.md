@@ -81,3 +81,15 @@ With 16 µm fingers and an n-tap above the diode only, the foot of the bias diod
 ## Leaf benches biased from a device unlike the drawn unit
 
 The output stage's leaf bench biased the load from one 32/2 device, while the drawn unit is two 16/2 fingers, which the kit models 2.6% stronger at tt. The extracted leaf then read 51.13 µA at tt and 51.54 µA at fast_cold against 49.86 µA on the schematic. The input and output stage leaf benches now bias from two 16/2 fingers, as drawn, and read 49.86 µA.
+
+## First cut of the clamp rang at fast_hot
+
+The first cut of `ulutia_clamp` held every overload at tt, but at fast_hot its low side did not hold `pd`. With 1.27 µA pushed into `pd` in the 1 MΩ range, `pd` averaged 9.7 mV above `vref` instead of about 75 mV and swung back to 14.5 mV below it, so `ring_pct` read 248.7% (`overload` bench of the present form run on the first cut's netlist, fast_hot, clamp on the schematic, other leaves extracted). The present clamp differs from it in several changes made together: each ota's enable switch sits between its tail and its pair instead of at the tail's supply, the high offset current source is no longer switched, the low replica's switch sits between its current source and the replica instead of at the source's supply, the high replica's sinks have a switch of their own, the low ota's mirror is 8/1 instead of 2/1 and its replica sink 16/2 instead of 8/2, the pull-offs of the follower gates are long 0.42/4 devices instead of 2/0.15 and 4/0.15, and the resistors are 70 µm and 33 µm long instead of 100 µm and 50 µm. With them `ring_pct` reads 0.019% at fast_hot. Which change cured the ringing was not isolated.
+
+## Linearity sweep landed off the curve with the clamp
+
+With the clamp in the channel, the dc sweep of `linearity` put single points 1.9 mV off the curve, for example 0.28 µA at tt, and read 0.30% FS where the curve is flat to 0.0004%. `signoff` runs ngspice in HSPICE compatibility (`ngbehavior=hsa`), in which every point of the sweep fell back to gmin stepping, and the stepping settled on a slightly different solution at a few points. A tighter `reltol` of 1e-6 moved the bad point but did not remove it. An iteration limit of 2000 per point kept the stepping out but made a corner run take more than 20 minutes. The bench now steps the input in a staircase of 5% of full scale, each step held 40 µs in a transient, and reads the level over the last 4 µs of each step.
+
+## Power-up met once the clamp held pd
+
+With the clamp in the channel, the 1 MΩ range at 0.9 µA settles 14.4 µs after the supply ramp at slow_hot (`powerup`, clamp on the schematic, other leaves extracted), against 40.8 µs without it. The pending row was removed.
