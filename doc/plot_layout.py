@@ -5,7 +5,7 @@ import sys
 
 import klayout.lay as lay
 
-LEAVES = ["ulutia_bias", "ulutia_input_stage", "ulutia_output_stage", "ulutia_feedback"]
+LEAVES = ["ulutia_bias", "ulutia_input_stage", "ulutia_output_stage", "ulutia_feedback", "ulutia_clamp"]
 
 
 def main(names):

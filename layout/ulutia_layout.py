@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 
@@ -58,6 +59,16 @@ RESISTOR_LENGTH = 240.02
 # pmos mirror unit, two 16/2 fingers, and the gap between units of a row
 MIRROR_W = 16
 MIRROR_GAP = 0.3
+
+# clamp devices wider than this are split into equal fingers, so that a tap on one side of a
+# row holds every diffusion within the 15 um latch-up distance
+CLAMP_FINGER = 12.5
+
+# longest res_high_po_0p69 unit of the clamp; a longer resistor is drawn as equal units in series
+CLAMP_RESISTOR_UNIT = 12.5
+
+# pitch of the clamp's met3 tracks and met4 spines
+TRACK_PITCH = 0.7
 
 
 def nm(value):
@@ -772,11 +783,276 @@ def draw_ulutia_feedback(layout):
     return cell
 
 
+def draw_ulutia_clamp(layout):
+    cell = layout.create_cell("ulutia_clamp")
+
+    # devices by row, bottom row first: name, flavour, w, l, parallel count, and the nets of the
+    # even strips, the odd strips and the gate. each row faces its own tracks with its gates
+    followers_n = [
+        ("xnhrep", "nfet_01v8_lvt", 4, 0.5, 1, "hx", "vdd", "gn"),
+        ("xnf", "nfet_01v8_lvt", 25, 0.5, 4, "vdd", "pd", "gn"),
+    ]
+    resistors = [("xrh", 100, "hw", "hx"), ("xrl", 50, "ly", "lz")]
+    dummy_n = ("dummy", "nfet_01v8_lvt", 8, 2, 1, "vss", "vss", "vss")
+    sinks = [
+        dummy_n,
+        ("xnhsink1", "nfet_01v8_lvt", 1, 2, 1, "vss", "dh", "vbn"),
+        ("xnhsink2", "nfet_01v8_lvt", 1, 2, 1, "hh", "dh", "vbn"),
+        ("xnbias", "nfet_01v8_lvt", 8, 2, 1, "vss", "vbn", "vbn"),
+        ("xnlrep", "nfet_01v8_lvt", 8, 2, 1, "oa", "dl", "vbn"),
+        ("xnhx", "nfet_01v8_lvt", 8, 2, 2, "vss", "hx", "vbn"),
+        ("xnlz", "nfet_01v8_lvt", 8, 2, 1, "lzs", "lz", "vbn"),
+        dummy_n,
+    ]
+    switches_n = [
+        ("xi1n", "nfet_01v8", 0.5, 0.15, 1, "vss", "dhb", "dh"),
+        ("xi2n", "nfet_01v8", 0.5, 0.15, 1, "vss", "enhi", "dhb"),
+        ("xi3n", "nfet_01v8", 1, 0.15, 1, "vss", "enhib", "enhi"),
+        ("xnhhyst", "nfet_01v8", 1, 0.15, 1, "vss", "hh", "dhb"),
+        ("xnhoff", "nfet_01v8", 2, 0.15, 1, "vss", "gn", "enhib"),
+        ("xnhsdn", "nfet_01v8", 0.5, 0.15, 1, "vss", "hs", "enhib"),
+        ("xnhtdn", "nfet_01v8", 0.5, 0.15, 1, "vss", "ht", "enhib"),
+        ("xnhma", "nfet_01v8_lvt", 2, 1, 1, "vss", "hd", "hd"),
+        ("xnhmb", "nfet_01v8_lvt", 2, 1, 1, "vss", "gn", "hd"),
+        ("xnlma", "nfet_01v8_lvt", 2, 1, 1, "vss", "ld", "ld"),
+        ("xnlmb", "nfet_01v8_lvt", 2, 1, 1, "vss", "gp", "ld"),
+        ("xi4n", "nfet_01v8", 0.5, 0.15, 1, "vss", "enlo", "dl"),
+        ("xi5n", "nfet_01v8", 1, 0.15, 1, "vss", "enlob", "enlo"),
+        ("xnlzsw", "nfet_01v8", 2, 0.15, 1, "vss", "lzs", "enlo"),
+        ("xnlsdn", "nfet_01v8", 0.5, 0.15, 1, "vss", "ls", "enlob"),
+        ("xnltdn", "nfet_01v8", 0.5, 0.15, 1, "vss", "lt", "enlob"),
+    ]
+    # mirror units by row: name, count, source, drain
+    mirror = [
+        [("xphrep", 1, "oa", "dh"), ("xpbias", 1, "vdd", "vbn"), ("xphoff", 1, "hs", "hw"), ("xpht", 2, "hs", "ht")],
+        [("xply", 3, "lys", "ly"), ("xplt", 4, "ls", "lt")],
+    ]
+    switches_p = [
+        ("xi1p", "pfet_01v8", 1, 0.15, 1, "vdd", "dhb", "dh"),
+        ("xi2p", "pfet_01v8", 1, 0.15, 1, "vdd", "enhi", "dhb"),
+        ("xi3p", "pfet_01v8", 2, 0.15, 1, "vdd", "enhib", "enhi"),
+        ("xphsw", "pfet_01v8", 4, 0.15, 1, "vdd", "hs", "enhib"),
+        ("xpha", "pfet_01v8_lvt", 10, 1, 1, "ht", "hd", "vref"),
+        ("xphb", "pfet_01v8_lvt", 10, 1, 1, "ht", "gn", "hw"),
+        ("xpla", "pfet_01v8_lvt", 10, 1, 1, "lt", "ld", "vref"),
+        ("xplb", "pfet_01v8_lvt", 10, 1, 1, "lt", "gp", "lz"),
+        ("xplsrc1", "pfet_01v8", 4, 2, 1, "vdd", "dl", "vbp"),
+        ("xplsrc2", "pfet_01v8", 4, 2, 1, "hl", "dl", "vbp"),
+        ("xplhyst", "pfet_01v8", 2, 0.15, 1, "vdd", "hl", "enlo"),
+        ("xi4p", "pfet_01v8", 1, 0.15, 1, "vdd", "enlo", "dl"),
+        ("xi5p", "pfet_01v8", 2, 0.15, 1, "vdd", "enlob", "enlo"),
+        ("xplysw", "pfet_01v8", 4, 0.15, 1, "vdd", "lys", "enlob"),
+        ("xplsw", "pfet_01v8", 4, 0.15, 1, "vdd", "ls", "enlob"),
+        ("xploff", "pfet_01v8", 4, 0.15, 1, "vdd", "gp", "enlo"),
+        ("xplyup", "pfet_01v8", 1, 0.15, 1, "vdd", "ly", "enlo"),
+    ]
+    # each in a well of its own, tied to its even strips
+    followers_p = [
+        ("xplrep", "pfet_01v8_lvt", 50, 0.35, 1, "ly", "vss", "gp"),
+        ("xpf", "pfet_01v8_lvt", 50, 0.35, 12, "pd", "vss", "gp"),
+    ]
+
+    left, tap_left = 2.5, 0.5
+    resistor_pitch = 0.69 + 0.48
+    segments = {}
+
+    def fingers(w):
+        return math.ceil(w / CLAMP_FINGER)
+
+    def tallest(devices):
+        return max(w / fingers(w) for _, _, w, *rest in devices)
+
+    def reach(devices):
+        # from the diffusion edge on the tap side to the far side of the gate bars
+        return tallest(devices) + 0.85
+
+    def row_nets(devices, tap_net):
+        nets = []
+        for name, flavour, w, l, count, even, odd, gate in devices:
+            if name != "dummy":
+                nets += [even, odd, gate] if even != tap_net else [odd, gate]
+        return nets
+
+    def bundle(y, nets):
+        # one met3 track per net above y, and the y above the last
+        ordered = list(dict.fromkeys(nets))
+        tracks = {net: y + 0.6 + k * TRACK_PITCH for k, net in enumerate(ordered)}
+        return tracks, y + 0.6 + (len(ordered) - 1) * TRACK_PITCH + 0.8
+
+    def pad(x, y):
+        box(cell, "via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+        box(cell, "met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+        box(cell, "met2", x - 0.14, y - 0.16, x + 0.14, y + 0.16)
+
+    def riser(x, y, net, tracks):
+        # met2 from met1 at (x, y) to the net's track
+        pad(x, y)
+        track_y = tracks[net]
+        box(cell, "met2", x - 0.14, y, x + 0.14, track_y + math.copysign(0.185, track_y - y))
+        box(cell, "via2", x - 0.1, track_y - 0.1, x + 0.1, track_y + 0.1)
+        segments.setdefault((net, track_y), []).append(x)
+
+    def wire_device(device, facing, nets, tap_net, tap_y, tracks):
+        even_net, odd_net, gate_net = nets
+        strips, diffusion = device["strips"], device["diff"]
+        even, odd = strips[0::2], strips[1::2]
+
+        # even strips to the tap, or to a bar between the diffusion and the tap
+        edge = diffusion[1] if facing > 0 else diffusion[3]
+        bar_y = tap_y if even_net == tap_net else edge - 0.45 * facing
+        for strip in even:
+            box(cell, "met1", strip[0], bar_y, strip[2], centre(strip)[1])
+        if even_net != tap_net:
+            box(cell, "met1", even[0][0], bar_y - 0.15, even[-1][2], bar_y + 0.15)
+            riser(centre(even[0])[0], bar_y, even_net, tracks)
+
+        # odd strips joined on met2 across the middle
+        odd_y = centre(diffusion)[1]
+        for strip in odd[1:]:
+            pad(centre(strip)[0], odd_y)
+        if len(odd) > 1:
+            wire(cell, "met2", centre(odd[0])[0], odd_y, centre(odd[-1])[0], odd_y, 0.28)
+        riser(centre(odd[0])[0], odd_y, odd_net, tracks)
+
+        if gate_net:
+            bar = device["gate"]
+            gate_x = diffusion[0] - 0.6
+            box(cell, "met1", gate_x - 0.13, bar[1], bar[2], bar[3])
+            riser(gate_x, centre(bar)[1], gate_net, tracks)
+
+    def device_row(devices, x, edge, facing, tap_net, tap_y, tracks, gap=1.2):
+        # edge is the diffusion edge on the tap side, facing +1 for gates above the diffusion
+        placed = []
+        for name, flavour, w, l, count, *nets in devices:
+            finger = w / fingers(w)
+            y = edge if facing > 0 else edge - finger
+            device = mos(cell, x, y, finger, l, count * fingers(w), flavour, "top" if facing > 0 else "bottom")
+            if name == "dummy":
+                tie_dummy(cell, device)
+                for strip in device["strips"]:
+                    box(cell, "met1", strip[0], tap_y, strip[2], centre(strip)[1])
+            else:
+                wire_device(device, facing, nets, tap_net, tap_y, tracks)
+            placed.append(device)
+            x = device["diff"][2] + gap
+        return placed[-1]["diff"][2] + 0.5
+
+    # nmos followers with their replica, and the offset resistors, over a vss tap
+    edge = 1.7
+    top = edge + max(reach(followers_n), CLAMP_RESISTOR_UNIT + 4.16)
+    resistor_nets = [net for *_, first, last in resistors for net in (first, last)]
+    tracks, y = bundle(top, ["vss"] + resistor_nets + row_nets(followers_n, "vss"))
+    x, block_top = left, edge
+    for name, length, first, last in resistors:
+        count = math.ceil(length / CLAMP_RESISTOR_UNIT)
+        unit = round(length / count, 2)
+        ends = [res_high_po_column(cell, x + k * resistor_pitch, edge, unit, 0.69) for k in range(count)]
+        for k in range(count - 1):
+            end = ends[k][1 - k % 2]
+            box(cell, "met1", end[2], end[1], ends[k + 1][1 - k % 2][0], end[3])
+        riser(*centre(ends[0][0]), first, tracks)
+        riser(*centre(ends[-1][count % 2]), last, tracks)
+        x += count * resistor_pitch
+        block_top = max(block_top, ends[0][1][3])
+    block = (left, edge, x - 0.48, block_top)
+    box(cell, "rpm", *grow(block, 0.2))
+    box(cell, "psdm", *grow(block, 0.11))
+    box(cell, "npc", *grow(block, 0.095))
+    right = device_row(followers_n, x + 2.0, edge, 1, "vss", 0.25, tracks)
+    tap(cell, tap_left, 0, right, 0.5, "p")
+    riser(tap_left + 0.4, 0.25, "vss", tracks)
+
+    # vbn sinks between dummies, then the switches and ota mirrors, on one vss tap
+    tracks, y = bundle(y, row_nets(sinks, "vss") + ["vss"])
+    edge = y + reach(sinks)
+    tap_y = edge + 1.45
+    right = device_row(sinks, left, edge, -1, "vss", tap_y, tracks)
+    riser(tap_left + 0.4, tap_y, "vss", tracks)
+    edge = tap_y + 1.45
+    top = edge + reach(switches_n)
+    tracks, y = bundle(top, row_nets(switches_n, "vss"))
+    right = max(right, device_row(switches_n, left, edge, 1, "vss", tap_y, tracks))
+    tap(cell, tap_left, tap_y - 0.25, right, tap_y + 0.25, "p")
+
+    # mirror units between dummies, each row with well taps below its gate line and above the row
+    well_bottom, right = y, 0
+    for row in mirror:
+        sources = [(source, drain) for name, count, source, drain in row for k in range(count)]
+        tracks, y = bundle(y, ["vdd", "vbp"] + [net for pair in sources for net in pair if net != "vdd"])
+        units, dummies = mirror_row(cell, left, y + 1.7, len(sources))
+        edge = y + 1.7 + MIRROR_W
+        tap_y = edge + 1.45
+        for unit, (source, drain) in zip(units, sources):
+            wire_device(unit, -1, (source, drain, None), "vdd", tap_y, tracks)
+        for dummy in dummies:
+            for strip in dummy["strips"]:
+                box(cell, "met1", strip[0], centre(strip)[1], strip[2], tap_y)
+        line = box(cell, "met1", units[0]["gate"][0], units[0]["gate"][1], units[-1]["gate"][2], units[0]["gate"][3])
+        riser(centre(units[0]["strips"][2])[0], centre(line)[1], "vbp", tracks)
+        row_right = dummies[1]["diff"][2] + 0.5
+        right = max(right, row_right)
+        tap(cell, tap_left, y, row_right, y + 0.5, "n")
+        pad(tap_left + 0.4, y + 0.25)
+        riser(tap_left + 0.4, tap_y, "vdd", tracks)
+        if row is not mirror[-1]:
+            tap(cell, tap_left, tap_y - 0.25, row_right, tap_y + 0.25, "n")
+            y = tap_y + 0.25
+
+    # switches, pairs and detector sources of the p side, sharing the last row's upper tap
+    edge = tap_y + 1.45
+    top = edge + reach(switches_p)
+    tracks, y = bundle(top, row_nets(switches_p, "vdd"))
+    right = max(right, device_row(switches_p, left, edge, 1, "vdd", tap_y, tracks))
+    tap(cell, tap_left, tap_y - 0.25, right, tap_y + 0.25, "n")
+    box(cell, "nwell", tap_left - 0.18, well_bottom - 0.18, right + 0.18, edge + tallest(switches_p) + 0.18)
+
+    # followers of the p side, the replica's well apart from the follower's
+    tracks, y = bundle(y, [net for *_, even, odd, gate in followers_p for net in (even, odd, gate)])
+    edge = y + reach(followers_p)
+    tap_y = edge + 1.45
+    x = left
+    for entry in followers_p:
+        well_net = entry[5]
+        right = device_row([entry], x, edge, -1, well_net, tap_y, tracks)
+        start = x - 1.9
+        tap(cell, start, edge + 1.2, right - 0.2, edge + 1.7, "n")
+        box(cell, "nwell", start - 0.18, edge - tallest(followers_p) - 0.18, right - 0.02, edge + 1.88)
+        riser(start + 0.4, tap_y, well_net, tracks)
+        x = right + 3.5
+
+    # tracks, and a met4 spine for each net on more than one
+    lines = {}
+    for (net, track_y), xs in segments.items():
+        lines.setdefault(net, []).append((track_y, xs))
+    spines = {}
+    for net, found in lines.items():
+        if len(found) > 1:
+            spines[net] = 1.2 + len(spines) * TRACK_PITCH
+    for net, found in lines.items():
+        for track_y, xs in found:
+            ends = xs + [spines[net]] if net in spines else xs
+            wire(cell, "met3", min(ends), track_y, max(ends), track_y, 0.4)
+            if net in spines:
+                box(cell, "via3", spines[net] - 0.1, track_y - 0.1, spines[net] + 0.1, track_y + 0.1)
+        if net in spines:
+            ys = [track_y for track_y, xs in found]
+            wire(cell, "met4", spines[net], min(ys), spines[net], max(ys), 0.4)
+
+    for net in ("vdd", "vss", "vbp", "vref", "oa", "pd"):
+        track_y, xs = lines[net][0]
+        if net in spines:
+            label(cell, "met4", spines[net], track_y, net)
+        else:
+            label(cell, "met3", xs[0], track_y, net)
+    return cell
+
+
 DRAW = {
     "ulutia_bias": draw_ulutia_bias,
     "ulutia_input_stage": draw_ulutia_input_stage,
     "ulutia_output_stage": draw_ulutia_output_stage,
     "ulutia_feedback": draw_ulutia_feedback,
+    "ulutia_clamp": draw_ulutia_clamp,
 }
 
 
