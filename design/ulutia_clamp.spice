@@ -34,18 +34,23 @@ xi4p enlo dl vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xi5n enlob enlo vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xi5p enlob enlo vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* nmos follower, sources the excess photocurrent, 127 uA near vref - 0.1 V
+* nmos follower, sources the excess photocurrent, 127 uA near vref - 0.2 V
 xnf1 vdd gn pd vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xnf2 vdd gn pd vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xnf3 vdd gn pd vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xnf4 vdd gn pd vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
-* its gate: a 4/0.5 replica at 5 uA (125 uA in the follower) held 0.1 V below vref
-* by an ota, with 5 uA across 20 kohm for the offset
+* its gate: a 4/0.5 replica at 5 uA (125 uA in the follower) held 0.2 V below vref
+* by an ota, with 5 uA across 36 kohm (six 6 kohm units) for the offset
 xphsw ht enhib hu vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xphoffa hw vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
 xphoffb hw vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
-xrh hw hx vss sky130_fd_pr__res_high_po_0p69 l=70
+xrh1 hw hr1 vss sky130_fd_pr__res_high_po_0p69 l=11.5
+xrh2 hr1 hr2 vss sky130_fd_pr__res_high_po_0p69 l=11.5
+xrh3 hr2 hr3 vss sky130_fd_pr__res_high_po_0p69 l=11.5
+xrh4 hr3 hr4 vss sky130_fd_pr__res_high_po_0p69 l=11.5
+xrh5 hr4 hr5 vss sky130_fd_pr__res_high_po_0p69 l=11.5
+xrh6 hr5 hx vss sky130_fd_pr__res_high_po_0p69 l=11.5
 xnhrep vdd gn hx vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnhx1 hx vbn hxs vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnhx2 hx vbn hxs vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -60,13 +65,13 @@ xphb gn hw ht vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps
 xnhma hd hd vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnhmb gn hd vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* gate held at vss while disabled, and the switched supply and the tail tied down
-* so that no node of the ota floats
+* gate held at vss while disabled, the replica's sink cut and the tail switched off
+* and tied down, so that no node of the ota floats
 xnhoff gn enhib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnhxsw hxs enhi vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnhtdn ht enhib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* pmos follower, sinks current pushed into pd, 127 uA near vref + 0.15 V
+* pmos follower, sinks current pushed into pd, 127 uA near vref + 0.2 V
 * lvt in its own well on pd: with the well on vdd the body effect needs a gate below vss
 xpf1 vss gp pd pd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xpf2 vss gp pd pd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 ad=14.5 as=14.5 pd=100.58 ps=100.58
@@ -81,8 +86,8 @@ xpf10 vss gp pd pd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 ad=14.5 as=14.5 pd=10
 xpf11 vss gp pd pd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xpf12 vss gp pd pd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 ad=14.5 as=14.5 pd=100.58 ps=100.58
 
-* its gate: one finger as replica at 10 uA (120 uA in the follower) held 0.15 V above vref,
-* 5 uA across 30 kohm
+* its gate: one finger as replica at 5 uA (60 uA in the follower) held 0.17 V above vref,
+* 10 uA across 18 kohm (three 6 kohm units)
 xplysw ly enlob lys vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xply1a lys vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
 xply1b lys vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
@@ -91,7 +96,9 @@ xply2b lys vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29
 xply3a lys vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
 xply3b lys vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
 xplrep vss gp ly ly sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xrl ly lz vss sky130_fd_pr__res_high_po_0p69 l=33
+xrl1 ly lr1 vss sky130_fd_pr__res_high_po_0p69 l=11.5
+xrl2 lr1 lr2 vss sky130_fd_pr__res_high_po_0p69 l=11.5
+xrl3 lr2 lz vss sky130_fd_pr__res_high_po_0p69 l=11.5
 xnlz lz vbn lzs vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xnlzsw lzs enlo vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -112,7 +119,7 @@ xnlmb gp ld vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58
 
 * gate held at vdd while disabled. the replica's source is lifted to vdd with its sink cut,
 * so the pair's gate on lz turns off, since with lz low the pair would pass the pull-up on gp
-* to the tail. the switched supply and the tail are tied down
+* to the tail. the tail is switched off and tied down
 xploff gp enlo vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xplyup ly enlo vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnltdn lt enlob vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -64,8 +64,8 @@ MIRROR_GAP = 0.3
 # row holds every diffusion within the 15 um latch-up distance
 CLAMP_FINGER = 12.5
 
-# longest res_high_po_0p69 unit of the clamp; a longer resistor is drawn as equal units in series
-CLAMP_RESISTOR_UNIT = 12.5
+# res_high_po_0p69 unit of the clamp, the l that magic extracts and the schematic's chains carry
+CLAMP_RESISTOR_UNIT = 11.5
 
 # pitch of the clamp's met3 tracks and met4 spines
 TRACK_PITCH = 0.7
@@ -792,7 +792,8 @@ def draw_ulutia_clamp(layout):
         ("xnhrep", "nfet_01v8_lvt", 4, 0.5, 1, "hx", "vdd", "gn"),
         ("xnf", "nfet_01v8_lvt", 25, 0.5, 4, "vdd", "pd", "gn"),
     ]
-    resistors = [("xrh", 100, "hw", "hx"), ("xrl", 50, "ly", "lz")]
+    # resistors as chains of units: name, units, end nets
+    resistors = [("xrh", 6, "hw", "hx"), ("xrl", 3, "ly", "lz")]
     dummy_n = ("dummy", "nfet_01v8_lvt", 8, 2, 1, "vss", "vss", "vss")
     sinks = [
         dummy_n,
@@ -800,8 +801,8 @@ def draw_ulutia_clamp(layout):
         ("xnhsink2", "nfet_01v8_lvt", 1, 2, 1, "hh", "dh", "vbn"),
         ("xnbias", "nfet_01v8_lvt", 8, 2, 1, "vss", "vbn", "vbn"),
         ("xnlrep", "nfet_01v8_lvt", 8, 2, 1, "oa", "dl", "vbn"),
-        ("xnhx", "nfet_01v8_lvt", 8, 2, 2, "vss", "hx", "vbn"),
-        ("xnlz", "nfet_01v8_lvt", 8, 2, 1, "lzs", "lz", "vbn"),
+        ("xnhx", "nfet_01v8_lvt", 8, 2, 2, "hxs", "hx", "vbn"),
+        ("xnlz", "nfet_01v8_lvt", 16, 2, 1, "lzs", "lz", "vbn"),
         dummy_n,
     ]
     switches_n = [
@@ -809,29 +810,28 @@ def draw_ulutia_clamp(layout):
         ("xi2n", "nfet_01v8", 0.5, 0.15, 1, "vss", "enhi", "dhb"),
         ("xi3n", "nfet_01v8", 1, 0.15, 1, "vss", "enhib", "enhi"),
         ("xnhhyst", "nfet_01v8", 1, 0.15, 1, "vss", "hh", "dhb"),
-        ("xnhoff", "nfet_01v8", 2, 0.15, 1, "vss", "gn", "enhib"),
-        ("xnhsdn", "nfet_01v8", 0.5, 0.15, 1, "vss", "hs", "enhib"),
+        ("xnhoff", "nfet_01v8", 0.42, 4, 1, "vss", "gn", "enhib"),
+        ("xnhxsw", "nfet_01v8", 2, 0.15, 1, "vss", "hxs", "enhi"),
         ("xnhtdn", "nfet_01v8", 0.5, 0.15, 1, "vss", "ht", "enhib"),
         ("xnhma", "nfet_01v8_lvt", 2, 1, 1, "vss", "hd", "hd"),
         ("xnhmb", "nfet_01v8_lvt", 2, 1, 1, "vss", "gn", "hd"),
-        ("xnlma", "nfet_01v8_lvt", 2, 1, 1, "vss", "ld", "ld"),
-        ("xnlmb", "nfet_01v8_lvt", 2, 1, 1, "vss", "gp", "ld"),
+        ("xnlma", "nfet_01v8_lvt", 8, 1, 1, "vss", "ld", "ld"),
+        ("xnlmb", "nfet_01v8_lvt", 8, 1, 1, "vss", "gp", "ld"),
         ("xi4n", "nfet_01v8", 0.5, 0.15, 1, "vss", "enlo", "dl"),
         ("xi5n", "nfet_01v8", 1, 0.15, 1, "vss", "enlob", "enlo"),
         ("xnlzsw", "nfet_01v8", 2, 0.15, 1, "vss", "lzs", "enlo"),
-        ("xnlsdn", "nfet_01v8", 0.5, 0.15, 1, "vss", "ls", "enlob"),
         ("xnltdn", "nfet_01v8", 0.5, 0.15, 1, "vss", "lt", "enlob"),
     ]
     # mirror units by row: name, count, source, drain
     mirror = [
-        [("xphrep", 1, "oa", "dh"), ("xpbias", 1, "vdd", "vbn"), ("xphoff", 1, "hs", "hw"), ("xpht", 2, "hs", "ht")],
-        [("xply", 3, "lys", "ly"), ("xplt", 4, "ls", "lt")],
+        [("xphrep", 1, "oa", "dh"), ("xpbias", 1, "vdd", "vbn"), ("xphoff", 1, "vdd", "hw"), ("xpht", 2, "vdd", "hu")],
+        [("xply", 3, "vdd", "lys"), ("xplt", 4, "vdd", "lu")],
     ]
     switches_p = [
         ("xi1p", "pfet_01v8", 1, 0.15, 1, "vdd", "dhb", "dh"),
         ("xi2p", "pfet_01v8", 1, 0.15, 1, "vdd", "enhi", "dhb"),
         ("xi3p", "pfet_01v8", 2, 0.15, 1, "vdd", "enhib", "enhi"),
-        ("xphsw", "pfet_01v8", 4, 0.15, 1, "vdd", "hs", "enhib"),
+        ("xphsw", "pfet_01v8", 4, 0.15, 1, "hu", "ht", "enhib"),
         ("xpha", "pfet_01v8_lvt", 10, 1, 1, "ht", "hd", "vref"),
         ("xphb", "pfet_01v8_lvt", 10, 1, 1, "ht", "gn", "hw"),
         ("xpla", "pfet_01v8_lvt", 10, 1, 1, "lt", "ld", "vref"),
@@ -841,10 +841,10 @@ def draw_ulutia_clamp(layout):
         ("xplhyst", "pfet_01v8", 2, 0.15, 1, "vdd", "hl", "enlo"),
         ("xi4p", "pfet_01v8", 1, 0.15, 1, "vdd", "enlo", "dl"),
         ("xi5p", "pfet_01v8", 2, 0.15, 1, "vdd", "enlob", "enlo"),
-        ("xplysw", "pfet_01v8", 4, 0.15, 1, "vdd", "lys", "enlob"),
-        ("xplsw", "pfet_01v8", 4, 0.15, 1, "vdd", "ls", "enlob"),
-        ("xploff", "pfet_01v8", 4, 0.15, 1, "vdd", "gp", "enlo"),
-        ("xplyup", "pfet_01v8", 1, 0.15, 1, "vdd", "ly", "enlo"),
+        ("xplysw", "pfet_01v8", 4, 0.15, 1, "lys", "ly", "enlob"),
+        ("xplsw", "pfet_01v8", 4, 0.15, 1, "lu", "lt", "enlob"),
+        ("xploff", "pfet_01v8", 0.42, 4, 1, "vdd", "gp", "enlo"),
+        ("xplyup", "pfet_01v8", 0.42, 4, 1, "vdd", "ly", "enlo"),
     ]
     # each in a well of its own, tied to its even strips
     followers_p = [
@@ -943,10 +943,8 @@ def draw_ulutia_clamp(layout):
     resistor_nets = [net for *_, first, last in resistors for net in (first, last)]
     tracks, y = bundle(top, ["vss"] + resistor_nets + row_nets(followers_n, "vss"))
     x, block_top = left, edge
-    for name, length, first, last in resistors:
-        count = math.ceil(length / CLAMP_RESISTOR_UNIT)
-        unit = round(length / count, 2)
-        ends = [res_high_po_column(cell, x + k * resistor_pitch, edge, unit, 0.69) for k in range(count)]
+    for name, count, first, last in resistors:
+        ends = [res_high_po_column(cell, x + k * resistor_pitch, edge, CLAMP_RESISTOR_UNIT, 0.69) for k in range(count)]
         for k in range(count - 1):
             end = ends[k][1 - k % 2]
             box(cell, "met1", end[2], end[1], ends[k + 1][1 - k % 2][0], end[3])
