@@ -124,7 +124,7 @@ The planted fault `miller_unit` leaves out the strap between the two Miller capa
 
 ## Layout
 
-`layout/ulutia_layout.py` draws the four leaves as shapes on the kit's layers with klayout.db, one GDS a leaf under `build/gds`, wired by straight segments placed by coordinates. Each leaf ties its own wells and substrate and labels its ports on metal. Each has a configuration of kind analog, `signoff/LEAF.toml`, that runs Magic's full DRC rules, the kit's KLayout deck, netgen LVS, a capacitance-only extraction and one row on the leaf alone at tt, slow_hot and fast_cold.
+`layout/ulutia_layout.py` draws the five leaves as shapes on the kit's layers with klayout.db, one GDS a leaf under `build/gds`, wired by straight segments placed by coordinates. Each leaf ties its own wells and substrate and labels its ports on metal. Each has a configuration of kind analog, `signoff/LEAF.toml`, that runs Magic's full DRC rules, the kit's KLayout deck, netgen LVS, a capacitance-only extraction and one row on the leaf alone at tt, slow_hot and fast_cold.
 
 | Leaf | Matching | Area | Extracted wiring | Leaf row, worst of three corners |
 |---|---|---|---|---|
@@ -132,12 +132,13 @@ The planted fault `miller_unit` leaves out the strap between the two Miller capa
 | `ulutia_input_stage` | pair as a two-row common centroid (ABBA over BAAB) of 4-finger units with end dummies, in one n-well with the tail, whose two mirror units sit between two dummy units; NMOS mirror interdigitated with dummies | 3114 µm² | 494 fF | gm1, 81.9 µS at slow_hot (75 µS to 125 µS) |
 | `ulutia_output_stage` | ten load mirror units in one row between two dummy units, the second stage beside them, Cc as two MIM units with their bottom plates on `oa` | 3761 µm² | 422 fF | stage current, 49.86 µA to 49.87 µA (47.5 µA to 52.5 µA) |
 | `ulutia_feedback` | 20 resistor units in one row with R2 at the centre and a dummy at each end; 13 MIM units in a common centroid, the four of Cf1 at the corners of a square about a Cf2 unit at the centre, in a ring of dummies, top plates on `inn` | 35726 µm² | 370 fF | ratio error of the two ranges, 0.040 % at tt (at most 0.2 %) |
+| `ulutia_clamp` | rows from a device table, each facing its own met3 tracks, with a met4 spine for a net on several rows; mirror units in two rows between dummy units; each offset resistor a chain of equal units; each PMOS follower and its replica in a well of its own on its source | 7822 µm² | 1150 fF | hold level at 127 µA each way, 0.230 V from `vref` at slow_hot (at most 0.25 V) |
 
 The leaf rows were read from each leaf's bench run alone at tt, slow_hot and fast_cold with `signoff sim` on the extracted leaf. Every `vbp` mirror device (the bias diode, the two tail units and the ten load units) is one drawn unit of 32/2: two 16/2 fingers with the drain strip between them and a source strip at each side, gate bar below, as its own diffusion, and the schematics list the same two fingers. Each row of units has a dummy unit at each end with gate, source and drain on `vdd`, so every active unit has the same neighbours. The 10:1 ratio that sets the second stage's current therefore rests on one layout in three leaves. No replica diode is drawn beside the load row, because the output stage has no reference current of its own: a diode on `vbp` there would take part of the 5 µA from the bias diode, and any other connection would need a new port.
 
-Magic extracts a 1.41 µm p+ poly body as `sky130_fd_pr__res_high_po_1p41` with l equal to the length of the resistor marker, so the schematic units carry that name. The layout script holds that length once, as `RESISTOR_LENGTH`. Pictures of the four leaves are in `doc/layout_*.png`, drawn from the GDS by `doc/plot_layout.py`.
+Magic extracts a 1.41 µm p+ poly body as `sky130_fd_pr__res_high_po_1p41` with l equal to the length of the resistor marker, so the schematic units carry that name. The layout script holds that length once, as `RESISTOR_LENGTH`. The clamp's offset resistors are chains of 0.69 µm units of one length, `CLAMP_RESISTOR_UNIT` (11.5 µm), six for the high side (69 µm) and three for the low side (34.5 µm), and its schematic lists the same units. The contact resistance of each unit puts the chains 8% and 6% above single devices of the same length (35.7 kΩ and 17.8 kΩ at tt), so a single device in the schematic would simulate low. Pictures of the five leaves are in `doc/layout_*.png`, drawn from the GDS by `doc/plot_layout.py`.
 
-Four planted faults are patches to the layout script that `signoff` applies to a copy and builds with `make layout`. With the vias from Cf2's bottom-plate lines to `s2` left out, the low range's loop margin falls to 31.4° (`tia_loop`, fast_hot). With the switches drawn as standard-threshold devices, F2 reads 886 kΩ in mid-swing (`switch`, slow_cold). With the top link of the two R2 units drawn one unit to the left, the ratio of the ranges reads 1.82 (`ac`, slow_cold). With one Miller unit unconnected, the opamp's margin falls to 48.6° (`loop`, fast_hot). Each is caught by its row in `signoff run`.
+Five planted faults are patches to the layout script that `signoff` applies to a copy and builds with `make layout`. With the vias from Cf2's bottom-plate lines to `s2` left out, the low range's loop margin falls to 31.4° (`tia_loop`, fast_hot). With the switches drawn as standard-threshold devices, F2 reads 886 kΩ in mid-swing (`switch`, slow_cold). With the top link of the two R2 units drawn one unit to the left, the ratio of the ranges reads 1.82 (`ac`, slow_cold). With one Miller unit unconnected, the opamp's margin falls to 48.6° (`loop`, fast_hot). With the clamp's high detector replica drawn with its source on `vdd`, the NMOS follower stays enabled within the swing and the dark offset reads −324 mV ± 67 mV at 3σ (`offset`, tt). Each is caught by its row in `signoff run`.
 
 ## Verification
 
@@ -167,7 +168,7 @@ The filter was chosen with the first form of the `sag` bench, which dropped VDD 
 | Command | What it does |
 |---|---|
 | `make deps` | the virtual environment `build/venv` with the Python packages of `requirements.txt` (the klayout module and matplotlib among them); every target below needs it and makes it first |
-| `make layout` | the four GDS files under `build/gds` |
+| `make layout` | the five GDS files under `build/gds` |
 | `make model` | the compiled model, `build/model/ulutia_tia.osdi` |
 | `make sim` | the whole channel at tt: the `channel` and `ac` benches, with their figures |
 | `make test` | the GDS, the model, the pytest tests, then `signoff run` on every configuration in `signoff/` |
