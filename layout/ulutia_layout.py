@@ -793,12 +793,12 @@ def draw_ulutia_clamp(layout):
         ("xnf", "nfet_01v8_lvt", 25, 0.5, 4, "vdd", "pd", "gn"),
     ]
     # resistors as chains of units: name, units, end nets
-    resistors = [("xrh", 6, "hw", "hx"), ("xrl", 3, "ly", "lz")]
+    resistors = [("xrh", 4, "hw", "hx"), ("xrl", 2, "ly", "lz")]
     dummy_n = ("dummy", "nfet_01v8_lvt", 8, 2, 1, "vss", "vss", "vss")
     sinks = [
         dummy_n,
-        ("xnhsink1", "nfet_01v8_lvt", 1, 2, 1, "vss", "dh", "vbn"),
-        ("xnhsink2", "nfet_01v8_lvt", 1, 2, 1, "hh", "dh", "vbn"),
+        ("xnhsink1", "nfet_01v8_lvt", 1, 4, 1, "vss", "dh", "vbn"),
+        ("xnhsink2", "nfet_01v8_lvt", 1, 4, 1, "hh", "dh", "vbn"),
         ("xnbias", "nfet_01v8_lvt", 8, 2, 1, "vss", "vbn", "vbn"),
         ("xnlrep", "nfet_01v8_lvt", 8, 2, 1, "oa", "dl", "vbn"),
         ("xnhx", "nfet_01v8_lvt", 8, 2, 2, "hxs", "hx", "vbn"),
@@ -824,7 +824,7 @@ def draw_ulutia_clamp(layout):
     ]
     # mirror units by row: name, count, source, drain
     mirror = [
-        [("xphrep", 1, "oa", "dh"), ("xpbias", 1, "vdd", "vbn"), ("xphoff", 1, "vdd", "hw"), ("xpht", 2, "vdd", "hu")],
+        [("xphrep", 1, "oa", "dh"), ("xpbias", 1, "vdd", "vbn"), ("xphoff", 1, "vdd", "hw"), ("xpht", 4, "vdd", "hu")],
         [("xply", 3, "vdd", "lys"), ("xplt", 4, "vdd", "lu")],
     ]
     switches_p = [
