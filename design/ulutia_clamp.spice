@@ -42,14 +42,15 @@ xnf3 vdd gn pd vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.
 xnf4 vdd gn pd vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
 * its gate: a 4/0.5 replica at 5 uA (125 uA in the follower) held 0.12 V below vref
-* by an ota, with 5 uA across 24 kohm (four 6 kohm units) for the offset
+* by an ota, with 5 uA across 30 kohm (five 6 kohm units) for the offset
 xphsw ht enhib hu vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xphoffa hw vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
 xphoffb hw vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
 xrh1 hw hr1 vss sky130_fd_pr__res_high_po_0p69 l=11.5
 xrh2 hr1 hr2 vss sky130_fd_pr__res_high_po_0p69 l=11.5
 xrh3 hr2 hr3 vss sky130_fd_pr__res_high_po_0p69 l=11.5
-xrh4 hr3 hx vss sky130_fd_pr__res_high_po_0p69 l=11.5
+xrh4 hr3 hr4 vss sky130_fd_pr__res_high_po_0p69 l=11.5
+xrh5 hr4 hx vss sky130_fd_pr__res_high_po_0p69 l=11.5
 xnhrep vdd gn hx vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnhx1 hx vbn hxs vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnhx2 hx vbn hxs vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -89,8 +90,8 @@ xpf10 vss gp pd pd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 ad=14.5 as=14.5 pd=10
 xpf11 vss gp pd pd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xpf12 vss gp pd pd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 ad=14.5 as=14.5 pd=100.58 ps=100.58
 
-* its gate: one finger as replica at 5 uA (60 uA in the follower) held 0.12 V above vref,
-* 10 uA across 12 kohm (two 6 kohm units)
+* its gate: one finger as replica at 5 uA (60 uA in the follower) held 0.17 V above vref,
+* 10 uA across 18 kohm (three 6 kohm units)
 xplysw ly enlob lys vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xply1a lys vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
 xply1b lys vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
@@ -100,7 +101,8 @@ xply3a lys vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29
 xply3b lys vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
 xplrep vss gp ly ly sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xrl1 ly lr1 vss sky130_fd_pr__res_high_po_0p69 l=11.5
-xrl2 lr1 lz vss sky130_fd_pr__res_high_po_0p69 l=11.5
+xrl2 lr1 lr2 vss sky130_fd_pr__res_high_po_0p69 l=11.5
+xrl3 lr2 lz vss sky130_fd_pr__res_high_po_0p69 l=11.5
 xnlz lz vbn lzs vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xnlzsw lzs enlo vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -793,7 +793,7 @@ def draw_ulutia_clamp(layout):
         ("xnf", "nfet_01v8_lvt", 25, 0.5, 4, "vdd", "pd", "gn"),
     ]
     # resistors as chains of units: name, units, end nets
-    resistors = [("xrh", 4, "hw", "hx"), ("xrl", 2, "ly", "lz")]
+    resistors = [("xrh", 5, "hw", "hx"), ("xrl", 3, "ly", "lz")]
     dummy_n = ("dummy", "nfet_01v8_lvt", 8, 2, 1, "vss", "vss", "vss")
     sinks = [
         dummy_n,

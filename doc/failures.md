@@ -93,3 +93,17 @@ With the clamp in the channel, the dc sweep of `linearity` put single points 1.9
 ## Power-up met once the clamp held pd
 
 With the clamp in the channel, the 1 MΩ range at 0.9 µA settles 14.4 µs after the supply ramp at slow_hot (`powerup`, clamp on the schematic, other leaves extracted), against 40.8 µs without it. The pending row was removed.
+
+## Overload excursion of pd over its row at slow_hot
+
+With the clamp drawn, a 127 µA photocurrent rising in 5 µs in the 100 kΩ range took `pd` 0.280 V below `vref` at slow_hot against the 0.25 V row (`overload`, extracted clamp). The steady level was only 0.217 V. The output ramp of 2.5 V/µs outruns the opamp, so `pd` falls before `oa` saturates, and it goes on falling until the high detector trips and the OTA lifts `gn` to the follower's threshold. On the schematic clamp with its wire estimates the peak was 0.240 V, and three changes were tried there:
+
+| Change | Peak at slow_hot | 1 MΩ recovery at slow_hot |
+|---|---|---|
+| none | 0.240 V | 8.4 µs |
+| 20 µA tail on the high OTA instead of 10 µA | 0.238 V | 7.8 µs |
+| offset chains of four and two units instead of six and three | 0.236 V | 11.5 µs |
+| detector sinks of half the current and the 20 µA tail | 0.229 V | 6.9 µs |
+| all three | 0.209 V | 11.4 µs |
+
+All three were drawn first. With the chains of four and two units, a 10× overload in the 1 MΩ range at fast_hot held `pd` only 0.08 mV from `vref`, because the follower at 9 µA needs a smaller gate-source voltage than its replica at 5 µA per 4 µm. The opamp then came out of saturation, the detector released, and `pd` rang by 7375% of that tiny step, while the switches saw 1.984 V (`signoff run`, fast_hot). The high chain is now five units and the low chain three, with the half sinks and the 20 µA tail. The peak reads 0.240 V at slow_hot, and the 10× overload at fast_hot holds `pd` 18 mV below `vref` with 0.09% ringing (`overload`, extracted clamp). That 18 mV is the smallest margin of the clamp, and the overload bench has not been run with mismatch.
