@@ -291,9 +291,9 @@ The signed-off channel was read as a designer would read it, from its netlists a
    * - D1
      - 3× full scale in the 1 MΩ range pulls ``pd`` to −0.33 V (tt) and −0.40 V (slow_cold) while ``oa`` sits at VDD, so F2 and S2 see 2.06 V to 2.31 V, and recovery to 0.1% FS takes 18.7 µs to 26.1 µs.
      - serious
-     - The input clamp ``ulutia_clamp``: @CLAMP@
-     - ``overload`` rows ``overload_vmax``, ``overload_pd``, ``recovery_1meg``, ``recovery_100k`` and ``overload_ring`` at every corner, and the clamp's own configuration ``signoff/ulutia_clamp.toml``.
-     - @D1@
+     - The input clamp ``ulutia_clamp``: an NMOS follower from ``vdd`` and a PMOS follower to ``vss`` on ``pd``, each gate held by an OTA against a replica set back from ``vref`` by a resistor chain, and each enabled by a detector on ``oa`` with hysteresis. The high detector is a load unit with its source on ``oa``, so its threshold follows the output stage's headroom. While disabled the follower gates sit at the rails. The clamp is drawn (7822 µm², DRC and LVS clean).
+     - ``overload`` rows ``overload_vmax``, ``overload_pd``, ``recovery_high``, ``recovery_low`` and ``overload_ring`` at every corner, and the clamp's own configuration ``signoff/ulutia_clamp.toml``.
+     - closed: met at every corner on the extracted leaves (``signoff run signoff/ulutia.toml``). The switches see at most 1.979 V (fast_cold), ``pd`` moves at most 0.240 V from ``vref`` (slow_hot), the recovery takes at most 11.8 µs and 3.9 µs (slow_cold) and the clamped state rings by at most 0.12% (fast_cold). The clamp alone holds ``pd`` within 0.227 V at 127 µA (slow_hot, ``signoff run signoff/ulutia_clamp.toml``). The excursion row passed only after the detector and the high OTA were made faster (``doc/failures.md``), and its margin is 10 mV. Not run: ``overload`` with mismatch.
    * - D2
      - Supply ripple reaches ``out − vref`` at +4.7 dB near 126 kHz in the 1 MΩ range at tt and +6.1 dB at fast_hot.
      - medium
@@ -311,7 +311,7 @@ The signed-off channel was read as a designer would read it, from its netlists a
      - medium
      - Every PMOS mirror unit is 32/2 instead of 16/2, so the load's VDSAT is lower at the same current. ``linearity`` prints ``headroom_pct``, the deviation from the line at 105% of full scale at 1.62 V.
      - ``linearity`` row ``headroom_105`` at every corner.
-     - @D4@
+     - closed: ``headroom_105`` reads at most 0.0086 %FS (slow_hot) at 1.62 V, and ``linearity`` at most 0.0025 %FS, both from a staircase of settled steps that replaced the dc sweep (``doc/failures.md``). At 105% of full scale the load keeps 0.141 V at slow_hot
    * - D5
      - The bias MIM is 31 µm a side and the reference's two are 70.5 µm, beyond the kit's 30 µm device.
      - minor
@@ -329,7 +329,7 @@ The signed-off channel was read as a designer would read it, from its netlists a
      - medium
      - The fixture's bias source is a sink that falls to zero at 0 V, and the ``powerup`` bench ramps the supply with four channels, both ranges, dark and at full scale.
      - ``powerup`` row at every corner, at most 40 µs.
-     - open: the fixture and the bench are in place. The row misses at slow_hot, where the 1 MΩ range at 0.9 µA settles 40.4 µs after the ramp (38.0 µs at slow_cold, 20.9 µs at tt), and stands in ``signoff/pending`` until the input clamp holds ``pd`` (D1)
+     - closed: with the input clamp the row is met at every corner, at most 14.3 µs (slow_hot, 1 MΩ range dark), against 40.4 µs without the clamp, and the row has left ``signoff/pending``
    * - D8
      - ``sag`` printed ``vdd_at_peak=none`` at slow_hot, and ``step`` measured its recovery with ``fall = last`` and no window.
      - minor
@@ -365,4 +365,4 @@ The signed-off channel was read as a designer would read it, from its netlists a
      - serious
      - The clamp holds ``pd`` itself with an NMOS and a PMOS follower that ``oa`` only enables, through detectors with hysteresis. No current set by ``oa`` reaches ``pd``. While disabled the followers' gates sit at the rails.
      - ``overload`` row ``overload_ring`` in both ranges and both directions.
-     - @K1@
+     - closed: ``overload_ring`` reads at most 0.12% over both ranges and both directions at every corner (fast_cold). With offset chains of four and two units, a 10× overload in the 1 MΩ range at fast_hot held ``pd`` at ``vref``, the detector released and re-enabled the clamp, and the ring read 7375%. The chains of five and three units hold ``pd`` 18 mV below ``vref`` there, the smallest margin of the clamp

@@ -16,6 +16,7 @@ GROUPS = [
     ("feedback_resistors", r"\.xfb\.xr\d"),
     ("feedback_switches", r"\.xfb\.x(?!r\d)"),
     ("reference", r"\.xref\."),
+    ("clamp", r"\.xclamp\."),
     ("photodiode", r"xpd\."),
     ("bench_sources", r"^[._][a-z]\.?(?!.*xdut)"),
 ]

@@ -42,39 +42,48 @@ The table is written by `doc/results.py` (`make results`) from the last `signoff
 
 <!-- results: written by doc/results.py from signoff run signoff/ulutia.toml -->
 
-| Row | Bench | Extracted, tt | Extracted, worst | Limit |
+| Row | Bench | tt | Worst | Limit |
 |---|---|---|---|---|
-| phase margin, unity feedback, 2 pF | `loop` | 66.5° | 63.5° (fast_hot) | at least 55° |
-| bandwidth, 1 MΩ range | `ac` | 104.9 kHz | 76.7 kHz (slow_hot) | at least 30 kHz (stretch 50 kHz) |
-| bandwidth, 100 kΩ range | `ac` | 308.6 kHz | 224.4 kHz (slow_hot) | at least 150 kHz |
-| ratio of the transimpedances at 10 Hz | `ac` | 10.003 | 10.004 (fast_hot) | 9.7 to 10.3 |
-| deviation from a straight line, 1 MΩ range, 1.62 V | `linearity` | 0.0004 %FS | 0.0022 %FS (slow_hot) | at most 0.5 %FS |
-| input-referred noise, 10 Hz to 30 kHz, 1 MΩ range | `noise` | 28.2 pA (schematic 28.1 pA) | tt only | at most 50 pA (stretch 35 pA) |
-| output offset, 3σ about the mean of 30 samples | `offset` | −3.30 mV to +3.88 mV | tt only | ±15 mV |
-| supply current, dark | `supply` | 73.2 µA | tt only | at most 100 µA |
-| pulse transimpedance, 1 MΩ range | `step` | 999.8 kΩ | 1182 kΩ (slow_hot), 835 kΩ (fast_cold) | 700 kΩ to 1300 kΩ |
-| pulse transimpedance, 100 kΩ range | `step` | 99.92 kΩ | 118.2 kΩ (slow_hot), 83.4 kΩ (fast_cold) | 70 kΩ to 130 kΩ |
-| pulse-train error, both ranges, after power-up | `channel` | 0.081 % | tt only | at most 5 % |
-| model bandwidth against transistors, 1 MΩ range | `model` | 0.59 % | 0.59 % (tt) | at most 10 % |
-| model bandwidth against transistors, 100 kΩ range | `model` | 1.74 % | 2.83 % (fast_hot) | at most 10 % |
-| loop margin of the channel, 1 MΩ range | `tia_loop` | 74.9° | 70.1° (fast_hot) | at least 55° |
-| loop margin of the channel, 100 kΩ range | `tia_loop` | 69.4° | 64.8° (fast_hot) | at least 55° |
-| half-scale against full-scale pulse, 1 MΩ range | `step` | 0.0005 % | 0.0021 % (slow_hot) | at most 1 % |
-| half-scale against full-scale pulse, 100 kΩ range | `step` | 0.026 % | 0.026 % (tt) | at most 1 % |
-| F2 on-resistance over the swing | `switch` | 0.52 kΩ | 1.52 kΩ (slow_cold) | at most 2 kΩ |
-| S1 and S2 on-resistance over the swing | `switch` | 2.17 kΩ | 6.82 kΩ (slow_cold) | at most 10 kΩ |
-| off leakage into `s2`, 1 MΩ range | `switch` | 0.004 nA | 0.46 nA (fast_hot) | at most 1 nA |
-| error 20 µs after a sag from 1.98 V to 1.62 V and after its recovery, 1 MΩ range | `sag` | 0.0072 % | 0.017 % (slow_hot) | at most 0.1 % |
-| the same, 100 kΩ range | `sag` | 0.0075 % | 0.028 % (fast_cold) | at most 0.1 % |
-| settling to 0.1 %FS after a 10 µs supply ramp, both ranges, dark and at full scale | `powerup` | 20.9 µs | 40.4 µs (slow_hot) | at most 40 µs |
-| settling to 0.1 %FS after a change to the 1 MΩ range at 0.9 µA | `range` | 8.7 µs | 13.5 µs (slow_hot) | at most 15 µs |
-| settling to 0.1 %FS after a change to the 100 kΩ range at 0.9 µA | `range` | 2.8 µs | 3.6 µs (slow_hot) | at most 5 µs |
-| largest transfer from the supply source to `out − vref`, 1 MΩ range | `psr` | +4.7 dB | +6.1 dB (fast_hot) | stretch, at most 0 dB |
-| the same, 100 kΩ range | `psr` | −10.1 dB | −8.6 dB (fast_hot) | stretch, at most 0 dB |
+| Amplifier phase margin, unity-gain feedback, 2 pF load | `loop` | 66.54 deg | 63.53 deg (fast_hot) | at least 55 deg |
+| Closed-loop -3 dB bandwidth, 20 pF input, 1 Mohm range | `ac` | 106.2 kHz | 77.60 kHz (slow_hot) | at least 30 kHz |
+| Closed-loop -3 dB bandwidth, 1 Mohm range (stretch) | `ac` | 106.2 kHz | 77.60 kHz (slow_hot) | at least 50 kHz |
+| Closed-loop -3 dB bandwidth, 20 pF input, 100 kohm range | `ac` | 310.3 kHz | 225.7 kHz (slow_hot) | at least 150 kHz |
+| Ratio of the two transimpedances at 10 Hz | `ac` | 10.00 | 10.00 (fast_hot) | 9.7 to 10.3 |
+| Deviation from the endpoint line, 0 to 0.9 uA, 1 Mohm range, 1.62 V | `linearity` | 0.0003581 %FS | 0.002548 %FS (slow_hot) | at most 0.5 %FS |
+| Input-referred noise, 10 Hz to 30 kHz, 1 Mohm range, from .noise | `noise` | 28.96 pA | tt only | at most 50 pA |
+| Input-referred noise, 1 Mohm range (stretch) | `noise` | 28.96 pA | tt only | at most 35 pA |
+| Output offset from the reference node, untrimmed, mean +/- 3 sigma | `offset` | −4.376 to 6.420 mV | tt only | −15 to 15 mV |
+| Supply current, dark, taken from a transient | `supply` | 78.29 uA | tt only | at most 100 uA |
+| Pulse transimpedance, full-scale pulse, 1 Mohm range | `step` | 999.8 kohm | 1182 kohm (slow_hot) | 700 to 1300 kohm |
+| Pulse transimpedance, full-scale pulse, 100 kohm range | `step` | 99.92 kohm | 118.2 kohm (slow_hot) | 70 to 130 kohm |
+| Worst pulse-height error against the nominal transimpedance, pulse train through both ranges | `channel` | 0.08144 % | tt only | at most 5 % |
+| Model closed-loop bandwidth against the transistors, 1 Mohm range | `model` | 1.830 % | 1.830 % (tt) | at most 10 % |
+| Model closed-loop bandwidth against the transistors, 100 kohm range | `model` | 2.247 % | 2.899 % (fast_hot) | at most 10 % |
+| Loop phase margin of the channel, 20 pF photodiode and 2 pF sampler, 1 Mohm range | `tia_loop` | 74.86 deg | 70.10 deg (fast_hot) | at least 55 deg |
+| Loop phase margin of the channel, 20 pF photodiode and 2 pF sampler, 100 kohm range | `tia_loop` | 69.42 deg | 64.82 deg (fast_hot) | at least 55 deg |
+| Half-scale pulse transimpedance against full scale, 1 Mohm range | `step` | 0.0004932 % | 0.002613 % (slow_hot) | at most 1 % |
+| Half-scale pulse transimpedance against full scale, 100 kohm range | `step` | 0.02591 % | 0.02591 % (tt) | at most 1 % |
+| Force switch F2 on-resistance, worst over oa from 0.3 V to VDD - 0.15 V | `switch` | 0.5222 kohm | 1.521 kohm (slow_cold) | at most 2 kohm |
+| Sense switch S1 on-resistance, worst over the swing | `switch` | 2.171 kohm | 6.813 kohm (slow_cold) | at most 10 kohm |
+| Sense switch S2 on-resistance, worst over the swing | `switch` | 2.172 kohm | 6.816 kohm (slow_cold) | at most 10 kohm |
+| Off-switch leakage into s2 in the 1 Mohm range, oa and out at VDD - 0.2 V | `switch` | 0.004289 nA | 0.4574 nA (fast_hot) | at most 1 nA |
+| Error of out - vref 20 us after a 1.98 V to 1.62 V sag in 1 us and after its recovery, full scale, 1 Mohm range | `sag` | 0.009667 % | 0.01789 % (slow_hot) | at most 0.1 % |
+| Error of out - vref 20 us after a 1.98 V to 1.62 V sag in 1 us and after its recovery, full scale, 100 kohm range | `sag` | 0.007733 % | 0.02809 % (fast_cold) | at most 0.1 % |
+| Settling of out - vref to 0.1 %FS after the end of a 10 us supply ramp, worst of both ranges dark and at full scale | `powerup` | 9.618 us | 14.27 us (slow_hot) | at most 40 us |
+| Settling to 0.1 %FS after a change from the 100 kohm to the 1 Mohm range at 0.9 uA | `range` | 7.704 us | 12.81 us (slow_hot) | at most 15 us |
+| Settling to 0.1 %FS after a change from the 1 Mohm to the 100 kohm range at 0.9 uA | `range` | 2.899 us | 3.828 us (slow_hot) | at most 5 us |
+| Largest transfer from the supply source to out - vref, 1 Hz to 100 MHz, dark, 1 Mohm range | `psr` | 1.981 dB | 3.567 dB (fast_hot) | at most 0 dB |
+| Largest transfer from the supply source to out - vref, 1 Hz to 100 MHz, dark, 100 kohm range | `psr` | −12.64 dB | −10.74 dB (fast_hot) | at most 0 dB |
+| Largest voltage between two terminals of any device of F2, S1 and S2 during the overloads | `overload` | 1.813 V | 1.979 V (fast_cold) | at most 1.98 V |
+| Largest excursion of pd from vref during the overloads | `overload` | 0.2203 V | 0.2400 V (slow_hot) | at most 0.25 V |
+| Settling to 0.1 %FS after 10x full scale falls to half scale, 1 Mohm range | `overload` | 6.665 us | 11.79 us (slow_cold) | at most 15 us |
+| Settling to 0.1 %FS after 10x full scale falls to half scale, 100 kohm range | `overload` | 1.992 us | 3.908 us (slow_cold) | at most 5 us |
+| Swing of pd back past its clamped level once the overload is steady, as a share of the clamp step, both ranges and directions | `overload` | 0.03963 % | 0.1191 % (fast_cold) | at most 5 % |
+| Deviation of the step at 105% of full scale from the endpoint line through 0 and full scale, 1 Mohm range, 1.62 V | `linearity` | 0.0001073 %FS | 0.008606 %FS (slow_hot) | at most 0.1 %FS |
 
 <!-- results end -->
 
-The power-up row misses at slow_hot. In the 1 MΩ range at 0.9 µA the output settles 40.4 µs after the supply ramp (38.0 µs at slow_cold, 20.9 µs at tt, `powerup` bench on the extracted leaves, each corner run alone with `signoff sim`), because `inn` is lifted from 0 V through R1 while `oa` is saturated. The row stands in `signoff/pending`, so `signoff run signoff/ulutia.toml` ends SIGNOFF OPEN. The input clamp, which holds `pd` near `vref` while `oa` is saturated, is the fix. The two `psr` rows are stretch rows and gate nothing. The datasheet, `doc/datasheet.md`, gives the band in which the supply transfer exceeds 0 dB and the ripple that the rail may carry there. The corners that the five leave out and the 300-sample mismatch run are recorded in `doc/corners.md`.
+The two `psr` rows are stretch rows and gate nothing. The datasheet, `doc/datasheet.md`, gives the band in which the supply transfer exceeds 0 dB and the ripple that the rail may carry there. The corners that the five leave out and the 300-sample mismatch run are recorded in `doc/corners.md`.
 
 ## Running
 
@@ -83,7 +92,7 @@ The power-up row misses at slow_hot. In the 1 MΩ range at 0.9 µA the output se
 
 `make sim` simulates the whole channel at tt with the `channel` and `ac` benches and prints their figures and the rows that they hold, each as `met` or `missed`. Its last line is `Not a sign-off. Schematic of ulutia_reference; runs in build/signoff/ulutia.sim.channel+ac/spec`, because `signoff sim` never signs off. Two runs on an 8-core machine took 7.9 s and 9.2 s of CPU time (user and system), including the rebuild of the GDS, with the virtual environment already in place.
 
-`make test` builds the GDS and the model, runs the pytest tests and then `signoff run` on every configuration in `signoff/`, each whole, and stops at the first configuration that fails. The last line of each configuration is its verdict, and only SIGNOFF PASS is signed off. The leaf configurations and `signoff/ulutia_schematic.toml` must end SIGNOFF PASS. `signoff/ulutia.toml` ends SIGNOFF OPEN while a row stands in the pending list, `signoff/pending`, which `.ci/run` prints after `make test`, and SIGNOFF OPEN means that every miss is on that list.
+`make test` builds the GDS and the model, runs the pytest tests and then `signoff run` on every configuration in `signoff/`, each whole, and stops at the first configuration that fails. The last line of each configuration is its verdict, and only SIGNOFF PASS is signed off. The leaf configurations and `signoff/ulutia_schematic.toml` must end SIGNOFF PASS. `signoff/ulutia.toml` must end SIGNOFF PASS as well. A row not yet met would stand in the pending list, `signoff/pending`, which `.ci/run` prints after `make test`, and the configuration would then end SIGNOFF OPEN. The list is empty.
 
 ## Pins
 
@@ -132,21 +141,21 @@ The planted fault `miller_unit` leaves out the strap between the two Miller capa
 | `ulutia_input_stage` | pair as a two-row common centroid (ABBA over BAAB) of 4-finger units with end dummies, in one n-well with the tail, whose two mirror units sit between two dummy units; NMOS mirror interdigitated with dummies | 3114 µm² | 494 fF | gm1, 81.9 µS at slow_hot (75 µS to 125 µS) |
 | `ulutia_output_stage` | ten load mirror units in one row between two dummy units, the second stage beside them, Cc as two MIM units with their bottom plates on `oa` | 3761 µm² | 422 fF | stage current, 49.86 µA to 49.87 µA (47.5 µA to 52.5 µA) |
 | `ulutia_feedback` | 20 resistor units in one row with R2 at the centre and a dummy at each end; 13 MIM units in a common centroid, the four of Cf1 at the corners of a square about a Cf2 unit at the centre, in a ring of dummies, top plates on `inn` | 35726 µm² | 370 fF | ratio error of the two ranges, 0.040 % at tt (at most 0.2 %) |
-| `ulutia_clamp` | rows from a device table, each facing its own met3 tracks, with a met4 spine for a net on several rows; mirror units in two rows between dummy units; each offset resistor a chain of equal units; each PMOS follower and its replica in a well of its own on its source | 7822 µm² | 1150 fF | hold level at 127 µA each way, 0.230 V from `vref` at slow_hot (at most 0.25 V) |
+| `ulutia_clamp` | rows from a device table, each facing its own met3 tracks, with a met4 spine for a net on several rows; mirror units in two rows between dummy units; each offset resistor a chain of equal units; each PMOS follower and its replica in a well of its own on its source | 7822 µm² | 1168 fF | hold level at 127 µA each way, 0.227 V from `vref` at slow_hot (at most 0.25 V) |
 
 The leaf rows were read from each leaf's bench run alone at tt, slow_hot and fast_cold with `signoff sim` on the extracted leaf. Every `vbp` mirror device (the bias diode, the two tail units and the ten load units) is one drawn unit of 32/2: two 16/2 fingers with the drain strip between them and a source strip at each side, gate bar below, as its own diffusion, and the schematics list the same two fingers. Each row of units has a dummy unit at each end with gate, source and drain on `vdd`, so every active unit has the same neighbours. The 10:1 ratio that sets the second stage's current therefore rests on one layout in three leaves. No replica diode is drawn beside the load row, because the output stage has no reference current of its own: a diode on `vbp` there would take part of the 5 µA from the bias diode, and any other connection would need a new port.
 
-Magic extracts a 1.41 µm p+ poly body as `sky130_fd_pr__res_high_po_1p41` with l equal to the length of the resistor marker, so the schematic units carry that name. The layout script holds that length once, as `RESISTOR_LENGTH`. The clamp's offset resistors are chains of 0.69 µm units of one length, `CLAMP_RESISTOR_UNIT` (11.5 µm), six for the high side (69 µm) and three for the low side (34.5 µm), and its schematic lists the same units. The contact resistance of each unit puts the chains 8% and 6% above single devices of the same length (35.7 kΩ and 17.8 kΩ at tt), so a single device in the schematic would simulate low. Pictures of the five leaves are in `doc/layout_*.png`, drawn from the GDS by `doc/plot_layout.py`.
+Magic extracts a 1.41 µm p+ poly body as `sky130_fd_pr__res_high_po_1p41` with l equal to the length of the resistor marker, so the schematic units carry that name. The layout script holds that length once, as `RESISTOR_LENGTH`. The clamp's offset resistors are chains of 0.69 µm units of one length, `CLAMP_RESISTOR_UNIT` (11.5 µm), five for the high side (57.5 µm) and three for the low side (34.5 µm), and its schematic lists the same units. Each unit reads about 5.95 kΩ at tt in the kit's model, so the chains are about 29.8 kΩ and 17.8 kΩ. A single device of a chain's length would simulate lower, because it has one pair of contacts instead of one pair a unit. Pictures of the five leaves are in `doc/layout_*.png`, drawn from the GDS by `doc/plot_layout.py`.
 
-Five planted faults are patches to the layout script that `signoff` applies to a copy and builds with `make layout`. With the vias from Cf2's bottom-plate lines to `s2` left out, the low range's loop margin falls to 31.4° (`tia_loop`, fast_hot). With the switches drawn as standard-threshold devices, F2 reads 886 kΩ in mid-swing (`switch`, slow_cold). With the top link of the two R2 units drawn one unit to the left, the ratio of the ranges reads 1.82 (`ac`, slow_cold). With one Miller unit unconnected, the opamp's margin falls to 48.6° (`loop`, fast_hot). With the clamp's high detector replica drawn with its source on `vdd`, the NMOS follower stays enabled within the swing and the dark offset reads −324 mV ± 67 mV at 3σ (`offset`, tt). Each is caught by its row in `signoff run`.
+Five planted faults are patches to the layout script that `signoff` applies to a copy and builds with `make layout`. With the vias from Cf2's bottom-plate lines to `s2` left out, the low range's loop margin falls to 31.3° (`tia_loop`, fast_hot). With the switches drawn as standard-threshold devices, F2 reads 886 kΩ in mid-swing (`switch`, slow_cold). With the top link of the two R2 units drawn one unit to the left, the ratio of the ranges reads 1.82 (`ac`, every corner). With one Miller unit unconnected, the opamp's margin falls to 48.6° (`loop`, fast_hot). With the clamp's high detector replica drawn with its source on `vdd`, the NMOS follower stays enabled within the swing and the dark offset reads −350 mV ± 58 mV at 3σ (`offset`, tt). Each is caught by its row in `signoff run`.
 
 ## Verification
 
 Each bench is a plain ngspice deck that loads the channel as it is used: a 20 pF photodiode with a forward-clamping junction and 1 GΩ of shunt, a 2 pF sampling capacitor behind 200 Ω, a supply through 5 Ω and 2 nH, the 5 µA reference with 100 MΩ (a sink that falls to zero at 0 V, so it never pulls `ibias` below ground while the rail rises), and the range pin driven through 1 kΩ with 2 ns edges. The loop benches (`loop`, `tia_loop`) use one copy of Tian's return-ratio formula, `benches/tian.inc`, which `tests/test_tian.py` checks against a two-pole loop with a known margin. No bench of `signoff/ulutia.toml` reads a device or a capacitor by name, because extracted devices are renumbered.
 
-The noise row must also hold on the schematic leaves with their wire estimates (`design/wires`, written by `design/wires/estimates.py`). `signoff/ulutia_schematic.toml` holds that row, `noise_schematic`, and has no layout key, so signoff judges the schematic there. It reads 28.1 pA at tt (`signoff sim signoff/ulutia_schematic.toml noise --corner tt`).
+The noise row must also hold on the schematic leaves with their wire estimates (`design/wires`, written by `design/wires/estimates.py`). `signoff/ulutia_schematic.toml` holds that row, `noise_schematic`, and has no layout key, so signoff judges the schematic there. It reads 28.9 pA at tt (`signoff run signoff/ulutia_schematic.toml`).
 
-Two make targets read devices by name and run on the schematic only, from `sweeps/design.toml`. `make noise-breakdown` prints the contribution of each block and each device. At tt the feedback resistors give 21.6 pA, the NMOS mirror 12.4 pA, the reference divider 10.8 pA and the input pair 7.2 pA of the 28.1 pA total. `make sizing` prints the Miller-compensation prediction of `model/sizing.py` (GBW, p2, the right-half-plane zero, the mirror doublet and the margin) beside the measured margin at every corner. On the schematic the prediction stays within 1.9° of the simulated margin at the five corners (63.5° simulated, 65.2° predicted at fast_hot).
+Two make targets read devices by name and run on the schematic only, from `sweeps/design.toml`. `make noise-breakdown` prints the contribution of each block and each device. At tt the feedback resistors give 21.6 pA, the NMOS mirror 13.0 pA, the reference divider 11.6 pA, the input pair 7.7 pA and the clamp 1.2 pA of the 28.9 pA total. `make sizing` prints the Miller-compensation prediction of `model/sizing.py` (GBW, p2, the right-half-plane zero, the mirror doublet and the margin) beside the measured margin at every corner. On the schematic the prediction stays within 1.9° of the simulated margin at the five corners (63.5° simulated, 65.2° predicted at fast_hot).
 
 ## Reference filter
 

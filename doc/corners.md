@@ -11,7 +11,7 @@ The five corners of the specification pair the slow process with high resistors 
 | slow_cold_rlow | ss | 1.62 V | −40 °C | low |
 | fast_hot_rhigh | ff | 1.98 V | 105 °C | high |
 
-Where the crossing left the supply open, 1.62 V was taken, because it is the worst case for the output swing and the switch thresholds. The figures come from the extracted leaves, with the reference and the wires between leaves still schematic, and with four Cf1 units. Every row was met.
+Where the crossing left the supply open, 1.62 V was taken, because it is the worst case for the output swing and the switch thresholds. The figures come from the extracted leaves, with the reference and the wires between leaves still schematic, and with four Cf1 units. Every row was met. These crossings were run before the input clamp was added to the channel and have not been run again with it.
 
 | Row | Limit | fast_lowvdd_hot | typical_hot_rhigh | slow_cold_rlow | fast_hot_rhigh |
 |---|---|---|---|---|---|
@@ -36,7 +36,7 @@ The linearity row is read at 1.62 V at every corner, whatever the corner's suppl
 
 | Figure | Mean | Sigma | Min | Max | Mean − 3σ | Mean + 3σ | Limit | Met |
 |---|---|---|---|---|---|---|---|---|
-| offset_mv | 0.643 mV | 1.148 mV | −2.36 mV | 4.56 mV | −2.80 mV | 4.09 mV | within ±15 mV, 3σ | yes |
+| offset_mv | 1.527 mV | 1.796 mV | −2.34 mV | 6.70 mV | −3.86 mV | 6.91 mV | within ±15 mV, 3σ | yes |
 | zt_ratio | 10.003 | 0.0076 | 9.980 | 10.024 | 9.980 | 10.026 | 9.7 to 10.3 | yes |
 
-The 1 MΩ bandwidth of the same run spreads by 0.27 kHz (sigma) about 104.9 kHz, so mismatch does not bear on the bandwidth rows. These figures were taken with four Cf1 units, and the offset and the ratio are the same as with five to the digits shown.
+The 1 MΩ bandwidth of the same run spreads by 0.27 kHz (sigma) about 104.9 kHz, so mismatch does not bear on the bandwidth rows. The offset row was run with the drawn input clamp in the channel (`make mismatch-offset`). The ratio and the bandwidth spread were taken before the clamp was added, with four Cf1 units, and `ac` has not been run over 300 samples since. With the clamp the offset's σ rose from 1.15 mV to 1.80 mV and its mean from 0.64 mV to 1.53 mV.

@@ -34,36 +34,48 @@ The table is written by `doc/results.py` (`make results`) from the last `signoff
 
 <!-- results: written by doc/results.py from signoff run signoff/ulutia.toml -->
 
-| Characteristic | Bench | tt | Worst corner | Limit | Source |
-|---|---|---|---|---|---|
-| opamp phase margin, unity feedback, 2 pF | `loop` | 66.5° | 63.5° (fast_hot) | at least 55° | extracted leaves |
-| bandwidth, 1 MΩ range, 20 pF photodiode | `ac` | 104.9 kHz | 76.7 kHz (slow_hot) | at least 30 kHz (stretch 50 kHz) | extracted leaves |
-| bandwidth, 100 kΩ range | `ac` | 308.6 kHz | 224.4 kHz (slow_hot) | at least 150 kHz | extracted leaves |
-| ratio of the transimpedances at 10 Hz | `ac` | 10.003 | 10.004 (fast_hot) | 9.7 to 10.3 | extracted leaves |
-| deviation from a line, 0 to 0.9 µA, 1 MΩ range, 1.62 V | `linearity` | 0.0004 %FS | 0.0022 %FS (slow_hot) | at most 0.5 %FS | extracted leaves |
-| input-referred noise, 10 Hz to 30 kHz, 1 MΩ range | `noise` | 28.2 pA | tt | at most 50 pA (stretch 35 pA) | extracted leaves |
-| the same on the schematic leaves with wire estimates | `noise` of `signoff/ulutia_schematic.toml` | 28.1 pA | tt | at most 50 pA | schematic |
-| output offset, 3σ about the mean, 30 samples | `offset` | −3.30 mV to +3.88 mV | tt | ±15 mV | extracted leaves |
-| supply current, dark | `supply` | 73.2 µA | tt | at most 100 µA | extracted leaves |
-| pulse transimpedance, 1 MΩ range | `step` | 999.8 kΩ | 835 kΩ (fast_cold) to 1182 kΩ (slow_hot) | 700 kΩ to 1300 kΩ | extracted leaves |
-| pulse transimpedance, 100 kΩ range | `step` | 99.92 kΩ | 83.4 kΩ (fast_cold) to 118.2 kΩ (slow_hot) | 70 kΩ to 130 kΩ | extracted leaves |
-| pulse-train error after power-up, both ranges | `channel` | 0.081% | tt | at most 5% | extracted leaves |
-| channel loop margin, 1 MΩ range | `tia_loop` | 74.9° | 70.1° (fast_hot) | at least 55° | extracted leaves |
-| channel loop margin, 100 kΩ range | `tia_loop` | 69.4° | 64.8° (fast_hot) | at least 55° | extracted leaves |
-| half-scale against full-scale pulse, 1 MΩ range | `step` | 0.0005% | 0.0021% (slow_hot) | at most 1% | extracted leaves |
-| half-scale against full-scale pulse, 100 kΩ range | `step` | 0.026% | 0.026% (tt) | at most 1% | extracted leaves |
-| F2 on-resistance over the swing | `switch` | 0.52 kΩ | 1.52 kΩ (slow_cold) | at most 2 kΩ | extracted feedback leaf |
-| S1 on-resistance over the swing | `switch` | 2.17 kΩ | 6.81 kΩ (slow_cold) | at most 10 kΩ | extracted feedback leaf |
-| S2 on-resistance over the swing | `switch` | 2.17 kΩ | 6.82 kΩ (slow_cold) | at most 10 kΩ | extracted feedback leaf |
-| off leakage into `s2`, 1 MΩ range | `switch` | 0.004 nA | 0.46 nA (fast_hot) | at most 1 nA | extracted feedback leaf |
-| error 20 µs after a sag from 1.98 V to 1.62 V and its recovery, 1 MΩ range | `sag` | 0.0072% | 0.017% (slow_hot) | at most 0.1% | extracted leaves |
-| the same, 100 kΩ range | `sag` | 0.0075% | 0.028% (fast_cold) | at most 0.1% | extracted leaves |
-| model bandwidth against the transistors, 1 MΩ range | `model` | 0.59% | 0.59% (tt) | at most 10% | model and extracted leaves |
-| model bandwidth against the transistors, 100 kΩ range | `model` | 1.74% | 2.83% (fast_hot) | at most 10% | model and extracted leaves |
+| Row | Bench | tt | Worst | Limit |
+|---|---|---|---|---|
+| Amplifier phase margin, unity-gain feedback, 2 pF load | `loop` | 66.54 deg | 63.53 deg (fast_hot) | at least 55 deg |
+| Closed-loop -3 dB bandwidth, 20 pF input, 1 Mohm range | `ac` | 106.2 kHz | 77.60 kHz (slow_hot) | at least 30 kHz |
+| Closed-loop -3 dB bandwidth, 1 Mohm range (stretch) | `ac` | 106.2 kHz | 77.60 kHz (slow_hot) | at least 50 kHz |
+| Closed-loop -3 dB bandwidth, 20 pF input, 100 kohm range | `ac` | 310.3 kHz | 225.7 kHz (slow_hot) | at least 150 kHz |
+| Ratio of the two transimpedances at 10 Hz | `ac` | 10.00 | 10.00 (fast_hot) | 9.7 to 10.3 |
+| Deviation from the endpoint line, 0 to 0.9 uA, 1 Mohm range, 1.62 V | `linearity` | 0.0003581 %FS | 0.002548 %FS (slow_hot) | at most 0.5 %FS |
+| Input-referred noise, 10 Hz to 30 kHz, 1 Mohm range, from .noise | `noise` | 28.96 pA | tt only | at most 50 pA |
+| Input-referred noise, 1 Mohm range (stretch) | `noise` | 28.96 pA | tt only | at most 35 pA |
+| Output offset from the reference node, untrimmed, mean +/- 3 sigma | `offset` | −4.376 to 6.420 mV | tt only | −15 to 15 mV |
+| Supply current, dark, taken from a transient | `supply` | 78.29 uA | tt only | at most 100 uA |
+| Pulse transimpedance, full-scale pulse, 1 Mohm range | `step` | 999.8 kohm | 1182 kohm (slow_hot) | 700 to 1300 kohm |
+| Pulse transimpedance, full-scale pulse, 100 kohm range | `step` | 99.92 kohm | 118.2 kohm (slow_hot) | 70 to 130 kohm |
+| Worst pulse-height error against the nominal transimpedance, pulse train through both ranges | `channel` | 0.08144 % | tt only | at most 5 % |
+| Model closed-loop bandwidth against the transistors, 1 Mohm range | `model` | 1.830 % | 1.830 % (tt) | at most 10 % |
+| Model closed-loop bandwidth against the transistors, 100 kohm range | `model` | 2.247 % | 2.899 % (fast_hot) | at most 10 % |
+| Loop phase margin of the channel, 20 pF photodiode and 2 pF sampler, 1 Mohm range | `tia_loop` | 74.86 deg | 70.10 deg (fast_hot) | at least 55 deg |
+| Loop phase margin of the channel, 20 pF photodiode and 2 pF sampler, 100 kohm range | `tia_loop` | 69.42 deg | 64.82 deg (fast_hot) | at least 55 deg |
+| Half-scale pulse transimpedance against full scale, 1 Mohm range | `step` | 0.0004932 % | 0.002613 % (slow_hot) | at most 1 % |
+| Half-scale pulse transimpedance against full scale, 100 kohm range | `step` | 0.02591 % | 0.02591 % (tt) | at most 1 % |
+| Force switch F2 on-resistance, worst over oa from 0.3 V to VDD - 0.15 V | `switch` | 0.5222 kohm | 1.521 kohm (slow_cold) | at most 2 kohm |
+| Sense switch S1 on-resistance, worst over the swing | `switch` | 2.171 kohm | 6.813 kohm (slow_cold) | at most 10 kohm |
+| Sense switch S2 on-resistance, worst over the swing | `switch` | 2.172 kohm | 6.816 kohm (slow_cold) | at most 10 kohm |
+| Off-switch leakage into s2 in the 1 Mohm range, oa and out at VDD - 0.2 V | `switch` | 0.004289 nA | 0.4574 nA (fast_hot) | at most 1 nA |
+| Error of out - vref 20 us after a 1.98 V to 1.62 V sag in 1 us and after its recovery, full scale, 1 Mohm range | `sag` | 0.009667 % | 0.01789 % (slow_hot) | at most 0.1 % |
+| Error of out - vref 20 us after a 1.98 V to 1.62 V sag in 1 us and after its recovery, full scale, 100 kohm range | `sag` | 0.007733 % | 0.02809 % (fast_cold) | at most 0.1 % |
+| Settling of out - vref to 0.1 %FS after the end of a 10 us supply ramp, worst of both ranges dark and at full scale | `powerup` | 9.618 us | 14.27 us (slow_hot) | at most 40 us |
+| Settling to 0.1 %FS after a change from the 100 kohm to the 1 Mohm range at 0.9 uA | `range` | 7.704 us | 12.81 us (slow_hot) | at most 15 us |
+| Settling to 0.1 %FS after a change from the 1 Mohm to the 100 kohm range at 0.9 uA | `range` | 2.899 us | 3.828 us (slow_hot) | at most 5 us |
+| Largest transfer from the supply source to out - vref, 1 Hz to 100 MHz, dark, 1 Mohm range | `psr` | 1.981 dB | 3.567 dB (fast_hot) | at most 0 dB |
+| Largest transfer from the supply source to out - vref, 1 Hz to 100 MHz, dark, 100 kohm range | `psr` | −12.64 dB | −10.74 dB (fast_hot) | at most 0 dB |
+| Largest voltage between two terminals of any device of F2, S1 and S2 during the overloads | `overload` | 1.813 V | 1.979 V (fast_cold) | at most 1.98 V |
+| Largest excursion of pd from vref during the overloads | `overload` | 0.2203 V | 0.2400 V (slow_hot) | at most 0.25 V |
+| Settling to 0.1 %FS after 10x full scale falls to half scale, 1 Mohm range | `overload` | 6.665 us | 11.79 us (slow_cold) | at most 15 us |
+| Settling to 0.1 %FS after 10x full scale falls to half scale, 100 kohm range | `overload` | 1.992 us | 3.908 us (slow_cold) | at most 5 us |
+| Swing of pd back past its clamped level once the overload is steady, as a share of the clamp step, both ranges and directions | `overload` | 0.03963 % | 0.1191 % (fast_cold) | at most 5 % |
+| Deviation of the step at 105% of full scale from the endpoint line through 0 and full scale, 1 Mohm range, 1.62 V | `linearity` | 0.0001073 %FS | 0.008606 %FS (slow_hot) | at most 0.1 %FS |
 
 <!-- results end -->
 
-The switch rows come from the feedback leaf alone, driven at its pins. Over 300 fixed-seed samples at tt (`make mismatch-offset`) the offset has a mean of 0.64 mV and a σ of 1.15 mV, so 3σ about the mean spans −2.80 mV to +4.09 mV. The offset is read in the dark and includes the 0.4 nA that the bench photodiode's 1 GΩ shunt draws at `vref`, 0.4 mV in the 1 MΩ range.
+The switch rows come from the feedback leaf alone, driven at its pins. Over 300 fixed-seed samples at tt (`make mismatch-offset`) the offset has a mean of 1.53 mV and a σ of 1.80 mV, so 3σ about the mean spans −3.86 mV to +6.91 mV. The offset is read in the dark and includes the 0.4 nA that the bench photodiode's 1 GΩ shunt draws at `vref`, 0.4 mV in the 1 MΩ range.
 
 ### At each corner
 
@@ -71,13 +83,25 @@ Noise and supply current are rows at tt only. The figures below come from the `n
 
 | Corner | Supply current, dark | Input-referred noise, 1 MΩ range | Input-referred noise, 100 kΩ range |
 |---|---|---|---|
-| tt | 73.2 µA | 28.2 pA | 119.0 pA |
-| slow_cold | 71.5 µA | 24.0 pA | 98.4 pA |
-| slow_hot | 71.3 µA | 30.4 pA | 117.1 pA |
-| fast_cold | 75.8 µA | 26.1 pA | 119.0 pA |
-| fast_hot | 75.3 µA | 32.8 pA | 141.9 pA |
+| tt | 78.3 µA | 29.0 pA | 119.3 pA |
+| slow_cold | 76.5 µA | 24.8 pA | 98.7 pA |
+| slow_hot | 76.5 µA | 31.4 pA | 117.4 pA |
+| fast_cold | 80.8 µA | 26.7 pA | 119.1 pA |
+| fast_hot | 82.8 µA | 33.6 pA | 142.1 pA |
 
-The supply current is the average drawn from the supply source in the dark, and includes the 5 µA that leaves through `ibias`. The noise is integrated from 10 Hz to 30 kHz. On the schematic leaves with their wire estimates the two ranges read 28.1 pA and 118.7 pA at tt (`signoff sim signoff/ulutia_schematic.toml noise --corner tt`).
+The supply current is the average drawn from the supply source in the dark, and includes the 5 µA that leaves through `ibias`. The noise is integrated from 10 Hz to 30 kHz. On the schematic leaves with their wire estimates the two ranges read 28.9 pA and 118.9 pA at tt (`signoff sim signoff/ulutia_schematic.toml noise --corner tt`).
+
+## Input clamp
+
+Above full scale the output stage saturates and the feedback can no longer hold `pd`. The clamp then holds it with a follower: an NMOS from `vdd` supplies photocurrent beyond full scale, and a PMOS to `vss` sinks current forced into `pd`, such as an overshooting trial of an ambient-cancellation DAC. Each follower is enabled by a detector on `oa` whose threshold is a copy of the output stage's load, so it tracks that stage's headroom, and within the swing both followers' gates sit at the rails. The clamp draws 5 µA from `vdd` while disabled.
+
+| Figure | tt | slow_hot | fast_cold |
+|---|---|---|---|
+| `pd` below `vref` with 127 µA drawn out | 172 mV | 198 mV | 151 mV |
+| `pd` above `vref` with 127 µA forced in | 203 mV | 227 mV | 181 mV |
+| leakage into `pd` while disabled | 0.05 nA | 0.12 nA | 0.06 nA |
+
+These come from `leaf_clamp` of `signoff run signoff/ulutia_clamp.toml` on the extracted clamp, with `oa` held at a rail and `vref` at half the supply. In the channel a smaller overload holds `pd` nearer `vref`, because the follower then runs at a lower current than its replica's density. At 10× full scale in the 1 MΩ range `pd` sits 50 mV below `vref` at tt and 18 mV below at fast_hot, and at 10× full scale in the 100 kΩ range 135 mV below at tt (`overload`). The `overload` rows in the table of characteristics give the largest voltage across a range switch, the largest excursion of `pd` and the recovery after each overload at every corner. The overload bench has not been run with mismatch.
 
 ## Timing
 
@@ -85,16 +109,17 @@ The times run from the event until `out − vref` stays within 0.1% of full scal
 
 | Event | Range | tt | Worst corner | Bench |
 |---|---|---|---|---|
-| full-scale step, 100 ns edge, on the 2 pF hold capacitor | 1 MΩ | 9.2 µs | 13.6 µs (slow_hot) | `ds_settle` of `sweeps/datasheet.toml` |
-| | 100 kΩ | 3.3 µs | 4.8 µs (slow_hot) | `ds_settle` |
-| range change at 0.9 µA | to 1 MΩ | 8.7 µs | 13.5 µs (slow_hot) | `range` |
-| | to 100 kΩ | 2.8 µs | 3.6 µs (slow_hot) | `range` |
-| supply ramp from 0 V in 10 µs, from the end of the ramp, dark and at full scale | both | 20.9 µs | 40.4 µs (slow_hot) | `powerup` |
-| rail sag from 1.98 V to 1.62 V in 1 µs and back, error 20 µs after each edge | 1 MΩ | 0.0072% FS | 0.017% FS (slow_hot) | `sag` |
-| | 100 kΩ | 0.0075% FS | 0.028% FS (fast_cold) | `sag` |
-| overload of 10× full scale falling to half scale | both | in the table above | in the table above | `overload` |
+| full-scale step, 100 ns edge, on the 2 pF hold capacitor | 1 MΩ | 8.1 µs | 13.0 µs (slow_cold) | `ds_settle` of `sweeps/datasheet.toml` |
+| | 100 kΩ | 3.0 µs | 4.6 µs (slow_hot) | `ds_settle` |
+| range change at 0.9 µA | to 1 MΩ | 7.7 µs | 12.8 µs (slow_hot) | `range` |
+| | to 100 kΩ | 2.9 µs | 3.8 µs (slow_hot) | `range` |
+| supply ramp from 0 V in 10 µs, from the end of the ramp, dark and at full scale | both | 9.6 µs | 14.3 µs (slow_hot) | `powerup` |
+| rail sag from 1.98 V to 1.62 V in 1 µs and back, error 20 µs after each edge | 1 MΩ | 0.0097% FS | 0.018% FS (slow_hot) | `sag` |
+| | 100 kΩ | 0.0077% FS | 0.028% FS (fast_cold) | `sag` |
+| overload of 10× full scale for 100 µs falling to half scale | 1 MΩ | 6.7 µs | 11.8 µs (slow_cold) | `overload` |
+| | 100 kΩ | 2.0 µs | 3.9 µs (slow_cold) | `overload` |
 
-A range change does not settle monotonically. After a change to the 100 kΩ range the output falls below its new level by 35.9 mV at tt and 56.4 mV at fast_hot. After a change back it first steps below the old level, by 27.3 mV at tt and 35.5 mV at fast_hot, and then rises with at most 4.1 mV of overshoot (fast_hot). The power-up figure is the worst of four channels. At slow_hot the 1 MΩ range settles in 15.1 µs dark and 40.4 µs at 0.9 µA, over the 40 µs row, because `inn` is lifted from 0 V through R1 while `oa` is saturated. The 100 kΩ range settles within 6.0 µs there. During the sag `out − vref` dips by 47.5% FS at tt and 52.4% FS at fast_hot in the 1 MΩ range, and by 8.3% FS and 9.2% FS in the 100 kΩ range.
+A range change does not settle monotonically. After a change to the 100 kΩ range the output falls below its new level by 39.0 mV at tt and 60.3 mV at fast_hot. After a change back it first steps below the old level, by 27.2 mV at tt and 35.3 mV at fast_hot, and then rises with at most 8.4 mV of overshoot (fast_hot). The power-up figure is the worst of four channels. At slow_hot the 1 MΩ range settles in 14.3 µs dark and 8.9 µs at 0.9 µA, and the 100 kΩ range within 6.1 µs. During the sag `out − vref` dips by 34.1% FS at tt and 40.3% FS at fast_hot in the 1 MΩ range, and by 6.0% FS and 7.2% FS in the 100 kΩ range.
 
 ## ADC interface
 
@@ -134,7 +159,7 @@ These come from the runs of those benches at tt on the extracted leaves with the
 
 ## Curves
 
-Each curve is drawn by `doc/plot_datasheet.py` from the runs of `make datasheet`. Most come from the benches of the rows, which write their curves into their run folders (`signoff sim signoff/ulutia.toml BENCH`), and the settling curve from a deck of its own, `benches/datasheet/settle.sp` (`signoff sim sweeps/datasheet.toml ds_settle`), which loads the channel with the same fixture. All are at tt on the extracted leaves with the reference schematic, except where a caption says otherwise. The curves were drawn before the input clamp was added to the channel.
+Each curve is drawn by `doc/plot_datasheet.py` from the runs of `make datasheet`. Most come from the benches of the rows, which write their curves into their run folders (`signoff sim signoff/ulutia.toml BENCH`), and the settling curve from a deck of its own, `benches/datasheet/settle.sp` (`signoff sim sweeps/datasheet.toml ds_settle`), which loads the channel with the same fixture. All are at tt on the extracted leaves with the reference schematic, except where a caption says otherwise.
 
 ![Transimpedance against frequency](ds_zt.png)
 
@@ -158,7 +183,7 @@ Full-scale pulses of 40 µs with 100 ns edges in both ranges (left, run `step`),
 
 ![Linearity error](ds_linearity.png)
 
-Deviation of the DC output of the 1 MΩ range from the line through its end points, 0 to 0.9 µA in 10 nA steps, at 1.62 V. Run: `linearity` at tt, which the row runs at 1.62 V.
+Deviation of the settled output of the 1 MΩ range from the line through 0 and full scale, in steps of 5% of full scale up to 105%, at 1.62 V. Each step is held 40 µs and read over its last 4 µs. Run: `linearity` at tt, which the rows run at 1.62 V.
 
 ![Offset histogram](ds_offset.png)
 
