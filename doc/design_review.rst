@@ -341,19 +341,19 @@ The signed-off channel was read as a designer would read it, from its netlists a
      - medium
      - The Makefile keeps the Python packages in a virtual environment under ``build/`` and puts it first on ``PATH``, every ``signoff`` line takes ``SIM_FLAGS``, and the README opens with the design, its results and the two commands. The results table is written from the run by ``doc/results.py``.
      - ``.ci/run`` on a clean clone with an empty HOME.
-     - done in the files: ``build/venv``, ``SIM_FLAGS`` on every ``signoff`` line, and a README that opens with the design, the block diagram, the results table between the markers of ``doc/results.py`` and the two commands, whose ``make sim`` took 7.9 s and 9.2 s of CPU time in two runs. Not run: ``.ci/run`` on a clean clone with an empty HOME, and ``make results``, so the table between the markers still holds the figures of an earlier ``signoff run``
+     - closed: ``.ci/run`` on a clean clone with an empty HOME passed in 5 min 23 s, with every configuration ending SIGNOFF PASS, and ``make results`` wrote the table from the signed-off run with the clamp drawn. The ``python3`` on that machine accepts pip, so the refusal of PEP 668 was not reproduced; the venv is built and used either way. ``make sim`` took 21.2 s and 22.0 s of CPU time in two runs
    * - N2
      - The datasheet gave timing at tt only, no noise for the 100 kΩ range, supply current at tt only, no rule for sampling ``out`` against ``vref``, and no fitted model parameters outside a run folder.
      - medium
      - Worst-corner timing, noise of both ranges (the ``noise`` bench now prints the 100 kΩ range too), supply current at every corner, an ADC interface section, the control pins' levels, the model's limits, and the fitted parameter sets of the five corners in ``model/fitted``, written by ``model/params.py`` (``make model-params``).
      - ``make datasheet``, ``make model-params``.
-     - done in the datasheet except the curves: timing at the worst corner, the noise of both ranges and the supply current at each corner (``noise`` and ``supply`` run alone at each corner), the ADC interface, the range pin, the ripple limit and the model's limits. ``make model-params`` wrote ``model/fitted`` at the five corners. ``make datasheet`` has not been run since, so the curves are those of its earlier run, drawn before the input clamp
+     - closed: timing at the worst corner, the noise of both ranges and the supply current at each corner (``noise``, ``supply`` and ``ds_settle`` run alone at each corner), the ADC interface, the range pin, the ripple limit, the model's limits and an input clamp section, all with the drawn clamp in the channel. ``make datasheet`` redrew the curves and ``make model-params`` wrote ``model/fitted`` at the five corners, both after the clamp was drawn
    * - S1
      - Four configurations in ``signoff/`` were not run by CI, and the schematic noise row carried a ``tool:`` reason that is no limit of the command.
      - serious
      - ``signoff/`` holds only what CI signs off, and ``make test`` runs every configuration in it whole. The configurations of make targets moved to ``sweeps/``. The noise row on the schematic leaves with their wire estimates is the configuration ``signoff/ulutia_schematic.toml``, with its own typical corner, and ``noise_schematic`` left ``signoff/pending``.
      - ``.ci/run``.
-     - done in the files: ``sweeps/`` holds the crossings, datasheet, design and records configurations, and ``signoff/pending`` lists only the power-up row. ``noise_schematic`` reads 28.1 pA at tt, met (``signoff sim signoff/ulutia_schematic.toml noise --corner tt``). Not run: ``signoff run`` of each configuration in ``signoff/`` and the whole ``.ci/run``
+     - closed: ``sweeps/`` holds the crossings, datasheet, design and records configurations. ``.ci/run`` on a clean clone ran ``signoff run`` on all seven configurations of ``signoff/`` (the channel, five leaves with the clamp, and the schematic noise row), and each ended SIGNOFF PASS. ``signoff/pending`` is empty. ``noise_schematic`` reads 28.9 pA at tt
    * - A1
      - About 15% of the comments were bare labels, netlist comments carried design history, the results table stood twice and had drifted, and ``benches/model.py`` sat beside ``benches/model/``.
      - minor

@@ -206,7 +206,7 @@ The model leaves out these effects of the transistors:
 * switch charge injection, so a range change on the model shows no undershoot
 * supply rejection other than through `vref` and the output limits, because the opamp sees only `vref − pd`
 * offset and noise
-* the input clamp, so above full scale the model's output stops at its limit and only the deck's photodiode holds `pd`
+* the input clamp, so above full scale the model's output stops at its limit and only the deck's photodiode holds `pd`, and the clamp's capacitance on `pd` and its 5 µA standing current, which `iq` leaves out
 * the change of switch resistance over the swing, because `ron_force` and `ron_sense` are taken at the dark operating point
 
 The `model` bench (`benches/fit_model.py`) fits the parameters at the corner that signoff sets. It simulates the opamp as a transimpedance stage loaded by the sampler and reads A0, p1, p2 and z from its gain, the input capacitance from its input admittance and the output limits from a DC sweep. It simulates the feedback leaf alone at the dark operating point in both ranges and reads R1 and the effective Cf1 from the admittance between `inn` and `oa`, R2 and Cf2 from the difference between the ranges, and the shunt capacitances and switch resistances. It reads the reference's ratio, resistance and capacitance in the same way. It then runs the `ac` bench on the transistors and on the model and prints both bandwidths and their difference. The fit runs through `model/measure.py`, which `tests/test_model_fit.py` checks on a distributed feedback resistor, a two-stage Miller amplifier and garbled input, and `tests/test_model.py` checks the compiled model against its own equations.
@@ -233,7 +233,7 @@ The `model` bench (`benches/fit_model.py`) fits the parameters at the corner tha
 | `vlo`, `vhi` | 11.2 mV, 1.4 mV | 8.7 mV, 1.0 mV | 17.7 mV, 1.4 mV | 7.4 mV, 1.3 mV | 14.3 mV, 1.8 mV | output limits from `vss` and `vdd` |
 | `iq` | 67.5 µA | 65.7 µA | 65.5 µA | 70.1 µA | 69.6 µA | supply current besides the bias pin |
 
-`rout` (100 Ω), `vcorner` (20 mV), `vswitch` (30 mV) and `roff` (1 TΩ) are not fitted and keep the values of the model's source. The model agrees with the transistors within 0.59% in the bandwidth of the 1 MΩ range and within 2.83% in the 100 kΩ range at every corner (`model` rows), and within 0.04% in the transimpedance at 10 Hz at every corner (`zt_error_high_pct` and `zt_error_low_pct`, printed by the same bench in the run of `make model-params`).
+`rout` (100 Ω), `vcorner` (20 mV), `vswitch` (30 mV) and `roff` (1 TΩ) are not fitted and keep the values of the model's source. The model agrees with the transistors within 1.83% in the bandwidth of the 1 MΩ range and within 2.90% in the 100 kΩ range at every corner (`model` rows), and within 0.04% in the transimpedance at 10 Hz at every corner (`zt_error_high_pct` and `zt_error_low_pct`, printed by the same bench in the run of `make model-params`).
 
 The long records of `make records` (a 2 s pulse-oximetry train with range changes and a rail sag at each LED pulse, and the linearity at 1.62 V on the model) are kept in `doc/records.md`.
 
