@@ -10,12 +10,12 @@ Command `make records`, corner tt, parameters from `signoff sim signoff/ulutia.t
 
 | Range | Phase | Samples | Mean error | Worst error |
 |---|---|---|---|---|
-| high | ambient | 5 | +0.0520 %FS | +0.0520 %FS |
-| high | infrared | 5 | +0.0366 %FS | +0.0368 %FS |
-| high | red | 5 | +0.0406 %FS | +0.0413 %FS |
-| low | ambient | 5 | +0.0112 %FS | +0.0112 %FS |
-| low | infrared | 5 | -0.0045 %FS | -0.0069 %FS |
-| low | red | 5 | +0.0014 %FS | +0.0030 %FS |
+| high | ambient | 5 | +0.0521 %FS | +0.0521 %FS |
+| high | infrared | 5 | +0.0366 %FS | +0.0367 %FS |
+| high | red | 5 | +0.0404 %FS | +0.0413 %FS |
+| low | ambient | 5 | +0.0112 %FS | +0.0113 %FS |
+| low | infrared | 5 | -0.0046 %FS | -0.0069 %FS |
+| low | red | 5 | +0.0012 %FS | +0.0030 %FS |
 
 ## Linearity
 
@@ -25,8 +25,8 @@ Command `make records`, corner tt at 1.62 V, parameters from `signoff sim signof
 
 | Range | Full scale | Gain | Worst deviation from a line |
 |---|---|---|---|
-| high | 0.9 µA | 999.84 kΩ | 5.55e-07 %FS |
-| low | 9 µA | 99.98 kΩ | 5.53e-07 %FS |
+| high | 0.9 µA | 999.83 kΩ | 5.53e-07 %FS |
+| low | 9 µA | 99.98 kΩ | 5.56e-07 %FS |
 
 ## Model against transistors
 
@@ -36,9 +36,9 @@ Command `make records`, corner tt: `signoff sim sweeps/records.toml short_train 
 
 | Range | Phase | Transistors | Model | Difference |
 |---|---|---|---|---|
-| high | ambient | +0.0709 %FS | +0.0520 %FS | -0.0189 %FS |
-| high | infrared | +0.0585 %FS | +0.0366 %FS | -0.0218 %FS |
-| high | red | +0.0617 %FS | +0.0413 %FS | -0.0204 %FS |
-| low | ambient | +0.0281 %FS | +0.0112 %FS | -0.0169 %FS |
-| low | infrared | -0.0109 %FS | -0.0064 %FS | +0.0044 %FS |
-| low | red | +0.0059 %FS | +0.0017 %FS | -0.0042 %FS |
+| high | ambient | +0.0797 %FS | +0.0521 %FS | -0.0276 %FS |
+| high | infrared | +0.0668 %FS | +0.0366 %FS | -0.0302 %FS |
+| high | red | +0.0699 %FS | +0.0413 %FS | -0.0286 %FS |
+| low | ambient | +0.0346 %FS | +0.0113 %FS | -0.0234 %FS |
+| low | infrared | -0.0069 %FS | -0.0065 %FS | +0.0004 %FS |
+| low | red | +0.0103 %FS | -0.0008 %FS | -0.0111 %FS |
