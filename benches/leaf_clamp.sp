@@ -5,7 +5,8 @@
 
 vsup vdd 0 {vdd}
 vgnd vss 0 0
-vref vref vss {vdd/2}
+* vref at the divider's 2/9 of the supply, as in the channel
+vref vref vss {2*vdd/9}
 
 * one mirror unit fed with the 5 uA reference, as the bias leaf draws it
 xpb1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58

@@ -293,7 +293,7 @@ The signed-off channel was read as a designer would read it, from its netlists a
      - serious
      - The input clamp ``ulutia_clamp``: an NMOS follower from ``vdd`` and a PMOS follower to ``vss`` on ``pd``, each gate held by an OTA against a replica set back from ``vref`` by a resistor chain, and each enabled by a detector on ``oa`` with hysteresis. The high detector is a load unit with its source on ``oa``, so its threshold follows the output stage's headroom. While disabled the follower gates sit at the rails. The clamp is drawn (7822 µm², DRC and LVS clean).
      - ``overload`` rows ``overload_vmax``, ``overload_pd``, ``recovery_high``, ``recovery_low`` and ``overload_ring`` at every corner, and the clamp's own configuration ``signoff/ulutia_clamp.toml``.
-     - closed: met at every corner on the extracted leaves (``signoff run signoff/ulutia.toml``). The switches see at most 1.979 V (fast_cold), ``pd`` moves at most 0.240 V from ``vref`` (slow_hot), the recovery takes at most 11.8 µs and 3.9 µs (slow_cold) and the clamped state rings by at most 0.12% (fast_cold). The clamp alone holds ``pd`` within 0.227 V at 127 µA (slow_hot, ``signoff run signoff/ulutia_clamp.toml``). The excursion row passed only after the detector and the high OTA were made faster (``doc/failures.md``), and its margin is 10 mV. The clamp's leakage at fast_hot leaves the offset at −2.90 mV to +4.18 mV (3σ of 30 samples, ``signoff sim signoff/ulutia.toml offset --corner fast_hot``) and the linearity at 0.0015 %FS. The switch rows come from the feedback leaf alone, so they cannot show the clamp's leakage. Not run: ``overload`` with mismatch.
+     - closed: met at every corner on the extracted leaves (``signoff run signoff/ulutia.toml``). The switches see at most 1.979 V (fast_cold), ``pd`` moves at most 0.240 V from ``vref`` (slow_hot), the recovery takes at most 11.8 µs and 3.9 µs (slow_cold) and the clamped state rings by at most 0.12% (fast_cold). The clamp alone holds ``pd`` within 0.228 V at 127 µA (slow_hot, ``signoff run signoff/ulutia_clamp.toml``). The excursion row passed only after the detector and the high OTA were made faster (``doc/failures.md``), and its margin is 10 mV. The clamp's leakage at fast_hot leaves the offset at −2.90 mV to +4.18 mV (3σ of 30 samples, ``signoff sim signoff/ulutia.toml offset --corner fast_hot``) and the linearity at 0.0015 %FS. The switch rows come from the feedback leaf alone, so they cannot show the clamp's leakage. Not run: ``overload`` with mismatch.
    * - D2
      - Supply ripple reaches ``out − vref`` at +4.7 dB near 126 kHz in the 1 MΩ range at tt and +6.1 dB at fast_hot.
      - medium

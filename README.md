@@ -141,7 +141,7 @@ The planted fault `miller_unit` leaves out the strap between the two Miller capa
 | `ulutia_input_stage` | pair as a two-row common centroid (ABBA over BAAB) of 4-finger units with end dummies, in one n-well with the tail, whose two mirror units sit between two dummy units; NMOS mirror interdigitated with dummies | 3114 µm² | 494 fF | gm1, 81.9 µS at slow_hot (75 µS to 125 µS) |
 | `ulutia_output_stage` | ten load mirror units in one row between two dummy units, the second stage beside them, Cc as two MIM units with their bottom plates on `oa` | 3761 µm² | 422 fF | stage current, 49.86 µA to 49.87 µA (47.5 µA to 52.5 µA) |
 | `ulutia_feedback` | 20 resistor units in one row with R2 at the centre and a dummy at each end; 13 MIM units in a common centroid, the four of Cf1 at the corners of a square about a Cf2 unit at the centre, in a ring of dummies, top plates on `inn` | 35726 µm² | 370 fF | ratio error of the two ranges, 0.040 % at tt (at most 0.2 %) |
-| `ulutia_clamp` | rows from a device table, each facing its own met3 tracks, with a met4 spine for a net on several rows; mirror units in two rows between dummy units; each offset resistor a chain of equal units; each PMOS follower and its replica in a well of its own on its source | 7822 µm² | 1168 fF | hold level at 127 µA each way, 0.227 V from `vref` at slow_hot (at most 0.25 V) |
+| `ulutia_clamp` | rows from a device table, each facing its own met3 tracks, with a met4 spine for a net on several rows; mirror units in two rows between dummy units; each offset resistor a chain of equal units; each PMOS follower and its replica in a well of its own on its source | 7822 µm² | 1168 fF | hold level at 127 µA each way, 0.228 V from `vref` at slow_hot (at most 0.25 V) |
 
 The leaf rows were read from each leaf's bench run alone at tt, slow_hot and fast_cold with `signoff sim` on the extracted leaf. Every `vbp` mirror device (the bias diode, the two tail units and the ten load units) is one drawn unit of 32/2: two 16/2 fingers with the drain strip between them and a source strip at each side, gate bar below, as its own diffusion, and the schematics list the same two fingers. Each row of units has a dummy unit at each end with gate, source and drain on `vdd`, so every active unit has the same neighbours. The 10:1 ratio that sets the second stage's current therefore rests on one layout in three leaves. No replica diode is drawn beside the load row, because the output stage has no reference current of its own: a diode on `vbp` there would take part of the 5 µA from the bias diode, and any other connection would need a new port.
 

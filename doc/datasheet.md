@@ -97,11 +97,11 @@ Above full scale the output stage saturates and the feedback can no longer hold 
 
 | Figure | tt | slow_hot | fast_cold |
 |---|---|---|---|
-| `pd` below `vref` with 127 µA drawn out | 172 mV | 198 mV | 151 mV |
-| `pd` above `vref` with 127 µA forced in | 203 mV | 227 mV | 181 mV |
-| leakage into `pd` while disabled | 0.05 nA | 0.12 nA | 0.06 nA |
+| `pd` below `vref` with 127 µA drawn out | 158 mV | 184 mV | 136 mV |
+| `pd` above `vref` with 127 µA forced in | 205 mV | 228 mV | 180 mV |
+| leakage into `pd` while disabled | 0.02 nA | 0.10 nA | 0.02 nA |
 
-These come from `leaf_clamp` of `signoff run signoff/ulutia_clamp.toml` on the extracted clamp, with `oa` held at a rail and `vref` at half the supply. In the channel a smaller overload holds `pd` nearer `vref`, because the follower then runs at a lower current than its replica's density. At 10× full scale in the 1 MΩ range `pd` sits 50 mV below `vref` at tt and 18 mV below at fast_hot, and at 10× full scale in the 100 kΩ range 135 mV below at tt (`overload`). The `overload` rows in the table of characteristics give the largest voltage across a range switch, the largest excursion of `pd` and the recovery after each overload at every corner. The overload bench has not been run with mismatch.
+These come from `leaf_clamp` of `signoff run signoff/ulutia_clamp.toml` on the extracted clamp, with `oa` held at a rail and `vref` at 2/9 of the supply, as the divider sets it. In the channel a smaller overload holds `pd` nearer `vref`, because the follower then runs at a lower current than its replica's density. At 10× full scale in the 1 MΩ range `pd` sits 50 mV below `vref` at tt and 18 mV below at fast_hot, and at 10× full scale in the 100 kΩ range 135 mV below at tt (`overload`). The `overload` rows in the table of characteristics give the largest voltage across a range switch, the largest excursion of `pd` and the recovery after each overload at every corner. The overload bench has not been run with mismatch.
 
 ## Timing
 
