@@ -107,3 +107,7 @@ With the clamp drawn, a 127 µA photocurrent rising in 5 µs in the 100 kΩ rang
 | all three | 0.209 V | 11.4 µs |
 
 All three were drawn first. With the chains of four and two units, a 10× overload in the 1 MΩ range at fast_hot held `pd` only 0.08 mV from `vref`, because the follower at 9 µA needs a smaller gate-source voltage than its replica at 5 µA per 4 µm. The opamp then came out of saturation, the detector released, and `pd` rang by 7375% of that tiny step, while the switches saw 1.984 V (`signoff run`, fast_hot). The high chain is now five units and the low chain three, with the half sinks and the 20 µA tail. The peak reads 0.240 V at slow_hot, and the 10× overload at fast_hot holds `pd` 18 mV below `vref` with 0.09% ringing (`overload`, extracted clamp). That 18 mV is the smallest margin of the clamp, and the overload bench has not been run with mismatch.
+
+## Clamp leaf bench held vref at half the supply
+
+`leaf_clamp` first held `vref` at half the supply, while the divider sets it at 2/9 of the supply in the channel, so the clamp's OTAs and followers were judged at a common mode the channel never gives. It read 0.227 V at slow_hot. The bench now holds `vref` at 2/9 of the supply and reads 0.228 V at slow_hot, with the level below `vref` at 127 µA moving from 198 mV to 184 mV (`signoff sim signoff/ulutia_clamp.toml leaf_clamp`, extracted clamp).
