@@ -23,17 +23,28 @@ voa_push oa_push vss 0
 xpush vdd vss vbp vref oa_push pd_push ulutia_clamp
 ipush vss pd_push 127u
 
-* disabled, oa mid-supply and pd held at vref
+* disabled, oa mid-supply and pd held at vref and 70 mV either side, about the most that pd
+* moves on an in-range step
 voa_idle oa_idle vss {vdd/2}
 xidle vdd vss vbp vref oa_idle pd_idle ulutia_clamp
 vpd_idle pd_idle vref 0
+xabove vdd vss vbp vref oa_idle pd_above ulutia_clamp
+vpd_above pd_above vref 70m
+xbelow vdd vss vbp vref oa_idle pd_below ulutia_clamp
+vpd_below pd_below vref -70m
 
 .control
 op
 let draw_v = v(pd_draw) - v(vref)
 let push_v = v(pd_push) - v(vref)
 let hold_v = max(abs(draw_v), abs(push_v))
-let leak_na = 1e9 * i(vpd_idle)
+
+* current into pd, signed, then the largest magnitude
+let leak_vref_na = -1e9 * i(vpd_idle)
+let leak_above_na = -1e9 * i(vpd_above)
+let leak_below_na = -1e9 * i(vpd_below)
+let leak_na = max(abs(leak_vref_na), max(abs(leak_above_na), abs(leak_below_na)))
 print hold_v draw_v push_v leak_na
+print leak_vref_na leak_above_na leak_below_na
 .endc
 .end

@@ -38,7 +38,7 @@ The input clamp `ulutia_clamp` takes over `pd` when the output stage saturates. 
 
 ## Results
 
-The table is written by `doc/results.py` (`make results`) from the last `signoff run signoff/ulutia.toml`, which `make test` runs. In that run each drawn leaf is simulated from its capacitance-only extraction, and every other block and the wires between the leaves (estimates in `ulutia_amp` and `ulutia`) from their schematic. The reference `ulutia_reference` is not drawn yet, which is why signoff reports the runs as schematic. The worst corner is over tt, slow_cold, slow_hot, fast_cold and fast_hot. Rows after the specification's are the project's own, and the input clamp's figures are its `overload` rows and the linearity headroom row.
+The table is written by `doc/results.py` (`make results`) from the last `signoff run signoff/ulutia.toml`, which `make test` runs. In that run each drawn leaf is simulated from its capacitance-only extraction, and every other block and the wires between the leaves (estimates in `ulutia_amp` and `ulutia`) from their schematic. The reference `ulutia_reference` is not drawn yet, which is why signoff reports the runs as schematic. The worst corner is over tt, slow_cold, slow_hot, fast_cold and fast_hot. Rows after the specification's are the project's own, and the input clamp's figures are its `overload`, `overload_fast` and `overload_moderate` rows and the linearity headroom row.
 
 <!-- results: written by doc/results.py from signoff run signoff/ulutia.toml -->
 
@@ -151,7 +151,7 @@ Five planted faults are patches to the layout script that `signoff` applies to a
 
 ## Verification
 
-Each bench is a plain ngspice deck that loads the channel as it is used: a 20 pF photodiode with a forward-clamping junction and 1 GΩ of shunt, a 2 pF sampling capacitor behind 200 Ω, a supply through 5 Ω and 2 nH, the 5 µA reference with 100 MΩ (a sink that falls to zero at 0 V, so it never pulls `ibias` below ground while the rail rises), and the range pin driven through 1 kΩ with 2 ns edges. The loop benches (`loop`, `tia_loop`) use one copy of Tian's return-ratio formula, `benches/tian.inc`, which `tests/test_tian.py` checks against a two-pole loop with a known margin. No bench of `signoff/ulutia.toml` reads a device or a capacitor by name, because extracted devices are renumbered. In `signoff run signoff/ulutia.toml` the operating point of some runs of `ac`, `channel`, `linearity`, `offset`, `sag` and `overload` is found only by ngspice's transient fallback, after gmin and source stepping fail, and signoff notes that a node may then float or be unsettled. Which node holds the stepping back was not isolated. The clamp's detectors are latches, and the benches whose figures rest on the settled state (`linearity`, `overload`) read them from a transient long after the start.
+Each bench is a plain ngspice deck that loads the channel as it is used: a 20 pF photodiode with a forward-clamping junction and 1 GΩ of shunt, a 2 pF sampling capacitor behind 200 Ω, a supply through 5 Ω and 2 nH, the 5 µA reference with 100 MΩ (a sink that falls to zero at 0 V, so it never pulls `ibias` below ground while the rail rises), and the range pin driven through 1 kΩ with 2 ns edges. The loop benches (`loop`, `tia_loop`) use one copy of Tian's return-ratio formula, `benches/tian.inc`, which `tests/test_tian.py` checks against a two-pole loop with a known margin. The overload benches `overload` (5 µs edges) and `overload_fast` (100 ns edges) share the netlist of their four cases, `benches/overload_cases.spice`, and the script of their figures, `benches/overload_figures.inc`, and differ only in the edge. `overload_moderate` holds 1.2×, 2×, 4× and 7× full scale for 20 µs each in both ranges and directions, and judges the peak-to-peak of `pd` and of `oa` over the last 6 µs of each step against the distance of `pd` from `vref` at 7×. No bench of `signoff/ulutia.toml` reads a device or a capacitor by name, because extracted devices are renumbered. In `signoff run signoff/ulutia.toml` the operating point of some runs of `ac`, `channel`, `linearity`, `offset`, `sag` and `overload` is found only by ngspice's transient fallback, after gmin and source stepping fail, and signoff notes that a node may then float or be unsettled. Which node holds the stepping back was not isolated. The clamp's detectors are latches, and the benches whose figures rest on the settled state (`linearity`, `overload`) read them from a transient long after the start.
 
 The noise row must also hold on the schematic leaves with their wire estimates (`design/wires`, written by `design/wires/estimates.py`). `signoff/ulutia_schematic.toml` holds that row, `noise_schematic`, and has no layout key, so signoff judges the schematic there. It reads 28.9 pA at tt (`signoff run signoff/ulutia_schematic.toml`).
 
