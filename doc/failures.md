@@ -111,3 +111,13 @@ All three were drawn first. With the chains of four and two units, a 10× overlo
 ## Clamp leaf bench held vref at half the supply
 
 `leaf_clamp` first held `vref` at half the supply, while the divider sets it at 2/9 of the supply in the channel, so the clamp's OTAs and followers were judged at a common mode the channel never gives. It read 0.227 V at slow_hot. The bench now holds `vref` at 2/9 of the supply and reads 0.228 V at slow_hot, with the level below `vref` at 127 µA moving from 198 mV to 184 mV (`signoff sim signoff/ulutia_clamp.toml leaf_clamp`, extracted clamp).
+
+## Clamp regulated from pd, three attempts that did not land
+
+With 100 ns edges the drawn clamp lets `pd` move 1.448 V from `vref` at tt (127 µA pushed in the 100 kΩ range) and the feedback switches see 2.131 V at fast_hot, because the followers are enabled only after the opamp has slewed `oa` to a rail. Below about 7× full scale the fixed-gate followers cycle, and `ring_pct` of the `overload_moderate` bench reads 522% at tt and 101499% at fast_hot (extracted clamp, other leaves extracted, reference schematic). Three clamps that regulate each follower's gate from `pd` were tried on a leaf deck of their own: the clamp alone on 21 pF, `vref` at 2/9 of the supply, 127 µA drawn and pushed with 100 ns edges, staircases of 0.5 µA to 127 µA, and a dc sweep of `pd` from `vref` − 0.3 V to `vref` + 0.3 V (schematic, no wire estimates). None replaced the drawn clamp.
+
+1. A PMOS amplifier with its gate on `pd`, its source fed by an NMOS follower whose gate a replica sets from `vref`, and a current sink with a resistor on the NMOS follower's gate. The threshold rested on current densities in weak inversion, so it moved by about 50 mV between tt and fast_hot, and the gain from `pd` to the gate was only 2 to 5 once the source was degenerated enough for stability. The best version held 127 µA at 0.24 V below `vref` at tt, drew 90 nA at `vref` − 70 mV at fast_hot, and its low side conducted 5 µA at `vref` + 70 mV at tt.
+2. A resistor chain about `vref`, held at its centre by a small OTA, giving a low and a high level, and a five-transistor amplifier on each side comparing `pd` with its level and driving the follower gate against 400 kΩ to `vss`, with 2.5 µA tails. With low-threshold pairs the gate could not rise above the pair's tail node, about 0.7 V, and the NMOS follower reached 127 µA only at 0.30 V below `vref` at fast_hot. With standard-threshold pairs the drawn side held 127 µA between 0.20 V and 0.22 V below `vref` at the five corners, and 0.27 V to 0.31 V on the 100 ns edge, where 2.5 µA charges the follower's gate too slowly. The pushed side, a 40/0.35 low-threshold PMOS follower into a standard NMOS mirror of 1:60, sank only 21 µA at `vref` + 0.30 V at slow_cold, because the mirror diode's 0.7 V left the follower no drain headroom.
+3. The same with a low-threshold mirror of 4/1 units. At slow_cold 127 µA was sunk at `vref` + 0.23 V, but at fast_hot the mirror multiplied the follower's leakage to 0.76 µA at `vref` and 100 µA at `vref` + 70 mV, and the pushed staircase rang with 0.11 V peak to peak at tt.
+
+The drawn side of the second attempt works at every corner apart from its speed. The pushed side is the obstacle. A PMOS follower to `vss` needs its gate below `pd` by more than its threshold, about 0.55 V for a low-threshold device at slow_cold, while `pd` may rise only to 0.61 V there, so the follower must be several hundred micrometres wide, and a gate of about 2 pF cannot be brought to conduction in 35 ns within the 21.7 µA that the supply row leaves. A sink whose gate swings up from `vss` (an NMOS) removes that limit but makes `pd` an integrator in the clamp's loop, so its amplifier needs compensation of its own. That is a change to the plan, and it has not been made or reviewed. The drawn clamp stays, the new rows stand in `signoff/pending` with their figures, and the operating points that need the transient fallback remain.
