@@ -66,7 +66,7 @@ noise-breakdown: deps wires
 	signoff sim $(SIM_FLAGS) sweeps/design.toml noise_breakdown --schematic --corner tt
 
 # shortest bench of each block at the corners that the five leave out
-CROSSINGS := fast_lowvdd_hot typical_hot_rhigh slow_cold_rlow fast_hot_rhigh
+CROSSINGS := fast_lowvdd_hot typical_hot_rhigh slow_cold_rlow fast_hot_rhigh fast_lowvdd_hot_rhigh
 CROSSING_BENCHES := loop switch step linearity tia_loop
 
 crossings: deps layout
