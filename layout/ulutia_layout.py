@@ -614,7 +614,8 @@ def draw_ulutia_feedback(layout):
     # range_hi lies between oa and s2 because oa-to-s2 capacitance adds to cf1 in the high range
     vss_y = (1.0, 1.8)
     device_y = 3.0
-    track = {"range_lo": 15.25, "out": 16.25, "oa": 17.25, "range_hi": 18.25, "s2": 19.25}
+    # the middles of the split pfet switches sit on vss in the high range, so they go outermost
+    track = {"range_lo": 15.25, "out": 16.25, "oa": 17.25, "range_hi": 18.25, "s2": 19.25, "s2mid": 20.25, "f2mid": 21.25}
     oa_riser = right_tap + 2.0
     s2_riser = oa_riser + 2.0
     inn_riser = s2_riser + 1.2
@@ -638,22 +639,26 @@ def draw_ulutia_feedback(layout):
     wire(cell, "met2", s2_riser, s2_y, s2_riser, track["s2"], 0.4)
     strap(cell, s2_riser, track["s2"], "met2", "met3", 0.5, 0.5)
 
-    # switches, n side then p side, with the low-threshold switches in the middle
+    # switches, n side then p side, between the two halves of the range inverter
     order = [
-        ("invn", 1, 0.15, 1, "nfet_01v8", ("vss", "range_hi", "range_lo")),
+        ("invn", 4, 0.15, 1, "nfet_01v8", ("vss", "range_hi", "range_lo")),
         ("s2n", 10, 1, 1, "nfet_01v8_lvt", ("s2", "out", "range_lo")),
         ("s1n", 10, 1, 1, "nfet_01v8_lvt", ("oa", "out", "range_hi")),
         ("f2n", 10, 1, 6, "nfet_01v8_lvt", ("oa", "s2", "range_lo")),
-        ("f2p", 10, 1, 4, "pfet_01v8_lvt", ("oa", "s2", "range_hi")),
+        ("s2sh", 1, 4, 1, "nfet_01v8", ("vss", "s2mid", "range_hi")),
+        ("f2sh", 1, 4, 1, "nfet_01v8", ("vss", "f2mid", "range_hi")),
+        ("f2pa", 10, 1, 8, "pfet_01v8_lvt", ("oa", "f2mid", "range_hi")),
+        ("f2pb", 10, 1, 8, "pfet_01v8_lvt", ("s2", "f2mid", "range_hi")),
         ("s1p", 10, 1, 1, "pfet_01v8_lvt", ("oa", "out", "range_lo")),
-        ("s2p", 10, 1, 1, "pfet_01v8_lvt", ("s2", "out", "range_hi")),
-        ("invp", 2, 0.15, 1, "pfet_01v8", ("vdd", "range_hi", "range_lo")),
+        ("s2pa", 10, 1, 2, "pfet_01v8_lvt", ("out", "s2mid", "range_hi")),
+        ("s2pb", 10, 1, 2, "pfet_01v8_lvt", ("s2", "s2mid", "range_hi")),
+        ("invp", 8, 0.15, 1, "pfet_01v8", ("vdd", "range_hi", "range_lo")),
     ]
     x = inn_riser + 4.0
     n_left = x - 1.5
     placed = []
     for name, w, l, fingers, flavour, nets in order:
-        if name == "f2p":
+        if name == "f2pa":
             n_right = x - 0.6
             x += 2.0
             p_left = x - 1.4
@@ -667,7 +672,10 @@ def draw_ulutia_feedback(layout):
     well_tap = tap(cell, p_left + 0.5, vss_y[0], p_right - 0.5, vss_y[1], "n")
     box(cell, "nwell", p_left, vss_y[0] - 0.5, p_right, device_y + 11.5)
 
+    risers = []
+
     def riser(x, y, net):
+        risers.append((x, net))
         strap(cell, x, y, width=0.32, height=0.32)
         wire(cell, "met2", x, y, x, track[net], 0.32)
         strap(cell, x, track[net], "met2", "met3", 0.5, 0.5)
@@ -702,7 +710,7 @@ def draw_ulutia_feedback(layout):
     x_pitch = size + 2 * MIM_TAB + column_gap
     y_pitch = size + 0.28 + 1.2
     x_mim = inn_riser + 2.4 + MIM_TAB
-    y_mim = track["s2"] + 0.25 + 1.2 + 0.14 + 0.6
+    y_mim = max(track.values()) + 0.25 + 1.2 + 0.14 + 0.6
     cf1 = {(0, 1), (2, 3), (2, 1), (0, 3)}
     inner_dummies = {(0, 0), (2, 4)}
     kind = {}
@@ -732,6 +740,13 @@ def draw_ulutia_feedback(layout):
     line_x = {column: corner(column, 0)[0] - MIM_TAB - column_gap / 2 for column in (1, 2, 3, 4)}
     line_net = {1: "oa", 2: "s2", 3: "oa", 4: "s2"}
     via_y = {row: corner(0, row)[1] + 3.0 for row in range(7)}
+
+    # the bottom-plate lines rise on met2 from their tracks through the switch risers' height,
+    # so a riser that reaches above a line's track must stay clear of it or the nets short
+    for x, net in risers:
+        for column, line in line_net.items():
+            if abs(x - line_x[column]) < 0.5 and track[net] > track[line] - 0.5:
+                raise ValueError("%s riser at x = %.3f meets the %s line" % (net, x, line))
     for column, net in line_net.items():
         wire(cell, "met2", line_x[column], track[net], line_x[column], via_y[5], 0.4)
         strap(cell, line_x[column], track[net], "met2", "met3", 0.5, 0.5)

@@ -4,6 +4,8 @@ ulutia is the photodiode front end of a wrist-worn pulse-oximetry receiver in SK
 
 The amplifier is a two-stage Miller opamp compensated for unity feedback, so either feedback network leaves it stable. The 1 MΩ resistor R1 closes the loop in both ranges. In the low range the force switch F2 adds R2 = R1/9 and Cf2 in parallel, inside the loop, and the output is sensed through S1 or S2, which carry no DC current. No switch resistance is in series with the gain.
 
+The PMOS side of F2 and of S2 is two halves in series, and in the high range a small NMOS holds the node between them at `vss`. A single PMOS with its gate on `vdd` leaks once `oa` comes within about 0.2 V of `vdd`, and that current reached `inn` through R2: at ff, resistors high, 105 °C and 1.62 V it moved the step at 105% of full scale 0.32 %FS off the line. The split halves leak into `vss` instead.
+
 The input clamp `ulutia_clamp` takes over `pd` when the output stage saturates. An NMOS follower from `vdd`, biased from `vbp` with its source just below `vref`, supplies the photocurrent beyond full scale, and a PMOS follower to `vss`, just above `vref`, sinks current forced into `pd`. Detectors on `oa` with hysteresis enable the followers only when `oa` comes near a rail, so no current set by `oa` reaches `pd` and the clamp is off within the swing.
 
 ```
@@ -140,20 +142,22 @@ The planted fault `miller_unit` leaves out the strap between the two Miller capa
 | `ulutia_bias` | the diode as one mirror unit between two dummy units, one straight 240 µm resistor unit on the substrate, two 22 µm MIM units | 7064 µm² | 174 fF | diode VSG at 5 µA, 0.985 V at slow_hot (0.95 V to 1.3 V) |
 | `ulutia_input_stage` | pair as a two-row common centroid (ABBA over BAAB) of 4-finger units with end dummies, in one n-well with the tail, whose two mirror units sit between two dummy units; NMOS mirror interdigitated with dummies | 3114 µm² | 494 fF | gm1, 81.9 µS at slow_hot (75 µS to 125 µS) |
 | `ulutia_output_stage` | ten load mirror units in one row between two dummy units, the second stage beside them, Cc as two MIM units with their bottom plates on `oa` | 3761 µm² | 422 fF | stage current, 49.86 µA to 49.87 µA (47.5 µA to 52.5 µA) |
-| `ulutia_feedback` | 20 resistor units in one row with R2 at the centre and a dummy at each end; 13 MIM units in a common centroid, the four of Cf1 at the corners of a square about a Cf2 unit at the centre, in a ring of dummies, top plates on `inn` | 35726 µm² | 370 fF | ratio error of the two ranges, 0.040 % at tt (at most 0.2 %) |
+| `ulutia_feedback` | 20 resistor units in one row with R2 at the centre and a dummy at each end; 13 MIM units in a common centroid, the four of Cf1 at the corners of a square about a Cf2 unit at the centre, in a ring of dummies, top plates on `inn` | 35726 µm² | 486 fF | ratio error of the two ranges, 0.040 % at tt (at most 0.2 %) |
 | `ulutia_clamp` | rows from a device table, each facing its own met3 tracks, with a met4 spine for a net on several rows; mirror units in two rows between dummy units; each offset resistor a chain of equal units; each PMOS follower and its replica in a well of its own on its source | 7822 µm² | 1168 fF | hold level at 127 µA each way, 0.228 V from `vref` at slow_hot (at most 0.25 V) |
 
 The leaf rows were read from each leaf's bench run alone at tt, slow_hot and fast_cold with `signoff sim` on the extracted leaf. Every `vbp` mirror device (the bias diode, the two tail units and the ten load units) is one drawn unit of 32/2: two 16/2 fingers with the drain strip between them and a source strip at each side, gate bar below, as its own diffusion, and the schematics list the same two fingers. Each row of units has a dummy unit at each end with gate, source and drain on `vdd`, so every active unit has the same neighbours. The 10:1 ratio that sets the second stage's current therefore rests on one layout in three leaves. No replica diode is drawn beside the load row, because the output stage has no reference current of its own: a diode on `vbp` there would take part of the 5 µA from the bias diode, and any other connection would need a new port.
 
 Magic extracts a 1.41 µm p+ poly body as `sky130_fd_pr__res_high_po_1p41` with l equal to the length of the resistor marker, so the schematic units carry that name. The layout script holds that length once, as `RESISTOR_LENGTH`. The clamp's offset resistors are chains of 0.69 µm units of one length, `CLAMP_RESISTOR_UNIT` (11.5 µm), five for the high side (57.5 µm) and three for the low side (34.5 µm), and its schematic lists the same units. Each unit reads about 5.95 kΩ at tt in the kit's model, so the chains are about 29.8 kΩ and 17.8 kΩ. A single device of a chain's length would simulate lower, because it has one pair of contacts instead of one pair a unit. Pictures of the five leaves are in `doc/layout_*.png`, drawn from the GDS by `doc/plot_layout.py`.
 
-Five planted faults are patches to the layout script that `signoff` applies to a copy and builds with `make layout`. With the vias from Cf2's bottom-plate lines to `s2` left out, the low range's loop margin falls to 31.3° (`tia_loop`, fast_hot). With the switches drawn as standard-threshold devices, F2 reads 886 kΩ in mid-swing (`switch`, slow_cold). With the top link of the two R2 units drawn one unit to the left, the ratio of the ranges reads 1.82 (`ac`, every corner). With one Miller unit unconnected, the opamp's margin falls to 48.6° (`loop`, fast_hot). With the clamp's high detector replica drawn with its source on `vdd`, the NMOS follower stays enabled within the swing and the dark offset reads −350 mV ± 58 mV at 3σ (`offset`, tt). Each is caught by its row in `signoff run`.
+Five planted faults are patches to the layout script that `signoff` applies to a copy and builds with `make layout`. With the vias from Cf2's bottom-plate lines to `s2` left out, the low range's loop margin falls to 31.3° (`tia_loop`, fast_hot). With the switches drawn as standard-threshold devices, F2 reads 1262 kΩ in mid-swing (`switch`, slow_cold). With the top link of the two R2 units drawn one unit to the left, the ratio of the ranges reads 1.82 (`ac`, every corner). With one Miller unit unconnected, the opamp's margin falls to 48.6° (`loop`, fast_hot). With the clamp's high detector replica drawn with its source on `vdd`, the NMOS follower stays enabled within the swing and the dark offset reads −350 mV ± 58 mV at 3σ (`offset`, tt). Each is caught by its row in `signoff run`.
 
 ## Verification
 
 Each bench is a plain ngspice deck that loads the channel as it is used: a 20 pF photodiode with a forward-clamping junction and 1 GΩ of shunt, a 2 pF sampling capacitor behind 200 Ω, a supply through 5 Ω and 2 nH, the 5 µA reference with 100 MΩ (a sink that falls to zero at 0 V, so it never pulls `ibias` below ground while the rail rises), and the range pin driven through 1 kΩ with 2 ns edges. The loop benches (`loop`, `tia_loop`) use one copy of Tian's return-ratio formula, `benches/tian.inc`, which `tests/test_tian.py` checks against a two-pole loop with a known margin. No bench of `signoff/ulutia.toml` reads a device or a capacitor by name, because extracted devices are renumbered. In `signoff run signoff/ulutia.toml` the operating point of some runs of `ac`, `channel`, `linearity`, `offset`, `sag` and `overload` is found only by ngspice's transient fallback, after gmin and source stepping fail, and signoff notes that a node may then float or be unsettled. Which node holds the stepping back was not isolated. The clamp's detectors are latches, and the benches whose figures rest on the settled state (`linearity`, `overload`) read them from a transient long after the start.
 
 The noise row must also hold on the schematic leaves with their wire estimates (`design/wires`, written by `design/wires/estimates.py`). `signoff/ulutia_schematic.toml` holds that row, `noise_schematic`, and has no layout key, so signoff judges the schematic there. It reads 28.9 pA at tt (`signoff run signoff/ulutia_schematic.toml`).
+
+The output swing is tightest at a crossing that the five corners leave out: ff with resistors and capacitors high, at 105 °C and 1.62 V, where full scale reads 1.08 V above `vref` and `oa` sits 0.12 V below `vdd` at 105% of full scale. `signoff/ulutia_crossing.toml` holds the specification's linearity row and `headroom_105` at that corner alone, on the extracted leaves. They read 0.0033 %FS and 0.0106 %FS (`signoff run signoff/ulutia_crossing.toml`).
 
 Two make targets read devices by name and run on the schematic only, from `sweeps/design.toml`. `make noise-breakdown` prints the contribution of each block and each device. At tt the feedback resistors give 21.6 pA, the NMOS mirror 13.0 pA, the reference divider 11.6 pA, the input pair 7.7 pA and the clamp 1.2 pA of the 28.9 pA total. `make sizing` prints the Miller-compensation prediction of `model/sizing.py` (GBW, p2, the right-half-plane zero, the mirror doublet and the margin) beside the measured margin at every corner. On the schematic the prediction stays within 1.9° of the simulated margin at the five corners (63.5° simulated, 65.2° predicted at fast_hot).
 
@@ -203,7 +207,7 @@ The project needs ngspice, OpenVAF, Magic, netgen and KLayout, the SKY130 PDK un
 | `benches/` | ngspice testbenches, one for each group of rows and one for each drawn leaf, the shared fixture (supply, reference current, photodiode, sampler) and Tian's formula; the `model` bench `fit_model.py` and its decks under `model/`; the deck of the settling curve of the datasheet under `datasheet/` |
 | `model/` | the Verilog-A model, the measurement module, the long records, sizing code, the noise breakdown, the mismatch summary and `params.py` |
 | `model/fitted/` | the model's parameter sets at the five corners, one `.model` card a corner, written by `make model-params` |
-| `signoff/` | what CI signs off: `ulutia.toml` with the locked limits `ulutia.limits.toml` it includes, one configuration for each drawn leaf, `ulutia_clamp.toml` for the clamp, `ulutia_schematic.toml` for the noise row on the schematic leaves, and the pending list |
+| `signoff/` | what CI signs off: `ulutia.toml` with the locked limits `ulutia.limits.toml` it includes, one configuration for each drawn leaf, `ulutia_clamp.toml` for the clamp, `ulutia_schematic.toml` for the noise row on the schematic leaves, `ulutia_crossing.toml` for the linearity rows at the crossing that binds the output headroom, and the pending list |
 | `sweeps/` | configurations of the make targets, which no row of the sign-off reads: `crossings.toml`, `datasheet.toml`, `design.toml` and `records.toml` |
 | `tests/` | pytest tests, their inputs and the planted faults |
 | `doc/` | the datasheet with its curves and their script, the results script, the long records, the design review, the design failures, the corner and mismatch records, and the layout pictures with their script |

@@ -2,7 +2,7 @@
 
 ## Crossings
 
-The five corners of the specification pair the slow process with high resistors and the fast process with low ones. The crossings below break those pairings, and the shortest bench of each block runs at each of them with `make crossings`, which calls `signoff sim sweeps/crossings.toml BENCH --corner CORNER` for the benches `loop`, `switch`, `step`, `linearity` and `tia_loop`. `sweeps/crossings.toml` includes `signoff/ulutia.toml` and adds the four corners. It is a configuration of a make target, so CI does not run it.
+The five corners of the specification pair the slow process with high resistors and the fast process with low ones. The crossings below break those pairings, and the shortest bench of each block runs at each of them with `make crossings`, which calls `signoff sim sweeps/crossings.toml BENCH --corner CORNER` for the benches `loop`, `switch`, `step`, `linearity` and `tia_loop`. `sweeps/crossings.toml` includes `signoff/ulutia.toml` and adds the five crossings. It is a configuration of a make target, so CI does not run it.
 
 | Corner | Process | VDD | Temperature | R and C |
 |---|---|---|---|---|
@@ -10,6 +10,7 @@ The five corners of the specification pair the slow process with high resistors 
 | typical_hot_rhigh | tt | 1.62 V | 105 °C | high |
 | slow_cold_rlow | ss | 1.62 V | −40 °C | low |
 | fast_hot_rhigh | ff | 1.98 V | 105 °C | high |
+| fast_lowvdd_hot_rhigh | ff | 1.62 V | 105 °C | high |
 
 Where the crossing left the supply open, 1.62 V was taken, because it is the worst case for the output swing and the switch thresholds. The figures come from the extracted leaves, with the reference and the wires between leaves still schematic, and with four Cf1 units. Every row was met. These crossings were run before the input clamp was added to the channel and have not been run again with it.
 
@@ -29,6 +30,22 @@ Where the crossing left the supply open, 1.62 V was taken, because it is the wor
 | tia_pm_100k | at least 55 deg | 64.69 | 70.68 | 67.66 | 70.89 |
 
 The linearity row is read at 1.62 V at every corner, whatever the corner's supply. The smallest margin is the force switch at slow_cold_rlow (1.51 kΩ against 2 kΩ), the same figure as at slow_cold, because the switch resistance does not depend on the resistor corner. The offset at fast_lowvdd_hot, where the input pair has the least headroom, reads −2.80 mV to +4.33 mV as 3σ about the mean of 30 samples (`signoff sim sweeps/crossings.toml offset --corner fast_lowvdd_hot`).
+
+The fifth crossing, fast_lowvdd_hot_rhigh, was added after the clamp, because it binds the output headroom harder than slow_hot. With a single PMOS on each of F2 and S2 the step at 105% of full scale read 0.316 %FS off the line there, against 0.1 %FS, and the linearity row 0.086 %FS. The leakage of those PMOS devices into `s2` caused it, and the split halves of the present switches bring the two figures to 0.0106 %FS and 0.0033 %FS. `signoff/ulutia_crossing.toml` holds both rows at that corner in CI. The other rows at that crossing, from the extracted leaves with the clamp drawn:
+
+| Row | Limit | fast_lowvdd_hot_rhigh |
+|---|---|---|
+| phase_margin | at least 55 deg | 67.11 |
+| function_1meg | at least 700, at most 1300 kohm | 1201 |
+| function_100k | at least 70, at most 130 kohm | 120.0 |
+| halfscale_1meg | at most 1 % | 0.002844 |
+| halfscale_100k | at most 1 % | 0.003207 |
+| ron_force | at most 2 kohm | 0.5753 |
+| ron_sense_high | at most 10 kohm | 2.391 |
+| ron_sense_low | at most 10 kohm | 2.393 |
+| switch_leakage | at most 1 nA | 0.04193 |
+| tia_pm_1meg | at least 55 deg | 76.86 |
+| tia_pm_100k | at least 55 deg | 70.78 |
 
 ## Mismatch
 
