@@ -1,133 +1,111 @@
 * ulutia_clamp
 .subckt ulutia_clamp vdd vss vbp vref oa pd
 
-* nmos bias, one pmos mirror unit into an lvt diode, 5 uA standing
-xpbiasa vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
-xpbiasb vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
-xnbias vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* nmos bias, one mirror finger into an lvt diode
+xpbias vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
+xnbias vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* high detector, a load unit with its source on oa against a sixteenth or an eighth of a unit,
-* so it trips about 0.1 V below vdd at slow_hot, above the load's headroom at 105% of full scale
-* it carries one unit with oa at vdd and falls off exponentially below, as the load leaves saturation
-xphrepa dh vbp oa vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
-xphrepb dh vbp oa vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
-xnhsink1 dh vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnhsink2 dh vbn hh vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* window levels
+* a chain of 23.85 kohm units from vh to vss whose centre tap is held at vref, so its current is
+* vref over the chain and the window follows vref and not the resistor corner:
+* vh = vref + 0.13 V, vl = vref - 0.08 V, and vref - 0.016 V while oa is at its upper rail
+xny vdd y vh vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrt1 vh vt1 vss sky130_fd_pr__res_high_po_0p35 l=23
+xrt2 vt1 mid vss sky130_fd_pr__res_high_po_0p35 l=23
+xrb1 mid vlx vss sky130_fd_pr__res_high_po_0p69 l=6
+xrb2 vlx vl vss sky130_fd_pr__res_high_po_0p35 l=23
+xrr1 vl vr1 vss sky130_fd_pr__res_high_po_0p35 l=23
+xrr2 vr1 vr2 vss sky130_fd_pr__res_high_po_0p35 l=23
+xrr3 vr2 vr3 vss sky130_fd_pr__res_high_po_0p35 l=23
+xrr4 vr3 vr4 vss sky130_fd_pr__res_high_po_0p35 l=23
+xrr5 vr4 vss vss sky130_fd_pr__res_high_po_0p35 l=23
+xch vh vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* hysteresis, the second sixteenth is dropped once the clamp is enabled
-xnhhyst hh dhb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* centre tap held at vref
+* standard pair, so its tail sits high enough for y to reach vh plus a threshold
+xpt0 t0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
+xpo1 o1 vref t0 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpo2 y mid t0 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* long mirror, because y sits about 0.8 V above o1 and a few millivolts of offset move the window
+xno1 o1 o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xno2 y o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcy y vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* low detector, an nmos unit with its source on oa against pmos eighths
-xnlrep dl vbn oa vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xplsrc1 dl vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xplsrc2 dl vbp hl vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xplhyst hl enlo vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* detector inverters, minimum standard vt
+* high detector
+* a load unit with its source on oa against a quarter of a unit trips 36 mV to 58 mV below vdd,
+* where the output stage has run out of headroom. no hysteresis, so no node is held by a latch
+xpdh1 dh vbp oa vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
+xpdh2 dh vbp oa vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
+xndh dh vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xi1n dhb dh vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xi1p dhb dh vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xi2n enhi dhb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xi2p enhi dhb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xi3n enhib enhi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xi3p enhib enhi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xi4n enlo dl vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xi4p enlo dl vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xi5n enlob enlo vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xi5p enlob enlo vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* weak pull-up into 0.2 pF, so the switch below closes over about half a microsecond: a fast
+* closure lifts pd by 0.1 V in 10 ns, and cf2 carries that step onto s2 and out past vdd
+xi2p enhi dhb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcen enhi vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* nmos follower, sources the excess photocurrent, 127 uA near vref - 0.16 V at tt
-xnf1 vdd gn pd vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xnf2 vdd gn pd vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xnf3 vdd gn pd vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xnf4 vdd gn pd vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
+* with oa at its rail the low level moves up near vref, so a small excess is caught at once
+* instead of drifting through r1, and the release has less to lift
+xnsw vlx enhi vl vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* its gate: a 4/0.5 replica at 5 uA (125 uA in the follower) held 0.15 V below vref
-* by an ota, with 5 uA across 30 kohm (five 6 kohm units) for the offset. a shorter chain
-* leaves pd at vref for a small overload at fast_hot, and the clamp then cycles
-xphsw ht enhib hu vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xphoffa hw vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
-xphoffb hw vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
-xrh1 hw hr1 vss sky130_fd_pr__res_high_po_0p69 l=11.5
-xrh2 hr1 hr2 vss sky130_fd_pr__res_high_po_0p69 l=11.5
-xrh3 hr2 hr3 vss sky130_fd_pr__res_high_po_0p69 l=11.5
-xrh4 hr3 hr4 vss sky130_fd_pr__res_high_po_0p69 l=11.5
-xrh5 hr4 hx vss sky130_fd_pr__res_high_po_0p69 l=11.5
-xnhrep vdd gn hx vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnhx1 hx vbn hxs vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnhx2 hx vbn hxs vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* low window amplifier, pd against vl, 5 uA tail
+xpt1a t1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
+xpt1b t1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
+xpn1 dn1 vl t1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpn2 gn pd t1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnn1 dn1 dn1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnn2 gn dn1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* high ota, 20 uA tail so gn rises in about 50 ns, lvt pair with its bulk on vdd so gn reaches 1.05 V.
-* the pair is 10/1 so its offset stays a few millivolts against the 0.15 V set by the chain
-xpht1a hu vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
-xpht1b hu vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
-xpht2a hu vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
-xpht2b hu vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
-xpht3a hu vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
-xpht3b hu vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
-xpht4a hu vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
-xpht4b hu vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
-xpha hd vref ht vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xphb gn hw ht vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xnhma hd hd vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnhmb gn hd vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* gate load, 13 units (310 kohm): a gain of about 11 and a gate pole near 25 Mrad/s,
+* well clear of the follower's own pole on pd at 127 uA
+xrg1 gn rg1 vss sky130_fd_pr__res_high_po_0p35 l=23
+xrg2 rg1 rg2 vss sky130_fd_pr__res_high_po_0p35 l=23
+xrg3 rg2 rg3 vss sky130_fd_pr__res_high_po_0p35 l=23
+xrg4 rg3 rg4 vss sky130_fd_pr__res_high_po_0p35 l=23
+xrg5 rg4 rg5 vss sky130_fd_pr__res_high_po_0p35 l=23
+xrg6 rg5 rg6 vss sky130_fd_pr__res_high_po_0p35 l=23
+xrg7 rg6 rg7 vss sky130_fd_pr__res_high_po_0p35 l=23
+xrg8 rg7 rg8 vss sky130_fd_pr__res_high_po_0p35 l=23
+xrg9 rg8 rg9 vss sky130_fd_pr__res_high_po_0p35 l=23
+xrg10 rg9 rg10 vss sky130_fd_pr__res_high_po_0p35 l=23
+xrg11 rg10 rg11 vss sky130_fd_pr__res_high_po_0p35 l=23
+xrg12 rg11 rg12 vss sky130_fd_pr__res_high_po_0p35 l=23
+xrg13 rg12 vss vss sky130_fd_pr__res_high_po_0p35 l=23
 
-* gate held at vss while disabled, the replica's sink cut and the tail switched off
-* and tied down, so that no node of the ota floats. the pull-off only holds gn against leakage,
-* so it is a narrow long device that loads gn and enhib little
-xnhoff gn enhib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnhxsw hxs enhi vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnhtdn ht enhib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* gate preset
+* while oa is at its rail, 1.5 uA into the gate load holds gn about 0.45 V, short of conduction
+* at every corner, so the follower needs little of the amplifier's swing
+xppre gpre vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpsw gn dhb gpre vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* pmos follower, sinks current pushed into pd, 127 uA near vref + 0.2 V at tt
-* lvt in its own well on pd: with the well on vdd the body effect needs a gate below vss
-xpf1 vss gp pd pd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xpf2 vss gp pd pd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xpf3 vss gp pd pd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xpf4 vss gp pd pd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xpf5 vss gp pd pd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xpf6 vss gp pd pd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xpf7 vss gp pd pd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xpf8 vss gp pd pd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xpf9 vss gp pd pd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xpf10 vss gp pd pd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xpf11 vss gp pd pd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xpf12 vss gp pd pd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 ad=14.5 as=14.5 pd=100.58 ps=100.58
+* nmos follower, sources the excess photocurrent
+* short and low threshold, so its gate is about 0.1 pF and 127 uA needs 0.55 V of vgs
+xnf vdd gn pd vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
-* its gate: one finger as replica at 5 uA (60 uA in the follower) held 0.18 V above vref,
-* 10 uA across 18 kohm (three 6 kohm units)
-xplysw ly enlob lys vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xply1a lys vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
-xply1b lys vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
-xply2a lys vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
-xply2b lys vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
-xply3a lys vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
-xply3b lys vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
-xplrep vss gp ly ly sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xrl1 ly lr1 vss sky130_fd_pr__res_high_po_0p69 l=11.5
-xrl2 lr1 lr2 vss sky130_fd_pr__res_high_po_0p69 l=11.5
-xrl3 lr2 lz vss sky130_fd_pr__res_high_po_0p69 l=11.5
-xnlz lz vbn lzs vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xnlzsw lzs enlo vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* high window amplifier, pd against vh, 10 uA tail so gk reaches conduction in about 20 ns
+xpt2a t2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
+xpt2b t2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
+xpt2c t2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
+xpt2d t2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
+xpp1 gk vh t2 vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=66.58 ps=66.58
+xpp2 dp2 pd t2 vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=66.58 ps=66.58
+xnp2 dp2 dp2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* a quarter wider than its diode, so gk is pulled firmly to vss below vh
+xnp1 gk dp2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
-* low ota, 20 uA tail so gp falls from vdd in about 0.15 us
-xplsw lt enlob lu vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xplt1a lu vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
-xplt1b lu vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
-xplt2a lu vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
-xplt2b lu vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
-xplt3a lu vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
-xplt3b lu vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
-xplt4a lu vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
-xplt4b lu vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
-xpla ld vref lt vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xplb gp lz lt vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xnlma ld ld vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnlmb gp ld vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* sink gate rides on pd
+* an lvt diode and 95 kohm from gk down to pd make gk follow pd, so the sink has the local
+* feedback of a follower, and block any current from pd into gk while gk rests at vss
+xrn1 gk rn1 vss sky130_fd_pr__res_high_po_0p35 l=23
+xrn2 rn1 rn2 vss sky130_fd_pr__res_high_po_0p35 l=23
+xrn3 rn2 rn3 vss sky130_fd_pr__res_high_po_0p35 l=23
+xrn4 rn3 gd vss sky130_fd_pr__res_high_po_0p35 l=23
+xnb gd gd pd vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* gate held at vdd while disabled by a narrow long pull-off, as on the high side. the replica's
-* source is lifted to vdd with its sink cut, so the pair's gate on lz turns off, since with lz
-* low the pair would pass the pull-up on gp to the tail. the tail is switched off and tied down
-xploff gp enlo vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xplyup ly enlo vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnltdn lt enlob vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* nmos sink, sinks current pushed into pd
+* standard threshold so it leaks little at 105 C with gk at vss, degenerated by 1.6 kohm
+* so that its loop on pd stays stable at slow_cold
+xnk pd gk sk vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xrk sk vss vss sky130_fd_pr__res_high_po_0p69 l=2.3
 .ends
