@@ -68,15 +68,12 @@ xrg6 rg5 rg6 vss sky130_fd_pr__res_high_po_0p35 l=23
 xrg7 rg6 rg7 vss sky130_fd_pr__res_high_po_0p35 l=23
 xrg8 rg7 rg8 vss sky130_fd_pr__res_high_po_0p35 l=23
 xrg9 rg8 rg9 vss sky130_fd_pr__res_high_po_0p35 l=23
-xrg10 rg9 rg10 vss sky130_fd_pr__res_high_po_0p35 l=23
-xrg11 rg10 rg11 vss sky130_fd_pr__res_high_po_0p35 l=23
-xrg12 rg11 rg12 vss sky130_fd_pr__res_high_po_0p35 l=23
-xrg13 rg12 vss vss sky130_fd_pr__res_high_po_0p35 l=23
+xrg10 rg9 vss vss sky130_fd_pr__res_high_po_0p35 l=23
 
 * gate preset
 * while oa is at its rail, 1.5 uA into the gate load holds gn about 0.45 V, short of conduction
 * at every corner, so the follower needs little of the amplifier's swing
-xppre gpre vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xppre gpre vbp vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpsw gn dhb gpre vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * nmos follower, sources the excess photocurrent

@@ -52,16 +52,18 @@ xinvn range_hi range_lo vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.
 xinvp range_hi range_lo vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * switches are lvt, because standard thresholds with body effect add up to more than
-* the supply at slow_cold and leave mid-swing open. l=1 keeps the pfets' leakage low at fast_hot
+* the supply at slow_cold and leave mid-swing open. l=1 keeps the pfets' leakage low at fast_hot.
+* the nfets gated by range_lo are 6/0.5: their channel couples oa's slew onto the pin, which
+* the system drives through about 1 kohm, and 10/1 lifted it 2.7 mV above vdd on a 100 ns overload
 
 * force switch f2, oa to s2, on in the low range
-* 60/1 and two 80/1 halves in series hold 1.5 kohm at slow_cold near 1 V, where both sides are weakest
-xf2n1 oa range_lo s2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xf2n2 oa range_lo s2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xf2n3 oa range_lo s2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xf2n4 oa range_lo s2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xf2n5 oa range_lo s2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xf2n6 oa range_lo s2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 36/0.5 and two 80/1 halves in series hold 1.7 kohm at slow_cold near 1 V, where both sides are weakest
+xf2n1 oa range_lo s2 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xf2n2 oa range_lo s2 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xf2n3 oa range_lo s2 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xf2n4 oa range_lo s2 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xf2n5 oa range_lo s2 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xf2n6 oa range_lo s2 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * the pfet side is split in two with its middle pulled to vss in the high range.
 * a pfet gated at vdd leaks from oa once oa comes within 0.2 V of vdd (0.75 nA per 10/1 at ff,
@@ -85,11 +87,11 @@ xf2pb8 f2mid range_hi s2 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 
 * long and standard, so its current at a range change peaks at 42 uA (fast_cold)
 xf2sh f2mid range_hi vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* sense switches, 10/1 and two 20/1 halves in series, under 7 kohm at slow_cold
+* sense switches, 10/1 (s2's nfet 6/0.5) and two 20/1 halves in series, under 8 kohm at slow_cold
 * s2's pfet side is split like f2's, because in the high range its leakage reaches inn through r2
 xs1n oa range_hi out vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xs1p oa range_lo out vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xs2n s2 range_lo out vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xs2n s2 range_lo out vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xs2pa1 out range_hi s2mid vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xs2pa2 out range_hi s2mid vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xs2pb1 s2mid range_hi s2 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

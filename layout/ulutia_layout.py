@@ -642,9 +642,9 @@ def draw_ulutia_feedback(layout):
     # switches, n side then p side, between the two halves of the range inverter
     order = [
         ("invn", 4, 0.15, 1, "nfet_01v8", ("vss", "range_hi", "range_lo")),
-        ("s2n", 10, 1, 1, "nfet_01v8_lvt", ("s2", "out", "range_lo")),
+        ("s2n", 6, 0.5, 1, "nfet_01v8_lvt", ("s2", "out", "range_lo")),
         ("s1n", 10, 1, 1, "nfet_01v8_lvt", ("oa", "out", "range_hi")),
-        ("f2n", 10, 1, 6, "nfet_01v8_lvt", ("oa", "s2", "range_lo")),
+        ("f2n", 6, 0.5, 6, "nfet_01v8_lvt", ("oa", "s2", "range_lo")),
         ("s2sh", 1, 4, 1, "nfet_01v8", ("vss", "s2mid", "range_hi")),
         ("f2sh", 1, 4, 1, "nfet_01v8", ("vss", "f2mid", "range_hi")),
         ("f2pa", 10, 1, 8, "pfet_01v8_lvt", ("oa", "f2mid", "range_hi")),
@@ -658,6 +658,9 @@ def draw_ulutia_feedback(layout):
     n_left = x - 1.5
     placed = []
     for name, w, l, fingers, flavour, nets in order:
+        # shifts f2n's oa riser clear of the oa bottom-plate line above it
+        if name == "f2n":
+            x += 1.6
         if name == "f2pa":
             n_right = x - 0.6
             x += 2.0

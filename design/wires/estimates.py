@@ -15,7 +15,7 @@ ESTIMATES = {
     "ulutia_input_stage": [("tail", "30f"), ("diode", "15f"), ("inn", "10f")],
     "ulutia_output_stage": [("out1", "15f")],
     "ulutia_feedback": [("inn", "10f"), ("oa", "30f"), ("s2", "30f"), ("range_lo", "10f"), ("range_hi", "10f")],
-    "ulutia_clamp": [("pd", "20f"), ("oa", "10f"), ("gn", "15f"), ("gp", "30f")],
+    "ulutia_clamp": [("pd", "20f"), ("oa", "10f"), ("gn", "15f"), ("gk", "15f")],
 }
 
 
