@@ -112,12 +112,32 @@ All three were drawn first. With the chains of four and two units, a 10× overlo
 
 `leaf_clamp` first held `vref` at half the supply, while the divider sets it at 2/9 of the supply in the channel, so the clamp's OTAs and followers were judged at a common mode the channel never gives. It read 0.227 V at slow_hot. The bench now holds `vref` at 2/9 of the supply and reads 0.228 V at slow_hot, with the level below `vref` at 127 µA moving from 198 mV to 184 mV (`signoff sim signoff/ulutia_clamp.toml leaf_clamp`, extracted clamp).
 
-## Clamp regulated from pd, three attempts that did not land
+## Clamp enabled from oa acted late and cycled
 
-With 100 ns edges the drawn clamp lets `pd` move 1.448 V from `vref` at tt (127 µA pushed in the 100 kΩ range) and the feedback switches see 2.131 V at fast_hot, because the followers are enabled only after the opamp has slewed `oa` to a rail. Below about 7× full scale the fixed-gate followers cycle, and `ring_pct` of the `overload_moderate` bench reads 522% at tt and 101499% at fast_hot (extracted clamp, other leaves extracted, reference schematic). Three clamps that regulate each follower's gate from `pd` were tried on a leaf deck of their own: the clamp alone on 21 pF, `vref` at 2/9 of the supply, 127 µA drawn and pushed with 100 ns edges, staircases of 0.5 µA to 127 µA, and a dc sweep of `pd` from `vref` − 0.3 V to `vref` + 0.3 V (schematic, no wire estimates). None replaced the drawn clamp.
+With 100 ns edges the first clamp let `pd` move 1.448 V from `vref` at tt (127 µA pushed in the 100 kΩ range) and the feedback switches saw 2.131 V at fast_cold, because its followers were enabled only after the opamp had slewed `oa` to a rail. Below about 7× full scale its fixed-gate followers cycled, and `ring_pct` of `overload_moderate` read 522% at tt and 101499% at fast_hot (extracted clamp). The clamp now regulates both sides from `pd` itself (`overload_fast`, `overload_moderate`).
 
-1. A PMOS amplifier with its gate on `pd`, its source fed by an NMOS follower whose gate a replica sets from `vref`, and a current sink with a resistor on the NMOS follower's gate. The threshold rested on current densities in weak inversion, so it moved by about 50 mV between tt and fast_hot, and the gain from `pd` to the gate was only 2 to 5 once the source was degenerated enough for stability. The best version held 127 µA at 0.24 V below `vref` at tt, drew 90 nA at `vref` − 70 mV at fast_hot, and its low side conducted 5 µA at `vref` + 70 mV at tt.
-2. A resistor chain about `vref`, held at its centre by a small OTA, giving a low and a high level, and a five-transistor amplifier on each side comparing `pd` with its level and driving the follower gate against 400 kΩ to `vss`, with 2.5 µA tails. With low-threshold pairs the gate could not rise above the pair's tail node, about 0.7 V, and the NMOS follower reached 127 µA only at 0.30 V below `vref` at fast_hot. With standard-threshold pairs the drawn side held 127 µA between 0.20 V and 0.22 V below `vref` at the five corners, and 0.27 V to 0.31 V on the 100 ns edge, where 2.5 µA charges the follower's gate too slowly. The pushed side, a 40/0.35 low-threshold PMOS follower into a standard NMOS mirror of 1:60, sank only 21 µA at `vref` + 0.30 V at slow_cold, because the mirror diode's 0.7 V left the follower no drain headroom.
-3. The same with a low-threshold mirror of 4/1 units. At slow_cold 127 µA was sunk at `vref` + 0.23 V, but at fast_hot the mirror multiplied the follower's leakage to 0.76 µA at `vref` and 100 µA at `vref` + 70 mV, and the pushed staircase rang with 0.11 V peak to peak at tt.
+## Clamp regulated from pd, the attempts before the present one
 
-The drawn side of the second attempt works at every corner apart from its speed. The pushed side is the obstacle. A PMOS follower to `vss` needs its gate below `pd` by more than its threshold, about 0.55 V for a low-threshold device at slow_cold, while `pd` may rise only to 0.61 V there, so the follower must be several hundred micrometres wide, and a gate of about 2 pF cannot be brought to conduction in 35 ns within the 21.7 µA that the supply row leaves. A sink whose gate swings up from `vss` (an NMOS) removes that limit but makes `pd` an integrator in the clamp's loop, so its amplifier needs compensation of its own. That is a change to the plan, and it has not been made or reviewed. The drawn clamp stays, the new rows stand in `signoff/pending` with their figures, and the operating points that need the transient fallback remain.
+Each attempt was tried on a leaf deck of its own: the clamp alone on 21 pF, `vref` at 2/9 of the supply, 127 µA drawn and pushed with 100 ns edges, staircases of 0.5 µA to 127 µA and a dc sweep of `pd` over `vref` ± 0.3 V (schematic, no wire estimates).
+
+1. A PMOS amplifier with its gate on `pd`, fed from an NMOS follower whose gate a replica sets from `vref`, with a sink and a resistor on the follower gate. The threshold rested on current densities in weak inversion and moved about 50 mV between tt and fast_hot, and once its source was degenerated enough for stability the gain from `pd` to the gate was only 2 to 5. It held 127 µA 0.24 V below `vref` at tt, drew 90 nA at `vref` − 70 mV at fast_hot, and its pushed side conducted 5 µA at `vref` + 70 mV.
+2. Window amplifiers comparing `pd` with the taps of a chain about `vref`. With low-threshold pairs the follower gate could not rise above the pair's tail node, about 0.7 V, and the NMOS follower reached 127 µA only 0.30 V below `vref` at fast_hot. Standard-threshold pairs fixed the drawn side. A PMOS follower to `vss` could not serve the pushed side: at slow_cold it needs its gate 0.55 V below a `pd` that may rise only to 0.61 V, so it must be several hundred micrometres wide, and a gate of about 2 pF cannot be brought to conduction in 35 ns within the supply row's budget. Folded through a standard NMOS mirror of 1:60 it sank only 21 µA at `vref` + 0.30 V at slow_cold, because the mirror diode left the follower no drain headroom.
+3. The same with a low-threshold mirror. At slow_cold 127 µA was sunk at `vref` + 0.23 V, but at fast_hot the mirror multiplied the follower's leakage to 0.76 µA at `vref` and 100 µA at `vref` + 70 mV.
+
+The pushed side is now a standard NMOS sink whose gate rides on `pd` through an lvt diode and 95 kΩ. Driven from its pair alone, the sink made `pd` an integrator and the loop oscillated with 0.2 V peak to peak at slow_cold. A capacitor from `pd` to the gate stopped that, but the gate then had to charge it from `vss` on a fast edge and `pd` rose 0.5 V to 0.8 V. The diode gives the follower's local feedback without a capacitor.
+
+## Window levels followed the resistor corner
+
+With the chain fed by a fixed 2.5 µA, its taps moved with the resistor corner: the high level sat 0.075 V above `vref` at fast_hot, and the sink leaked 2.7 nA with `pd` 70 mV above `vref`, against the 0.5 nA row. The centre tap is now held at `vref` by a small OTA, so the chain's current is `vref` over its lower part and the taps are a ratio of unit counts. The OTA first used low-threshold input devices, whose tail could not lift its output to the follower gate above the chain at fast_hot, and the centre tap sat 87 mV above `vref`; standard-threshold devices fixed that.
+
+## Slow drift of small overloads
+
+At 2× full scale in the 1 MΩ range at fast_hot the drawn clamp caught `pd` only 45 mV below its low level, and in between nothing but R1 held `pd`, with a time constant of about 20 µs; `ring_pct` read 11.8% from that drift. The recovery from 10× full scale took 15.9 µs at slow_hot, because `pd` had to be lifted 0.13 V through R1. A detector on `oa` (a load unit against a quarter unit) now lifts the low level to about `vref` − 16 mV and presets the follower gate just short of conduction while `oa` is at its rail. The recovery reads 13.5 µs at worst and the drift 2.8% (`overload`, `overload_moderate`, schematic). A detector tripping 0.09 V below the rail, as the first clamp's did, moved the 105% step of `linearity` 0.060 %FS at slow_hot, because the preset gate leaked into `pd`; it now trips 36 mV to 58 mV below the rail.
+
+## The lifted level kicked out past vdd
+
+With the detector's switch closing in a few nanoseconds, `pd` jumped 0.11 V in 10 ns when the low level moved, and Cf2 carried that onto `s2` and `out`, which rose 18 mV above `vdd` at fast_cold (`overload_fast` 1.994 V against 1.98 V). The switch's gate now rises through a weak pull-up into 0.2 pF over about half a microsecond. A smaller kick of 2.7 mV remained on the `range_lo` pin, which the system drives through about 1 kΩ: the channel of F2's and S2's NMOS halves coupled `oa`'s slew onto it. Those halves are now 6/0.5 instead of 10/1, and the pin stays below 1.98 V (`overload_fast` 1.9791 V at fast_hot, schematic). F2's on-resistance rose from 1.53 kΩ to 1.72 kΩ at slow_cold (row at most 2 kΩ).
+
+## Headroom at 105% lost to switch leakage, not to the load
+
+At the crossing of fast transistors, high resistors, 105 °C and 1.62 V the step at 105% of full scale read 0.316 %FS off the line (`linearity`, extracted). A wider load unit (2 × 32/2) lowered its VDSAT from 0.114 V to 0.091 V and changed nothing (0.317 %FS), and the opamp alone with an ideal feedback resistor read 0.008 %FS. The cause was the off PMOS halves of F2 and S2: with `oa` 0.128 V below `vdd`, each 10/1 low-threshold PMOS gated at `vdd` leaked 0.75 nA into `s2`, about 3.7 nA in all, which reached `inn` through R2. The PMOS side of each switch is now two halves in series with their middle held at `vss` in the high range, and the step reads 0.0106 %FS there (`signoff run signoff/ulutia_crossing.toml`). The first redraw shorted `s2` to `oa` where a shunt pushed a riser onto a capacitor bottom-plate line, and the layout script now refuses such a riser. The wider range inverter (4/0.15 and 8/0.15) keeps `range_hi` from dipping 2 mV below `vss` under the split switches' larger gate load, which had read 1.98042 V in `overload_vmax` at fast_cold.
