@@ -64,8 +64,8 @@ MIRROR_GAP = 0.3
 # row holds every diffusion within the 15 um latch-up distance
 CLAMP_FINGER = 12.5
 
-# res_high_po_0p69 unit of the clamp, the l that magic extracts and the schematic's chains carry
-CLAMP_RESISTOR_UNIT = 11.5
+# res_high_po_0p35 unit of the clamp, the l that magic extracts and the schematic carries
+CLAMP_RESISTOR_UNIT = 23
 
 # pitch of the clamp's met3 tracks and met4 spines
 TRACK_PITCH = 0.7
@@ -801,78 +801,89 @@ def draw_ulutia_feedback(layout):
 def draw_ulutia_clamp(layout):
     cell = layout.create_cell("ulutia_clamp")
 
-    # devices by row, bottom row first: name, flavour, w, l, parallel count, and the nets of the
-    # even strips, the odd strips and the gate. each row faces its own tracks with its gates
-    followers_n = [
-        ("xnhrep", "nfet_01v8_lvt", 4, 0.5, 1, "hx", "vdd", "gn"),
-        ("xnf", "nfet_01v8_lvt", 25, 0.5, 4, "vdd", "pd", "gn"),
-    ]
-    # resistors as chains of units: name, units, end nets
-    resistors = [("xrh", 5, "hw", "hx"), ("xrl", 3, "ly", "lz")]
-    dummy_n = ("dummy", "nfet_01v8_lvt", 8, 2, 1, "vss", "vss", "vss")
-    sinks = [
-        dummy_n,
-        ("xnhsink1", "nfet_01v8_lvt", 1, 4, 1, "vss", "dh", "vbn"),
-        ("xnhsink2", "nfet_01v8_lvt", 1, 4, 1, "hh", "dh", "vbn"),
-        ("xnbias", "nfet_01v8_lvt", 8, 2, 1, "vss", "vbn", "vbn"),
-        ("xnlrep", "nfet_01v8_lvt", 8, 2, 1, "oa", "dl", "vbn"),
-        ("xnhx", "nfet_01v8_lvt", 8, 2, 2, "hxs", "hx", "vbn"),
-        ("xnlz", "nfet_01v8_lvt", 16, 2, 1, "lzs", "lz", "vbn"),
-        dummy_n,
-    ]
-    switches_n = [
-        ("xi1n", "nfet_01v8", 0.5, 0.15, 1, "vss", "dhb", "dh"),
-        ("xi2n", "nfet_01v8", 0.5, 0.15, 1, "vss", "enhi", "dhb"),
-        ("xi3n", "nfet_01v8", 1, 0.15, 1, "vss", "enhib", "enhi"),
-        ("xnhhyst", "nfet_01v8", 1, 0.15, 1, "vss", "hh", "dhb"),
-        ("xnhoff", "nfet_01v8", 0.42, 4, 1, "vss", "gn", "enhib"),
-        ("xnhxsw", "nfet_01v8", 2, 0.15, 1, "vss", "hxs", "enhi"),
-        ("xnhtdn", "nfet_01v8", 0.5, 0.15, 1, "vss", "ht", "enhib"),
-        ("xnhma", "nfet_01v8_lvt", 2, 1, 1, "vss", "hd", "hd"),
-        ("xnhmb", "nfet_01v8_lvt", 2, 1, 1, "vss", "gn", "hd"),
-        ("xnlma", "nfet_01v8_lvt", 8, 1, 1, "vss", "ld", "ld"),
-        ("xnlmb", "nfet_01v8_lvt", 8, 1, 1, "vss", "gp", "ld"),
-        ("xi4n", "nfet_01v8", 0.5, 0.15, 1, "vss", "enlo", "dl"),
-        ("xi5n", "nfet_01v8", 1, 0.15, 1, "vss", "enlob", "enlo"),
-        ("xnlzsw", "nfet_01v8", 2, 0.15, 1, "vss", "lzs", "enlo"),
-        ("xnltdn", "nfet_01v8", 0.5, 0.15, 1, "vss", "lt", "enlob"),
-    ]
-    # mirror units by row: name, count, source, drain
+    # vbp mirror units, two 16/2 fingers each: instances and the nets of the three strips
     mirror = [
-        [("xphrep", 1, "oa", "dh"), ("xpbias", 1, "vdd", "vbn"), ("xphoff", 1, "vdd", "hw"), ("xpht", 4, "vdd", "hu")],
-        [("xply", 3, "vdd", "lys"), ("xplt", 4, "vdd", "lu")],
+        ("xpbias xpt0", ("vbn", "vdd", "t0")),
+        ("xpdh1 xpdh2", ("oa", "dh", "oa")),
+        ("xpt1a xpt1b", ("vdd", "t1", "vdd")),
+        ("xpt2a xpt2b", ("vdd", "t2", "vdd")),
+        ("xpt2c xpt2d", ("vdd", "t2", "vdd")),
+    ]
+    # devices by row: name, flavour, w, l, parallel count, and the nets of the even strips, the
+    # odd strips and the gate. each row faces its own tracks with its gates
+    preset = [
+        ("xppre", "pfet_01v8", 10, 2, 1, "vdd", "gpre", "vbp"),
+    ]
+    # pairs, each side by side between two dummies
+    pairs = [
+        ("xpo1", "pfet_01v8", 8, 1, 1, "t0", "o1", "vref"),
+        ("xpo2", "pfet_01v8", 8, 1, 1, "t0", "y", "mid"),
+        ("xpn1", "pfet_01v8", 8, 0.5, 1, "t1", "dn1", "vl"),
+        ("xpn2", "pfet_01v8", 8, 0.5, 1, "t1", "gn", "pd"),
+        ("xpp1", "pfet_01v8", 32, 0.5, 1, "t2", "gk", "vh"),
+        ("xpp2", "pfet_01v8", 32, 0.5, 1, "t2", "dp2", "pd"),
     ]
     switches_p = [
+        ("xpsw", "pfet_01v8", 1, 0.15, 1, "gpre", "gn", "dhb"),
         ("xi1p", "pfet_01v8", 1, 0.15, 1, "vdd", "dhb", "dh"),
-        ("xi2p", "pfet_01v8", 1, 0.15, 1, "vdd", "enhi", "dhb"),
-        ("xi3p", "pfet_01v8", 2, 0.15, 1, "vdd", "enhib", "enhi"),
-        ("xphsw", "pfet_01v8", 4, 0.15, 1, "hu", "ht", "enhib"),
-        ("xpha", "pfet_01v8_lvt", 10, 1, 1, "ht", "hd", "vref"),
-        ("xphb", "pfet_01v8_lvt", 10, 1, 1, "ht", "gn", "hw"),
-        ("xpla", "pfet_01v8_lvt", 10, 1, 1, "lt", "ld", "vref"),
-        ("xplb", "pfet_01v8_lvt", 10, 1, 1, "lt", "gp", "lz"),
-        ("xplsrc1", "pfet_01v8", 4, 2, 1, "vdd", "dl", "vbp"),
-        ("xplsrc2", "pfet_01v8", 4, 2, 1, "hl", "dl", "vbp"),
-        ("xplhyst", "pfet_01v8", 2, 0.15, 1, "vdd", "hl", "enlo"),
-        ("xi4p", "pfet_01v8", 1, 0.15, 1, "vdd", "enlo", "dl"),
-        ("xi5p", "pfet_01v8", 2, 0.15, 1, "vdd", "enlob", "enlo"),
-        ("xplysw", "pfet_01v8", 4, 0.15, 1, "lys", "ly", "enlob"),
-        ("xplsw", "pfet_01v8", 4, 0.15, 1, "lu", "lt", "enlob"),
-        ("xploff", "pfet_01v8", 0.42, 4, 1, "vdd", "gp", "enlo"),
-        ("xplyup", "pfet_01v8", 0.42, 4, 1, "vdd", "ly", "enlo"),
+        ("xi2p", "pfet_01v8", 0.42, 8, 1, "vdd", "enhi", "dhb"),
     ]
-    # each in a well of its own, tied to its even strips
-    followers_p = [
-        ("xplrep", "pfet_01v8_lvt", 50, 0.35, 1, "ly", "vss", "gp"),
-        ("xpf", "pfet_01v8_lvt", 50, 0.35, 12, "pd", "vss", "gp"),
+    # nmos row under the pairs, then the resistors, then the low level's switch
+    loads = [
+        ("xno1", "nfet_01v8_lvt", 2, 4, 1, "vss", "o1", "o1"),
+        ("xno2", "nfet_01v8_lvt", 2, 4, 1, "vss", "y", "o1"),
+        ("xnn1", "nfet_01v8_lvt", 2, 1, 1, "vss", "dn1", "dn1"),
+        ("xnn2", "nfet_01v8_lvt", 2, 1, 1, "vss", "gn", "dn1"),
+        ("xnf", "nfet_01v8_lvt", 60, 0.15, 1, "vdd", "pd", "gn"),
+        ("xnb", "nfet_01v8_lvt", 1, 2, 1, "pd", "gd", "gd"),
+        ("xnk", "nfet_01v8", 12, 0.5, 1, "sk", "pd", "gk"),
+        ("xnp2", "nfet_01v8_lvt", 2, 1, 1, "vss", "dp2", "dp2"),
+        ("xnp1", "nfet_01v8_lvt", 2.5, 1, 1, "vss", "gk", "dp2"),
     ]
+    level_switch = [
+        ("xnsw", "nfet_01v8_lvt", 1, 0.15, 1, "vl", "vlx", "enhi"),
+    ]
+    # 0p35 units in one row between two dummies, as chains: name, units, first net, last net
+    chains = [
+        ("xrn", 4, "gd", "gk"),
+        ("xrg", 13, "gn", "vss"),
+        ("xrr", 5, "vss", "vl"),
+        ("xrb2", 1, "vl", "vlx"),
+        ("xrt", 2, "mid", "vh"),
+    ]
+    # 0p69 devices at the two ends of the row: name, l, lower net, upper net
+    single_left = ("xrk", 2.3, "sk", "vss")
+    single_right = ("xrb1", 6, "vlx", "mid")
+    small_n = [
+        ("xnbias", "nfet_01v8_lvt", 4, 2, 1, "vss", "vbn", "vbn"),
+        ("xndh", "nfet_01v8_lvt", 2, 2, 1, "vss", "dh", "vbn"),
+        ("xi1n", "nfet_01v8", 0.5, 0.15, 1, "vss", "dhb", "dh"),
+        ("xi2n", "nfet_01v8", 0.5, 0.15, 1, "vss", "enhi", "dhb"),
+        ("xny", "nfet_01v8_lvt", 4, 1, 1, "vh", "vdd", "y"),
+    ]
+    # mims beside the small devices: name, top plate, side
+    mims = [("xch", "vh", 10), ("xcy", "y", 10), ("xcen", "enhi", 10)]
+
+    # the window levels keep to their own tracks with a supply track beside them, and their
+    # spines keep away from the others, because a few femtofarads from gk or gn onto vl make
+    # the two window loops ring
+    levels = ["vh", "mid", "vlx", "vl"]
 
     left, tap_left = 2.5, 0.5
-    resistor_pitch = 0.69 + 0.48
     segments = {}
+    shields = []
 
     def fingers(w):
-        return math.ceil(w / CLAMP_FINGER)
+        # equal fingers on the 5 nm grid
+        count = math.ceil(w / CLAMP_FINGER)
+        while abs(w / count / GRID - round(w / count / GRID)) > 1e-6:
+            count += 1
+        return count
+
+    def flanked(first, second):
+        name, flavour, w, l, count, even, odd, gate = first
+        dummy = ("dummy", flavour, w / fingers(w), l, 1, "vdd", "vdd", "vdd")
+        return [dummy, first, second, dummy]
 
     def tallest(devices):
         return max(w / fingers(w) for _, _, w, *rest in devices)
@@ -888,11 +899,18 @@ def draw_ulutia_clamp(layout):
                 nets += [even, odd, gate] if even != tap_net else [odd, gate]
         return nets
 
-    def bundle(y, nets):
-        # one met3 track per net above y, and the y above the last
-        ordered = list(dict.fromkeys(nets))
-        tracks = {net: y + 0.6 + k * TRACK_PITCH for k, net in enumerate(ordered)}
-        return tracks, y + 0.6 + (len(ordered) - 1) * TRACK_PITCH + 0.8
+    def bundle(y, nets, shield=None, levels_last=True):
+        # one met3 track per net above y, and the y above the last. the window levels go to the
+        # far side from the row, behind the shield
+        nets = list(dict.fromkeys(nets))
+        calm = [net for net in levels if net in nets]
+        if calm and shield:
+            busy = [net for net in nets if net not in calm and net != shield]
+            nets = busy + [shield] + calm if levels_last else calm + [shield] + busy
+        tracks = {net: y + 0.6 + k * TRACK_PITCH for k, net in enumerate(nets)}
+        if calm and shield:
+            shields.append((shield, tracks[shield], [tracks[net] for net in calm]))
+        return tracks, y + 0.6 + (len(nets) - 1) * TRACK_PITCH + 0.8
 
     def pad(x, y):
         box(cell, "via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
@@ -929,11 +947,10 @@ def draw_ulutia_clamp(layout):
             wire(cell, "met2", centre(odd[0])[0], odd_y, centre(odd[-1])[0], odd_y, 0.28)
         riser(centre(odd[0])[0], odd_y, odd_net, tracks)
 
-        if gate_net:
-            bar = device["gate"]
-            gate_x = diffusion[0] - 0.6
-            box(cell, "met1", gate_x - 0.13, bar[1], bar[2], bar[3])
-            riser(gate_x, centre(bar)[1], gate_net, tracks)
+        bar = device["gate"]
+        gate_x = diffusion[0] - 0.6
+        box(cell, "met1", gate_x - 0.13, bar[1], bar[2], bar[3])
+        riser(gate_x, centre(bar)[1], gate_net, tracks)
 
     def device_row(devices, x, edge, facing, tap_net, tap_y, tracks, gap=1.2):
         # edge is the diffusion edge on the tap side, facing +1 for gates above the diffusion
@@ -952,103 +969,203 @@ def draw_ulutia_clamp(layout):
             x = device["diff"][2] + gap
         return placed[-1]["diff"][2] + 0.5
 
-    # nmos followers with their replica, and the offset resistors, over a vss tap
-    edge = 1.7
-    top = edge + max(reach(followers_n), CLAMP_RESISTOR_UNIT + 4.16)
-    resistor_nets = [net for *_, first, last in resistors for net in (first, last)]
-    tracks, y = bundle(top, ["vss"] + resistor_nets + row_nets(followers_n, "vss"))
-    x, block_top = left, edge
-    for name, count, first, last in resistors:
-        ends = [res_high_po_column(cell, x + k * resistor_pitch, edge, CLAMP_RESISTOR_UNIT, 0.69) for k in range(count)]
-        for k in range(count - 1):
-            end = ends[k][1 - k % 2]
-            box(cell, "met1", end[2], end[1], ends[k + 1][1 - k % 2][0], end[3])
-        riser(*centre(ends[0][0]), first, tracks)
-        riser(*centre(ends[-1][count % 2]), last, tracks)
-        x += count * resistor_pitch
-        block_top = max(block_top, ends[0][1][3])
-    block = (left, edge, x - 0.48, block_top)
+    # lower and upper net of every 0p35 unit. the upper ends face the tap and the lower ends the
+    # tracks. each chain runs up and down the row, turned to meet the chain before it on the
+    # same end, or to reach vss at the tap
+    units = [("vss", "vss")]
+    last, last_side = None, 0
+    for name, count, first, final in chains:
+        if first == last:
+            side = last_side
+        elif first == "vss":
+            side = 1
+        elif final == "vss":
+            side = (1 + count) % 2
+        else:
+            side = 0
+        nodes = [first] + ["%s.%d" % (name, k) for k in range(1, count)] + [final]
+        for k in range(count):
+            span = (nodes[k], nodes[k + 1])
+            units.append(span if (side + k) % 2 == 0 else span[::-1])
+        last, last_side = final, (side + count) % 2
+    units.append(("vss", "vss"))
+    resistor_nets = [net for unit in units for net in unit if "." not in net]
+    resistor_nets += [single_left[2], single_left[3], single_right[2], single_right[3]]
+
+    # vbp mirror units between dummies, then the gate preset, well taps below the gate line and
+    # above the row
+    strip_nets = [net for names, nets in mirror for net in nets if net != "vdd"]
+    tracks, y = bundle(0, ["vdd", "vbp"] + strip_nets + row_nets(preset, "vdd"))
+    well_bottom = y
+    units_p, dummies = mirror_row(cell, left, y + 1.7, len(mirror))
+    edge = y + 1.7 + MIRROR_W
+    tap_y = edge + 1.45
+    for unit, (names, nets) in zip(units_p, mirror):
+        for strip, net in zip(unit["strips"], nets):
+            if net == "vdd":
+                box(cell, "met1", strip[0], centre(strip)[1], strip[2], tap_y)
+            else:
+                riser(*centre(strip), net, tracks)
+    for dummy in dummies:
+        for strip in dummy["strips"]:
+            box(cell, "met1", strip[0], centre(strip)[1], strip[2], tap_y)
+    gates = [unit["gate"] for unit in units_p]
+    line = box(cell, "met1", gates[0][0], gates[0][1], gates[-1][2], gates[0][3])
+    first = units_p[0]["strips"]
+    riser((centre(first[0])[0] + centre(first[1])[0]) / 2, centre(line)[1], "vbp", tracks)
+    right = device_row(preset, dummies[1]["diff"][2] + 1.2, edge, -1, "vdd", tap_y, tracks)
+    tap(cell, tap_left, y, right, y + 0.5, "n")
+    pad(tap_left + 0.4, y + 0.25)
+    riser(tap_left + 0.4, tap_y, "vdd", tracks)
+
+    # pairs and the detector's pmos, sharing the upper well tap
+    p_row = flanked(*pairs[0:2]) + flanked(*pairs[2:4]) + flanked(*pairs[4:6]) + switches_p
+    edge = tap_y + 1.45
+    top = edge + reach(p_row)
+    tracks, y = bundle(top, row_nets(p_row, "vdd"), shield="vdd")
+    right = max(right, device_row(p_row, left, edge, 1, "vdd", tap_y, tracks))
+    tap(cell, tap_left, tap_y - 0.25, right, tap_y + 0.25, "n")
+    box(cell, "nwell", tap_left - 0.18, well_bottom - 0.18, right + 0.18, edge + tallest(p_row) + 0.18)
+
+    # mirrors, follower, sink and resistors facing down, on a vss tap above them
+    n_row = row_nets(loads, "vss") + resistor_nets + row_nets(level_switch, "vss")
+    tracks, y = bundle(y, ["vss"] + n_row, shield="vss", levels_last=False)
+    unit_height = 2 * 2.16 + CLAMP_RESISTOR_UNIT - 0.16
+    edge = y + max(reach(loads + level_switch), unit_height + 0.4)
+    tap_y = edge + 1.45
+    x = device_row(loads, left, edge, -1, "vss", tap_y, tracks) + 2.0
+
+    def tie_up(end):
+        box(cell, "met1", end[0], end[1], end[2], tap_y)
+
+    # resistor block, the 0p69 units aligned with the lower ends of the row
+    bottom = edge - unit_height
+    block_left = x
+    name, length, lower, upper = single_left
+    low, high = res_high_po_column(cell, x, bottom, length, 0.69)
+    riser(*centre(low), lower, tracks)
+    tie_up(high)
+    x += 0.69 + 1.1
+    pitch = 0.35 + 0.48
+    ends = [res_high_po_column(cell, x + k * pitch, bottom, CLAMP_RESISTOR_UNIT, 0.35) for k in range(len(units))]
+    for k in range(len(units) - 1):
+        for side in (0, 1):
+            if units[k][side] == units[k + 1][side]:
+                end, following = ends[k][side], ends[k + 1][side]
+                box(cell, "met1", end[2], end[1], following[0], end[3])
+    for k, unit in enumerate(units):
+        if unit[1] == "vss":
+            tie_up(ends[k][1])
+        if unit == ("vss", "vss"):
+            box(cell, "met1", ends[k][0][0], ends[k][0][1], ends[k][1][2], ends[k][1][3])
+
+    # one riser for each run of ends on one net, from a unit that carries no other, because a
+    # riser from an upper end passes over the lower end of its own unit
+    risen = set()
+    for side in (0, 1):
+        k = 0
+        while k < len(units):
+            net = units[k][side]
+            run = [k]
+            while run[-1] + 1 < len(units) and units[run[-1] + 1][side] == net:
+                run.append(run[-1] + 1)
+            k = run[-1] + 1
+            if "." in net or (net == "vss" and side == 1):
+                continue
+            free = [j for j in run if j not in risen]
+            if not free:
+                raise ValueError("no resistor unit left for the %s riser" % net)
+            riser(*centre(ends[free[0]][side]), net, tracks)
+            risen.add(free[0])
+    x += len(units) * pitch - 0.48 + 1.1
+
+    # the upper end leaves beside its unit, clear of the riser from the lower end
+    name, length, lower, upper = single_right
+    low, high = res_high_po_column(cell, x, bottom, length, 0.69)
+    riser(*centre(low), lower, tracks)
+    box(cell, "met1", x - 0.58, high[1], high[2], high[3])
+    riser(x - 0.45, centre(high)[1], upper, tracks)
+    block = (block_left, bottom, x + 0.69, edge)
     box(cell, "rpm", *grow(block, 0.2))
     box(cell, "psdm", *grow(block, 0.11))
     box(cell, "npc", *grow(block, 0.095))
-    right = device_row(followers_n, x + 2.0, edge, 1, "vss", 0.25, tracks)
-    tap(cell, tap_left, 0, right, 0.5, "p")
-    riser(tap_left + 0.4, 0.25, "vss", tracks)
-
-    # vbn sinks between dummies, then the switches and ota mirrors, on one vss tap
-    tracks, y = bundle(y, row_nets(sinks, "vss") + ["vss"])
-    edge = y + reach(sinks)
-    tap_y = edge + 1.45
-    right = device_row(sinks, left, edge, -1, "vss", tap_y, tracks)
+    right = device_row(level_switch, x + 0.69 + 2.5, edge, -1, "vss", tap_y, tracks)
     riser(tap_left + 0.4, tap_y, "vss", tracks)
+
+    # bias, detector and source follower of the levels facing up, mims beside them
     edge = tap_y + 1.45
-    top = edge + reach(switches_n)
-    tracks, y = bundle(top, row_nets(switches_n, "vss"))
-    right = max(right, device_row(switches_n, left, edge, 1, "vss", tap_y, tracks))
+    plate_bottom = tap_y + 0.6
+    capm_top = plate_bottom + 0.14 + max(size for name, net, size in mims)
+    top = max(edge + reach(small_n), capm_top + 1.0)
+    tracks, y = bundle(top, row_nets(small_n, "vss") + [net for name, net, size in mims])
+    x = device_row(small_n, left, edge, 1, "vss", tap_y, tracks) + 1.5 + MIM_TAB
+    obstacles = []
+    for name, net, size in mims:
+        plate = mim_band(cell, x, plate_bottom + 0.14, size)
+        tab_x = plate[0] + MIM_TAB / 2
+        via(cell, (tab_x - 0.25, tap_y - 0.2, tab_x + 0.25, plate[1] + 0.6), "met1", "met3")
+        drop_x = x + size / 2
+        middle = plate_bottom + 0.14 + size / 2
+        wire(cell, "met4", drop_x, middle, drop_x, tracks[net], 0.5)
+        box(cell, "via3", drop_x - 0.1, tracks[net] - 0.1, drop_x + 0.1, tracks[net] + 0.1)
+        segments.setdefault((net, tracks[net]), []).append(drop_x)
+        obstacles.append((plate[0], plate[1], plate[2], plate[3]))
+        obstacles.append((drop_x - 0.25, middle, drop_x + 0.25, tracks[net] + 0.25))
+        x = plate[2] + 1.0 + MIM_TAB
+    right = max(right, plate[2] + 0.5)
     tap(cell, tap_left, tap_y - 0.25, right, tap_y + 0.25, "p")
 
-    # mirror units between dummies, each row with well taps below its gate line and above the row
-    well_bottom, right = y, 0
-    for row in mirror:
-        sources = [(source, drain) for name, count, source, drain in row for k in range(count)]
-        tracks, y = bundle(y, ["vdd", "vbp"] + [net for pair in sources for net in pair if net != "vdd"])
-        units, dummies = mirror_row(cell, left, y + 1.7, len(sources))
-        edge = y + 1.7 + MIRROR_W
-        tap_y = edge + 1.45
-        for unit, (source, drain) in zip(units, sources):
-            wire_device(unit, -1, (source, drain, None), "vdd", tap_y, tracks)
-        for dummy in dummies:
-            for strip in dummy["strips"]:
-                box(cell, "met1", strip[0], centre(strip)[1], strip[2], tap_y)
-        line = box(cell, "met1", units[0]["gate"][0], units[0]["gate"][1], units[-1]["gate"][2], units[0]["gate"][3])
-        riser(centre(units[0]["strips"][2])[0], centre(line)[1], "vbp", tracks)
-        row_right = dummies[1]["diff"][2] + 0.5
-        right = max(right, row_right)
-        tap(cell, tap_left, y, row_right, y + 0.5, "n")
-        pad(tap_left + 0.4, y + 0.25)
-        riser(tap_left + 0.4, tap_y, "vdd", tracks)
-        if row is not mirror[-1]:
-            tap(cell, tap_left, tap_y - 0.25, row_right, tap_y + 0.25, "n")
-            y = tap_y + 0.25
+    # supply tracks beside the window levels cover the levels' own risers
+    for net, track_y, calm in shields:
+        xs = [x for (other, other_y), found in segments.items() if other_y in calm for x in found]
+        segments.setdefault((net, track_y), []).extend([min(xs), max(xs)])
 
-    # switches, pairs and detector sources of the p side, sharing the last row's upper tap
-    edge = tap_y + 1.45
-    top = edge + reach(switches_p)
-    tracks, y = bundle(top, row_nets(switches_p, "vdd"))
-    right = max(right, device_row(switches_p, left, edge, 1, "vdd", tap_y, tracks))
-    tap(cell, tap_left, tap_y - 0.25, right, tap_y + 0.25, "n")
-    box(cell, "nwell", tap_left - 0.18, well_bottom - 0.18, right + 0.18, edge + tallest(switches_p) + 0.18)
+    # a met4 spine for each net on more than one track, near its risers and clear of the other
+    # spines, the mims and their drops. the window levels keep three pitches from the rest
+    found = {}
+    for (net, track_y), xs in segments.items():
+        found.setdefault(net, []).append((track_y, xs))
+    spines, placed = {}, []
+    for net in sorted((net for net in found if len(found[net]) > 1), key=lambda net: net not in levels):
+        ys = [track_y for track_y, xs in found[net]]
+        low, high = min(ys) - 0.5, max(ys) + 0.5
+        xs = sorted(x for track_y, found_xs in found[net] for x in found_xs)
+        start = round(xs[len(xs) // 2] / GRID) * GRID
+        calm = net in levels
+        for step in range(1000):
+            x = start + (step + 1) // 2 * TRACK_PITCH * (1 if step % 2 else -1)
+            if x < 1.0:
+                continue
+            clear = all(abs(x - other_x) >= (TRACK_PITCH if other_calm == calm else 3 * TRACK_PITCH)
+                        or low > other_high or high < other_low
+                        for other_x, other_low, other_high, other_calm in placed)
+            clear = clear and all(x < rect[0] - 0.5 or x > rect[2] + 0.5 or low > rect[3] or high < rect[1]
+                                  for rect in obstacles)
+            if clear:
+                break
+        else:
+            raise ValueError("no room for the %s spine" % net)
+        spines[net] = x
+        placed.append((x, low, high, calm))
 
-    # followers of the p side, the replica's well apart from the follower's
-    tracks, y = bundle(y, [net for *_, even, odd, gate in followers_p for net in (even, odd, gate)])
-    edge = y + reach(followers_p)
-    tap_y = edge + 1.45
-    x = left
-    for entry in followers_p:
-        well_net = entry[5]
-        right = device_row([entry], x, edge, -1, well_net, tap_y, tracks)
-        start = x - 1.9
-        tap(cell, start, edge + 1.2, right - 0.2, edge + 1.7, "n")
-        box(cell, "nwell", start - 0.18, edge - tallest(followers_p) - 0.18, right - 0.02, edge + 1.88)
-        riser(start + 0.4, tap_y, well_net, tracks)
-        x = right + 3.5
+    for net, track_y, calm in shields:
+        xs = [spines[other] for (other, other_y) in segments if other_y in calm and other in spines]
+        segments[(net, track_y)].extend(xs)
 
-    # tracks, and a met4 spine for each net on more than one
+    # tracks and spines
     lines = {}
     for (net, track_y), xs in segments.items():
         lines.setdefault(net, []).append((track_y, xs))
-    spines = {}
-    for net, found in lines.items():
-        if len(found) > 1:
-            spines[net] = 1.2 + len(spines) * TRACK_PITCH
-    for net, found in lines.items():
-        for track_y, xs in found:
+    for net, found_tracks in lines.items():
+        for track_y, xs in found_tracks:
             ends = xs + [spines[net]] if net in spines else xs
-            wire(cell, "met3", min(ends), track_y, max(ends), track_y, 0.4)
+            # a track no longer than its vias falls under the met3 minimum area
+            stop = max(max(ends), min(ends) + 0.4)
+            wire(cell, "met3", min(ends), track_y, stop, track_y, 0.4)
             if net in spines:
                 box(cell, "via3", spines[net] - 0.1, track_y - 0.1, spines[net] + 0.1, track_y + 0.1)
         if net in spines:
-            ys = [track_y for track_y, xs in found]
+            ys = [track_y for track_y, xs in found_tracks]
             wire(cell, "met4", spines[net], min(ys), spines[net], max(ys), 0.4)
 
     for net in ("vdd", "vss", "vbp", "vref", "oa", "pd"):
