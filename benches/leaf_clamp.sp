@@ -1,4 +1,4 @@
-* ulutia_clamp hold level at 127 uA each way, and its leakage into pd while disabled
+* ulutia_clamp hold level at 127 uA each way, and its leakage into pd within the swing
 
 .option num_threads=1
 .include $ROOT/design/ulutia_clamp.spice
@@ -23,7 +23,7 @@ voa_push oa_push vss 0
 xpush vdd vss vbp vref oa_push pd_push ulutia_clamp
 ipush vss pd_push 127u
 
-* disabled, oa mid-supply and pd held at vref and 70 mV either side, about the most that pd
+* idle, oa mid-supply and pd held at vref and 70 mV either side, about the most that pd
 * moves on an in-range step
 voa_idle oa_idle vss {vdd/2}
 xidle vdd vss vbp vref oa_idle pd_idle ulutia_clamp

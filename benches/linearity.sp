@@ -13,7 +13,7 @@ rrange rsrc range_lo 1k
 
 * steps of 5% of full scale, each held 40 us, about 14 closed-loop time constants at slow_hot.
 * a staircase replaces the dc sweep because signoff runs ngspice in hspice compatibility, where each
-* sweep point is solved afresh with gmin stepping, and with the clamp's latches in the channel
+* sweep point is solved afresh with gmin stepping, and with the first clamp's latches in the channel
 * a few points landed 1.9 mV off the curve
 .param hold=40u
 iin pd vss pwl(0 0 {1*hold} 0.000u {1*hold+1u} 0.045u {2*hold} 0.045u {2*hold+1u} 0.090u

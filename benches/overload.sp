@@ -5,8 +5,8 @@
 .include $ROOT/design/ulutia.spice
 .include $ROOT/benches/fixture.spice
 
-* overload edges of 5 us: the clamp is enabled once oa reaches its rail, and the opamp slews
-* there in about 1 us, so on a faster edge pd runs ahead of the clamp
+* overload edges of 5 us, slow enough for the opamp to slew oa to its rail before the clamp
+* takes pd; overload_fast repeats the cases with 100 ns edges
 .param edge=5u
 .include $ROOT/benches/overload_cases.spice
 

@@ -6,9 +6,10 @@
 .include $ROOT/benches/fixture.spice
 
 * staircase of 1.2x, 2x, 4x and 7x full scale from 10 us, 100 ns edges. each step is held
-* 20 us and judged over its last 6 us, since the 1 Mohm range needs about 13 us at slow_hot to
-* settle from a clamp level
-.param full_high=0.9u full_low=9u edge=100n hold=20u
+* 60 us and judged over its last 6 us. an excess that the clamp does not yet take settles on r1
+* with the 1 Mohm range's r1 cpd of about 24 us at slow_hot, so an earlier window reads that
+* drift and not the settled state
+.param full_high=0.9u full_low=9u edge=100n hold=60u
 .param t1=10u t2={t1+hold} t3={t1+2*hold} t4={t1+3*hold}
 .csparam first_step = {t1}
 .csparam hold = {hold}

@@ -32,11 +32,17 @@ xno2 y o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps
 xcy y vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * high detector
-* a load unit with its source on oa against a quarter of a unit trips 36 mV to 58 mV below vdd,
-* where the output stage has run out of headroom. no hysteresis, so no node is held by a latch
+* a load unit with its source on oa against a quarter of a unit trips 49 mV to 73 mV below vdd,
+* where the output stage has run out of headroom
 xpdh1 dh vbp oa vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
 xpdh2 dh vbp oa vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
 xndh dh vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* 4 mV to 10 mV of hysteresis: a fifth more sink until the detector trips, so that a steady overload
+* right at the trip level cannot toggle the enable. every node keeps a dc path
+xndh2 dh vbn hs vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnhs hs dhb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
 xi1n dhb dh vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xi1p dhb dh vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xi2n enhi dhb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -49,16 +55,17 @@ xcen enhi vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * instead of drifting through r1, and the release has less to lift
 xnsw vlx enhi vl vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* low window amplifier, pd against vl, 5 uA tail
+* low window amplifier, pd against vl, 5 uA tail. the mirror's output device is a quarter
+* wider than its diode, so gn stays at vss until pd is clearly below vl
 xpt1a t1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
 xpt1b t1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
 xpn1 dn1 vl t1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpn2 gn pd t1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnn1 dn1 dn1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnn2 gn dn1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnn2 gn dn1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
-* gate load, 13 units (310 kohm): a gain of about 11 and a gate pole near 25 Mrad/s,
-* well clear of the follower's own pole on pd at 127 uA
+* gate load, 10 units (238 kohm): a gain of about 9 and a gate pole near 40 Mrad/s,
+* so the follower's onset rings little on a fast edge
 xrg1 gn rg1 vss sky130_fd_pr__res_high_po_0p35 l=23
 xrg2 rg1 rg2 vss sky130_fd_pr__res_high_po_0p35 l=23
 xrg3 rg2 rg3 vss sky130_fd_pr__res_high_po_0p35 l=23
@@ -71,9 +78,10 @@ xrg9 rg8 rg9 vss sky130_fd_pr__res_high_po_0p35 l=23
 xrg10 rg9 vss vss sky130_fd_pr__res_high_po_0p35 l=23
 
 * gate preset
-* while oa is at its rail, 1.5 uA into the gate load holds gn about 0.45 V, short of conduction
-* at every corner, so the follower needs little of the amplifier's swing
-xppre gpre vbp vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* while oa is at its rail, 1.1 uA into the gate load holds gn about 0.26 V, so the follower
+* needs less of the amplifier's swing. more preset lets the follower conduct at vref with ff
+* devices hot at 1.62 V, and the channel then cycles between railed and released
+xppre gpre vbp vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpsw gn dhb gpre vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * nmos follower, sources the excess photocurrent

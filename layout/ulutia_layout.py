@@ -815,7 +815,7 @@ def draw_ulutia_clamp(layout):
     # devices by row: name, flavour, w, l, parallel count, and the nets of the even strips, the
     # odd strips and the gate. each row faces its own tracks with its gates
     preset = [
-        ("xppre", "pfet_01v8", 10, 2, 1, "vdd", "gpre", "vbp"),
+        ("xppre", "pfet_01v8", 7, 2, 1, "vdd", "gpre", "vbp"),
     ]
     # pairs, each side by side between two dummies
     pairs = [
@@ -836,7 +836,7 @@ def draw_ulutia_clamp(layout):
         ("xno1", "nfet_01v8_lvt", 2, 4, 1, "vss", "o1", "o1"),
         ("xno2", "nfet_01v8_lvt", 2, 4, 1, "vss", "y", "o1"),
         ("xnn1", "nfet_01v8_lvt", 2, 1, 1, "vss", "dn1", "dn1"),
-        ("xnn2", "nfet_01v8_lvt", 2, 1, 1, "vss", "gn", "dn1"),
+        ("xnn2", "nfet_01v8_lvt", 2.5, 1, 1, "vss", "gn", "dn1"),
         ("xnf", "nfet_01v8_lvt", 60, 0.15, 1, "vdd", "pd", "gn"),
         ("xnb", "nfet_01v8_lvt", 1, 2, 1, "pd", "gd", "gd"),
         ("xnk", "nfet_01v8", 12, 0.5, 1, "sk", "pd", "gk"),
@@ -849,7 +849,7 @@ def draw_ulutia_clamp(layout):
     # 0p35 units in one row between two dummies, as chains: name, units, first net, last net
     chains = [
         ("xrn", 4, "gd", "gk"),
-        ("xrg", 13, "gn", "vss"),
+        ("xrg", 10, "gn", "vss"),
         ("xrr", 5, "vss", "vl"),
         ("xrb2", 1, "vl", "vlx"),
         ("xrt", 2, "mid", "vh"),
@@ -860,6 +860,8 @@ def draw_ulutia_clamp(layout):
     small_n = [
         ("xnbias", "nfet_01v8_lvt", 4, 2, 1, "vss", "vbn", "vbn"),
         ("xndh", "nfet_01v8_lvt", 2, 2, 1, "vss", "dh", "vbn"),
+        ("xndh2", "nfet_01v8_lvt", 0.42, 2, 1, "hs", "dh", "vbn"),
+        ("xnhs", "nfet_01v8", 0.5, 0.15, 1, "vss", "hs", "dhb"),
         ("xi1n", "nfet_01v8", 0.5, 0.15, 1, "vss", "dhb", "dh"),
         ("xi2n", "nfet_01v8", 0.5, 0.15, 1, "vss", "enhi", "dhb"),
         ("xny", "nfet_01v8_lvt", 4, 1, 1, "vh", "vdd", "y"),
