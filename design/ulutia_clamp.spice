@@ -85,8 +85,9 @@ xppre gpre vbp vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=2 ad=1.16 as=1.16 pd=8.58 p
 xpsw gn dhb gpre vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * nmos follower, sources the excess photocurrent
-* short and low threshold, so its gate is about 0.1 pF and 127 uA needs 0.55 V of vgs
-xnf vdd gn pd vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* short and low threshold: its gate, about 60 fF, is what the window amplifier must charge on a
+* fast edge, so it is no wider than 127 uA at about 0.58 V of vgs needs
+xnf vdd gn pd vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * high window amplifier, pd against vh, 10 uA tail so gk reaches conduction in about 20 ns
 xpt2a t2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
