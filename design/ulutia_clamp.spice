@@ -64,8 +64,8 @@ xpn2 gn pd t1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=
 xnn1 dn1 dn1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnn2 gn dn1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
-* gate load, 10 units (238 kohm): a gain of about 9 and a gate pole near 40 Mrad/s,
-* so the follower's onset rings little on a fast edge
+* gate load, 16 units (382 kohm): a gain of about 14 from pd to gn, so the follower opens
+* about 35 mV below vl, and a gate pole near 40 Mrad/s
 xrg1 gn rg1 vss sky130_fd_pr__res_high_po_0p35 l=23
 xrg2 rg1 rg2 vss sky130_fd_pr__res_high_po_0p35 l=23
 xrg3 rg2 rg3 vss sky130_fd_pr__res_high_po_0p35 l=23
@@ -75,13 +75,19 @@ xrg6 rg5 rg6 vss sky130_fd_pr__res_high_po_0p35 l=23
 xrg7 rg6 rg7 vss sky130_fd_pr__res_high_po_0p35 l=23
 xrg8 rg7 rg8 vss sky130_fd_pr__res_high_po_0p35 l=23
 xrg9 rg8 rg9 vss sky130_fd_pr__res_high_po_0p35 l=23
-xrg10 rg9 vss vss sky130_fd_pr__res_high_po_0p35 l=23
+xrg10 rg9 rg10 vss sky130_fd_pr__res_high_po_0p35 l=23
+xrg11 rg10 rg11 vss sky130_fd_pr__res_high_po_0p35 l=23
+xrg12 rg11 rg12 vss sky130_fd_pr__res_high_po_0p35 l=23
+xrg13 rg12 rg13 vss sky130_fd_pr__res_high_po_0p35 l=23
+xrg14 rg13 rg14 vss sky130_fd_pr__res_high_po_0p35 l=23
+xrg15 rg14 rg15 vss sky130_fd_pr__res_high_po_0p35 l=23
+xrg16 rg15 vss vss sky130_fd_pr__res_high_po_0p35 l=23
 
 * gate preset
-* while oa is at its rail, 1.1 uA into the gate load holds gn about 0.26 V, so the follower
+* while oa is at its rail, 0.6 uA into the gate load holds gn about 0.24 V, so the follower
 * needs less of the amplifier's swing. more preset lets the follower conduct at vref with ff
 * devices hot at 1.62 V, and the channel then cycles between railed and released
-xppre gpre vbp vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xppre gpre vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpsw gn dhb gpre vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * nmos follower, sources the excess photocurrent

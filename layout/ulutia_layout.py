@@ -815,7 +815,7 @@ def draw_ulutia_clamp(layout):
     # devices by row: name, flavour, w, l, parallel count, and the nets of the even strips, the
     # odd strips and the gate. each row faces its own tracks with its gates
     preset = [
-        ("xppre", "pfet_01v8", 7, 2, 1, "vdd", "gpre", "vbp"),
+        ("xppre", "pfet_01v8", 4, 2, 1, "vdd", "gpre", "vbp"),
     ]
     # pairs, each side by side between two dummies
     pairs = [
@@ -849,7 +849,7 @@ def draw_ulutia_clamp(layout):
     # 0p35 units in one row between two dummies, as chains: name, units, first net, last net
     chains = [
         ("xrn", 4, "gd", "gk"),
-        ("xrg", 10, "gn", "vss"),
+        ("xrg", 16, "gn", "vss"),
         ("xrr", 5, "vss", "vl"),
         ("xrb2", 1, "vl", "vlx"),
         ("xrt", 2, "mid", "vh"),
