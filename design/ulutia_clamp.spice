@@ -55,15 +55,15 @@ xcen enhi vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * instead of drifting through r1, and the release has less to lift
 xnsw vlx enhi vl vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* low window amplifier, pd against vl, 5 uA tail. the mirror's output device is half again
-* as wide as its diode, so gn stays at vss until pd is about 12 mV below vl: pd may sit 70 mV
+* low window amplifier, pd against vl, 5 uA tail. the mirror's output device is a quarter
+* wider than its diode, so gn stays at vss until pd is about 8 mV below vl: pd may sit 70 mV
 * below vref in range, which at 1.62 V is only 2 mV above vl
 xpt1a t1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
 xpt1b t1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
 xpn1 dn1 vl t1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpn2 gn pd t1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnn1 dn1 dn1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnn2 gn dn1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnn2 gn dn1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * gate load, 16 units (382 kohm): a gain of about 14 from pd to gn, so the follower opens
 * about 35 mV below vl, and a gate pole near 40 Mrad/s

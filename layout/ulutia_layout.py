@@ -836,7 +836,7 @@ def draw_ulutia_clamp(layout):
         ("xno1", "nfet_01v8_lvt", 2, 4, 1, "vss", "o1", "o1"),
         ("xno2", "nfet_01v8_lvt", 2, 4, 1, "vss", "y", "o1"),
         ("xnn1", "nfet_01v8_lvt", 2, 1, 1, "vss", "dn1", "dn1"),
-        ("xnn2", "nfet_01v8_lvt", 3, 1, 1, "vss", "gn", "dn1"),
+        ("xnn2", "nfet_01v8_lvt", 2.5, 1, 1, "vss", "gn", "dn1"),
         ("xnf", "nfet_01v8_lvt", 40, 0.15, 1, "vdd", "pd", "gn"),
         ("xnb", "nfet_01v8_lvt", 1, 2, 1, "pd", "gd", "gd"),
         ("xnk", "nfet_01v8", 12, 0.5, 1, "sk", "pd", "gk"),
