@@ -366,3 +366,143 @@ The signed-off channel was read as a designer would read it, from its netlists a
      - The clamp holds ``pd`` itself with an NMOS and a PMOS follower that ``oa`` only enables, through detectors with hysteresis. No current set by ``oa`` reaches ``pd``. While disabled the followers' gates sit at the rails.
      - ``overload`` row ``overload_ring`` in both ranges and both directions.
      - closed: ``overload_ring`` reads at most 0.12% over both ranges and both directions at every corner (fast_cold). With offset chains of four and two units, a 10× overload in the 1 MΩ range at fast_hot held ``pd`` at ``vref``, the detector released and re-enabled the clamp, and the ring read 7375%. The chains of five and three units hold ``pd`` 18 mV below ``vref`` there, the smallest margin of the clamp
+
+Review of the clamp, and of the clamp's plan for fast edges
+-----------------------------------------------------------
+
+The first clamp was read from its netlist, its drawing, the ``overload`` bench and its waveforms, the operating points of the ``offset`` bench and runs of the project's benches with other stimuli (edges of 1 µs and 100 ns, overloads of 2×, 4× and 7× full scale). The plan's clamp section was then changed and went to one reviewer who read only the specification and the whole plan. E1 to E4 are findings on the first clamp, R1 to R5 findings on the changed plan. Unless a status names another run, its figures come from ``signoff run signoff/ulutia.toml`` with every leaf but the reference extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 8 26 17 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - E1
+     - With 100 ns edges the clamp acts about 0.7 µs late, after the opamp has slewed ``oa`` to its rail, so ``pd`` moves 0.81 V (90 µA drawn, 100 kΩ range, tt) and 1.45 V (127 µA pushed), and the switches see 2.14 V at fast_cold.
+     - serious
+     - Window amplifiers compare ``pd`` itself with levels 0.08 V below and 0.13 V above ``vref`` and drive an NMOS follower and an NMOS sink, whose gates rest at ``vss``.
+     - ``overload_fast`` rows ``fast_vmax``, ``fast_pd``, ``fast_recovery_high`` and ``fast_recovery_low`` at every corner.
+     - closed: on the extracted clamp, with 100 ns edges, ``pd`` moves at most 0.210 V (fast_hot), the switches see at most 1.979 V (fast_hot), and the recovery takes at most 14.3 µs and 4.4 µs (slow_hot); with 5 µs edges 0.163 V, 1.979 V, 14.0 µs and 4.3 µs. The recovery's margin is the smallest: over 8 mismatch samples at each of slow_hot and slow_cold it read at most 14.55 µs (``doc/corners.md``)
+   * - E2
+     - Below about 7× full scale the enabled follower's level reaches ``vref`` and the clamp cycles (2× full scale, 1 MΩ range, tt; 2× and 4× in either range at fast_hot).
+     - serious
+     - Each gate regulated from ``pd``, no enable and no latch, and a rail detector with a few millivolts of hysteresis.
+     - ``overload_moderate`` row ``moderate_ring`` at every corner.
+     - closed: ``moderate_ring`` reads at most 1.16% over the five corners (slow_hot) and 0.008% at the crossing of ff, 1.62 V, 105 °C and resistors high (``signoff sim sweeps/crossings.toml overload_moderate``)
+   * - E3
+     - 7 of 30 ``offset`` samples at tt find their operating point only by ngspice's transient fallback, and one reads +3.31 mV there against −1.04 mV after 3 ms of transient.
+     - serious
+     - Every node of the clamp has a DC path, with no switched tails, pull-offs or latches.
+     - signoff's notes on every configuration, and the ``offset`` row.
+     - closed: ``make test`` notes no transient fallback in any configuration, and the 300 offset samples at tt all converge by gmin stepping; their σ fell from 1.80 mV to 1.15 mV (``make mismatch``)
+   * - E4
+     - At the crossing of fast transistors, high resistors, 105 °C and 1.62 V the step at 105% of full scale reads 0.316 %FS off the line.
+     - medium
+     - The cause was the off PMOS halves of F2 and S2 leaking into ``s2`` with ``oa`` near ``vdd``, not the load: a wider load unit changed nothing. Each PMOS side is now two halves in series with their middle held at ``vss`` in the high range.
+     - ``headroom_105`` and ``linearity`` at that crossing, ``signoff/ulutia_crossing.toml``; the crossing in ``make crossings``.
+     - closed: 0.0106 %FS and 0.0034 %FS there (``signoff run signoff/ulutia_crossing.toml``); ``headroom_105`` at most 0.0042 %FS over the five corners
+   * - R1
+     - A 100 ns gate edge on a DAC unit's drain switch turns the unit over in 15 ns to 30 ns, and the off unit's drain dumps its charge into ``pd``.
+     - serious
+     - The DAC steers each unit between ``pd`` and a dump node near ``vref``, with an output-current edge of at least 100 ns.
+     - a ``dac`` figure for the output-current edge; the fast-edge rows.
+     - open: belongs to the ambient-light cancellation's DAC, which must close it
+   * - R2
+     - A follower with a fixed gate moves its level by n·UT per e-fold of current, so small overloads cycle, and a SAR trial 20 LSB to 60 LSB from the ambient sees ``out`` toggle at its decision.
+     - serious
+     - Gates regulated from ``pd``, and ``alc`` ambients that put a trial 20 LSB to 60 LSB away.
+     - ``moderate_ring``; the ``alc`` residual.
+     - closed for the clamp, as E2; the ``alc`` part belongs to the ambient-light cancellation
+   * - R3
+     - A follower gate held a few hundred millivolts short of conduction leaks 1 nA to 30 nA at fast_hot, and no channel row sees it.
+     - serious
+     - Gates at ``vss`` within the swing, a sink of standard threshold, a low mirror whose output is half again as wide as its diode, and a leaf row of the clamp's current into ``pd``.
+     - ``clamp_leak`` in ``signoff/ulutia_clamp.toml``, at most 0.5 nA with ``pd`` at ``vref`` and ``vref`` ± 70 mV, at tt, slow_hot, fast_cold and fast_hot.
+     - closed at the row's corners: 0.30 nA at fast_hot and 0.22 nA at slow_hot (``signoff run signoff/ulutia_clamp.toml``). At 1.62 V the low level comes within 2 mV of the test point, and the crossings of ff and 105 °C read 0.64 nA with the resistors high (Q3)
+   * - R4
+     - In power-down ``pd`` is grounded while ``vref`` holds 0.4 V, so a window on ``pd`` reads an overload and a gate near conduction carries tens of microamperes into the ground switch.
+     - serious
+     - The clamp forced off while ``enable`` is low and released after the ground switch opens.
+     - the power-down current rows.
+     - open: belongs to the power-down step, which must close it
+   * - R5
+     - The PMOS follower's gate carries about 1.9 pF, and at 20 µA half its swing takes 80 ns against about 35 ns.
+     - serious
+     - No PMOS follower: the pushed side is an NMOS sink whose gate is about 0.1 pF and swings up from ``vss``, driven by a 10 µA tail, and the drawn follower is a 40/0.15 device. The clamp's standing current is counted in the supply row.
+     - the fast-edge rows at slow_cold; ``supply``.
+     - closed: ``pd`` moves at most 0.192 V at slow_cold and 0.210 V at any corner with 100 ns edges; the clamp draws about 22 µA and the supply reads 95.7 µA at tt
+
+Review of the regulated clamp
+-----------------------------
+
+The clamp as built went to two reviewers who had no part in it. One read the specification and the changed plan, the other the specification and the netlist, and each showed its cases with simulations of its own on the schematic. Their findings are merged here as Q1 to Q9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 8 26 17 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - Q1
+     - The rail detector's preset (1.5 µA into the gate load) put ``gn`` at 0.42 V at the crossing of ff, 1.62 V, 105 °C and resistors high, and the follower sourced 129 nA at ``vref``, so a small excess lifted ``pd``, ``oa`` left its rail and the enable toggled: ``overload_moderate`` read 71% there. With no hysteresis the enable also toggled at a steady overload right at the trip level (155 toggles in 200 µs at 1.108× full scale, slow_hot).
+     - serious
+     - A preset of 0.6 µA into a gate load of 16 units (about 0.24 V), and 4 mV to 10 mV of hysteresis in the detector, which rests off within the swing.
+     - ``overload_moderate`` at the crossing; steady overloads in 2% steps across the trip level.
+     - closed: at the crossing ``overload_moderate`` reads 0.008%; steady overloads in 2% steps from 1.06× to 1.16× full scale at slow_hot and from 1.76× to 1.86× at fast_hot left the enable and ``out`` steady, the detector tripping between 1.10× and 1.12× and between 1.80× and 1.82× (scratch deck of six channels held 200 µs, extracted clamp)
+   * - Q2
+     - A small excess that the clamp does not yet take settles through R1 with R1 times the photodiode's capacitance, about 24 µs at slow_hot, and the bench judged each step 14 µs after its edge: 8.5% at 1.3× full scale (slow_cold), and 13 of 30 mismatch samples over 5% at slow_hot.
+     - medium
+     - The detector lifts the low level near ``vref`` while ``oa`` is at its rail, and ``overload_moderate`` holds each step 60 µs, more than twice that time constant, before judging it.
+     - ``overload_moderate`` at every corner and with mismatch.
+     - closed: at most 1.16% over the five corners; over 8 mismatch samples at each of slow_hot and fast_hot, at most 1.18%
+   * - Q3
+     - The window follows ``vref``, so at 1.62 V the low level sits 70 mV below ``vref``, where the leak row holds ``pd``: 1.95 nA at ff, 105 °C and 1.62 V.
+     - medium
+     - The low mirror's output device half again as wide as its diode.
+     - ``leaf_clamp`` at fast_hot and at the crossings of ff, 105 °C and 1.62 V.
+     - open at 1.62 V: the quarter-wider mirror holds the row's corners (0.30 nA at fast_hot), but at ff, 105 °C and 1.62 V the clamp draws 0.64 nA with the resistors high and about 0.5 nA with them low. A mirror half again as wide brought that to 0.40 nA and cost 0.5 µs of recovery at slow_hot, which the recovery rows could not spare
+   * - Q4
+     - ``fast_vmax`` read 1.9807 V: on a 100 ns overload edge ``oa`` slews at 5 V/µs and the channels of F2's and S2's NMOS halves lift ``range_lo``, which the system drives through 1 kΩ, 2.7 mV above ``vdd``.
+     - medium
+     - F2's and S2's NMOS halves are 6/0.5 instead of 10/1, with a quarter of the gate area.
+     - ``overload_fast`` at fast_cold and fast_hot.
+     - closed: ``fast_vmax`` reads 1.979 V (fast_hot); F2's on-resistance rose from 1.53 kΩ to 1.72 kΩ at slow_cold
+   * - Q5
+     - A range change during a clamped overload leaves ``s2`` floating on R2 and Cf2 while ``oa`` sits at a rail: with 127 µA drawn and a change from 100 kΩ to 1 MΩ, ``s2`` reaches 2.094 V at fast_hot, and with 127 µA pushed it falls to −0.080 V at fast_cold.
+     - medium
+     - Not fixed. The range must not change while ``oa`` sits at a rail; a gated range change, or a slower range gate drive, is a fix to be reviewed.
+     - a range change inside an overload at fast_cold and fast_hot.
+     - open: no bench changes range during an overload; the ambient-light cancellation, whose plan changes range at code 127, must close it
+   * - Q6
+     - The planted fault of the first clamp named devices that the new drawing does not have, and a stuck detector moves the dark offset only from 1.28 mV to −1.58 mV, which the offset row cannot catch.
+     - medium
+     - Two faults of the new drawing: the low pair's gates swapped, and the lift switch's gate on ``vss``.
+     - ``signoff run`` faults.
+     - closed: the swapped pair is caught by ``offset`` (−388 mV at tt), the stuck lift by ``fast_recovery_high`` (16.0 µs at slow_hot)
+   * - Q7
+     - The drawing was still the first clamp, so LVS failed and every extracted clamp figure belonged to the old circuit; a first redraw rang (``moderate_ring`` 87% at tt) because ``gk`` and ``gn`` coupled a few femtofarads onto the window levels.
+     - serious
+     - The clamp redrawn from its netlist, with the window levels on tracks of their own beside a supply track.
+     - ``signoff run signoff/ulutia_clamp.toml``; the overload benches on the extracted clamp.
+     - closed: ``signoff run signoff/ulutia_clamp.toml`` ends SIGNOFF PASS, 7301 µm² with 541 fF of extracted wiring, and every overload row is met on the extracted clamp
+   * - Q8
+     - Only the upper rail has a detector, so after current pushed into ``pd`` the channel waits with ``pd`` 0.12 V to 0.14 V above ``vref``, and recovery from a push to half scale drawn takes 16.2 µs (slow_cold) and 16.8 µs (slow_hot) in the 1 MΩ range.
+     - medium
+     - Not fixed: a lower-rail detector that lowers the high level while ``oa`` sits at its lower rail.
+     - recovery from the pushed cases of ``overload_cases.spice``.
+     - open: no row holds this recovery; the ambient-light cancellation, whose trials push current into ``pd``, must close it or bound it in its bit period
+   * - Q9
+     - The schematic copy with wire estimates was the first clamp, so ``noise_schematic`` simulated the old circuit.
+     - minor
+     - Estimates of the new clamp's nets regenerated by ``make wires``.
+     - ``signoff run signoff/ulutia_schematic.toml``.
+     - closed: ``noise_schematic`` reads 28.2 pA at tt on the new clamp's schematic with its estimates

@@ -6,7 +6,7 @@ The amplifier is a two-stage Miller opamp compensated for unity feedback, so eit
 
 The PMOS side of F2 and of S2 is two halves in series, and in the high range a small NMOS holds the node between them at `vss`. A single PMOS with its gate on `vdd` leaks once `oa` comes within about 0.2 V of `vdd`, and that current reached `inn` through R2: at ff, resistors high, 105 °C and 1.62 V it moved the step at 105% of full scale 0.32 %FS off the line. The split halves leak into `vss` instead.
 
-The input clamp `ulutia_clamp` takes over `pd` when the output stage saturates. An NMOS follower from `vdd`, biased from `vbp` with its source just below `vref`, supplies the photocurrent beyond full scale, and a PMOS follower to `vss`, just above `vref`, sinks current forced into `pd`. Detectors on `oa` with hysteresis enable the followers only when `oa` comes near a rail, so no current set by `oa` reaches `pd` and the clamp is off within the swing.
+The input clamp `ulutia_clamp` holds `pd` within 0.25 V of `vref` when the loop can no longer hold it, in both directions and on edges of 100 ns. Two window amplifiers compare `pd` with levels 0.08 V below and 0.13 V above `vref`, the taps of a resistor chain whose centre a small OTA holds at `vref`, so the window follows `vref` and not the resistor corner. Below the low level one amplifier raises the gate of an NMOS follower from `vdd`, which supplies the photocurrent beyond full scale. Above the high level the other lifts the gate of an NMOS sink on `pd`, which takes current forced into `pd`. The sink's gate rides on `pd` through a diode, so it regulates like a follower. Within the swing both gates rest at `vss`. While `oa` sits at its upper rail a detector lifts the low level to about `vref` − 16 mV and presets the follower's gate short of conduction, so that a small excess is caught near `vref` and the release is quick. No current set continuously by `oa` reaches `pd`, and the clamp has no latch.
 
 ```
             ibias (5 uA sunk by the bench)
@@ -32,9 +32,10 @@ The input clamp `ulutia_clamp` takes over `pd` when the output stage saturates. 
         |   +-------------------------------------------------o out --> 2 pF sampler
         |   +----------------------------+
         +---|  clamp                     |<-- oa, vref, vbp
+            |  window amplifiers on pd   |
             |  NMOS follower from vdd    |
-            |  PMOS follower to vss      |
-            |  detectors on oa           |
+            |  NMOS sink to vss          |
+            |  rail detector on oa       |
             +----------------------------+
 ```
 
@@ -47,41 +48,46 @@ The table is written by `doc/results.py` (`make results`) from the last `signoff
 | Row | Bench | tt | Worst | Limit |
 |---|---|---|---|---|
 | Amplifier phase margin, unity-gain feedback, 2 pF load | `loop` | 66.54 deg | 63.53 deg (fast_hot) | at least 55 deg |
-| Closed-loop -3 dB bandwidth, 20 pF input, 1 Mohm range | `ac` | 106.2 kHz | 77.60 kHz (slow_hot) | at least 30 kHz |
-| Closed-loop -3 dB bandwidth, 1 Mohm range (stretch) | `ac` | 106.2 kHz | 77.60 kHz (slow_hot) | at least 50 kHz |
-| Closed-loop -3 dB bandwidth, 20 pF input, 100 kohm range | `ac` | 310.3 kHz | 225.7 kHz (slow_hot) | at least 150 kHz |
+| Closed-loop -3 dB bandwidth, 20 pF input, 1 Mohm range | `ac` | 105.2 kHz | 76.70 kHz (slow_hot) | at least 30 kHz |
+| Closed-loop -3 dB bandwidth, 1 Mohm range (stretch) | `ac` | 105.2 kHz | 76.70 kHz (slow_hot) | at least 50 kHz |
+| Closed-loop -3 dB bandwidth, 20 pF input, 100 kohm range | `ac` | 308.8 kHz | 224.5 kHz (slow_hot) | at least 150 kHz |
 | Ratio of the two transimpedances at 10 Hz | `ac` | 10.00 | 10.00 (fast_hot) | 9.7 to 10.3 |
-| Deviation from the endpoint line, 0 to 0.9 uA, 1 Mohm range, 1.62 V | `linearity` | 0.0003581 %FS | 0.002548 %FS (slow_hot) | at most 0.5 %FS |
-| Input-referred noise, 10 Hz to 30 kHz, 1 Mohm range, from .noise | `noise` | 28.96 pA | tt only | at most 50 pA |
-| Input-referred noise, 1 Mohm range (stretch) | `noise` | 28.96 pA | tt only | at most 35 pA |
-| Output offset from the reference node, untrimmed, mean +/- 3 sigma | `offset` | −4.376 to 6.420 mV | tt only | −15 to 15 mV |
-| Supply current, dark, taken from a transient | `supply` | 78.29 uA | tt only | at most 100 uA |
+| Deviation from the endpoint line, 0 to 0.9 uA, 1 Mohm range, 1.62 V | `linearity` | 0.0003877 %FS | 0.001646 %FS (slow_hot) | at most 0.5 %FS |
+| Input-referred noise, 10 Hz to 30 kHz, 1 Mohm range, from .noise | `noise` | 28.25 pA | tt only | at most 50 pA |
+| Input-referred noise, 1 Mohm range (stretch) | `noise` | 28.25 pA | tt only | at most 35 pA |
+| Output offset from the reference node, untrimmed, mean +/- 3 sigma | `offset` | −3.300 to 3.873 mV | tt only | −15 to 15 mV |
+| Supply current, dark, taken from a transient | `supply` | 95.72 uA | tt only | at most 100 uA |
 | Pulse transimpedance, full-scale pulse, 1 Mohm range | `step` | 999.8 kohm | 1182 kohm (slow_hot) | 700 to 1300 kohm |
 | Pulse transimpedance, full-scale pulse, 100 kohm range | `step` | 99.92 kohm | 118.2 kohm (slow_hot) | 70 to 130 kohm |
-| Worst pulse-height error against the nominal transimpedance, pulse train through both ranges | `channel` | 0.08144 % | tt only | at most 5 % |
-| Model closed-loop bandwidth against the transistors, 1 Mohm range | `model` | 1.830 % | 1.830 % (tt) | at most 10 % |
-| Model closed-loop bandwidth against the transistors, 100 kohm range | `model` | 2.247 % | 2.899 % (fast_hot) | at most 10 % |
-| Loop phase margin of the channel, 20 pF photodiode and 2 pF sampler, 1 Mohm range | `tia_loop` | 74.86 deg | 70.10 deg (fast_hot) | at least 55 deg |
-| Loop phase margin of the channel, 20 pF photodiode and 2 pF sampler, 100 kohm range | `tia_loop` | 69.42 deg | 64.82 deg (fast_hot) | at least 55 deg |
-| Half-scale pulse transimpedance against full scale, 1 Mohm range | `step` | 0.0004932 % | 0.002613 % (slow_hot) | at most 1 % |
-| Half-scale pulse transimpedance against full scale, 100 kohm range | `step` | 0.02591 % | 0.02591 % (tt) | at most 1 % |
-| Force switch F2 on-resistance, worst over oa from 0.3 V to VDD - 0.15 V | `switch` | 0.5222 kohm | 1.521 kohm (slow_cold) | at most 2 kohm |
+| Worst pulse-height error against the nominal transimpedance, pulse train through both ranges | `channel` | 0.08147 % | tt only | at most 5 % |
+| Model closed-loop bandwidth against the transistors, 1 Mohm range | `model` | 0.6170 % | 0.6580 % (slow_hot) | at most 10 % |
+| Model closed-loop bandwidth against the transistors, 100 kohm range | `model` | 1.802 % | 2.876 % (fast_hot) | at most 10 % |
+| Loop phase margin of the channel, 20 pF photodiode and 2 pF sampler, 1 Mohm range | `tia_loop` | 74.83 deg | 70.10 deg (fast_hot) | at least 55 deg |
+| Loop phase margin of the channel, 20 pF photodiode and 2 pF sampler, 100 kohm range | `tia_loop` | 69.68 deg | 65.01 deg (fast_hot) | at least 55 deg |
+| Half-scale pulse transimpedance against full scale, 1 Mohm range | `step` | 0.0004943 % | 0.001456 % (slow_hot) | at most 1 % |
+| Half-scale pulse transimpedance against full scale, 100 kohm range | `step` | 0.02703 % | 0.02703 % (tt) | at most 1 % |
+| Force switch F2 on-resistance, worst over oa from 0.3 V to VDD - 0.15 V | `switch` | 0.5349 kohm | 1.722 kohm (slow_cold) | at most 2 kohm |
 | Sense switch S1 on-resistance, worst over the swing | `switch` | 2.171 kohm | 6.813 kohm (slow_cold) | at most 10 kohm |
-| Sense switch S2 on-resistance, worst over the swing | `switch` | 2.172 kohm | 6.816 kohm (slow_cold) | at most 10 kohm |
-| Off-switch leakage into s2 in the 1 Mohm range, oa and out at VDD - 0.2 V | `switch` | 0.004289 nA | 0.4574 nA (fast_hot) | at most 1 nA |
-| Error of out - vref 20 us after a 1.98 V to 1.62 V sag in 1 us and after its recovery, full scale, 1 Mohm range | `sag` | 0.009667 % | 0.01789 % (slow_hot) | at most 0.1 % |
-| Error of out - vref 20 us after a 1.98 V to 1.62 V sag in 1 us and after its recovery, full scale, 100 kohm range | `sag` | 0.007733 % | 0.02809 % (fast_cold) | at most 0.1 % |
-| Settling of out - vref to 0.1 %FS after the end of a 10 us supply ramp, worst of both ranges dark and at full scale | `powerup` | 9.618 us | 14.27 us (slow_hot) | at most 40 us |
-| Settling to 0.1 %FS after a change from the 100 kohm to the 1 Mohm range at 0.9 uA | `range` | 7.704 us | 12.81 us (slow_hot) | at most 15 us |
-| Settling to 0.1 %FS after a change from the 1 Mohm to the 100 kohm range at 0.9 uA | `range` | 2.899 us | 3.828 us (slow_hot) | at most 5 us |
-| Largest transfer from the supply source to out - vref, 1 Hz to 100 MHz, dark, 1 Mohm range | `psr` | 1.981 dB | 3.567 dB (fast_hot) | at most 0 dB |
-| Largest transfer from the supply source to out - vref, 1 Hz to 100 MHz, dark, 100 kohm range | `psr` | −12.64 dB | −10.74 dB (fast_hot) | at most 0 dB |
-| Largest voltage between two terminals of any device of F2, S1 and S2 during the overloads | `overload` | 1.813 V | 1.979 V (fast_cold) | at most 1.98 V |
-| Largest excursion of pd from vref during the overloads | `overload` | 0.2203 V | 0.2400 V (slow_hot) | at most 0.25 V |
-| Settling to 0.1 %FS after 10x full scale falls to half scale, 1 Mohm range | `overload` | 6.665 us | 11.79 us (slow_cold) | at most 15 us |
-| Settling to 0.1 %FS after 10x full scale falls to half scale, 100 kohm range | `overload` | 1.992 us | 3.908 us (slow_cold) | at most 5 us |
-| Swing of pd back past its clamped level once the overload is steady, as a share of the clamp step, both ranges and directions | `overload` | 0.03963 % | 0.1191 % (fast_cold) | at most 5 % |
-| Deviation of the step at 105% of full scale from the endpoint line through 0 and full scale, 1 Mohm range, 1.62 V | `linearity` | 0.0001073 %FS | 0.008606 %FS (slow_hot) | at most 0.1 %FS |
+| Sense switch S2 on-resistance, worst over the swing | `switch` | 2.223 kohm | 7.732 kohm (slow_cold) | at most 10 kohm |
+| Off-switch leakage into s2 in the 1 Mohm range, oa and out at VDD - 0.2 V | `switch` | 0.01119 nA | 0.01706 nA (slow_hot) | at most 1 nA |
+| Error of out - vref 20 us after a 1.98 V to 1.62 V sag in 1 us and after its recovery, full scale, 1 Mohm range | `sag` | 0.007067 % | 0.01500 % (slow_hot) | at most 0.1 % |
+| Error of out - vref 20 us after a 1.98 V to 1.62 V sag in 1 us and after its recovery, full scale, 100 kohm range | `sag` | 0.006933 % | 0.02791 % (fast_cold) | at most 0.1 % |
+| Settling of out - vref to 0.1 %FS after the end of a 10 us supply ramp, worst of both ranges dark and at full scale | `powerup` | 10.23 us | 16.92 us (slow_hot) | at most 40 us |
+| Settling to 0.1 %FS after a change from the 100 kohm to the 1 Mohm range at 0.9 uA | `range` | 8.898 us | 13.61 us (slow_hot) | at most 15 us |
+| Settling to 0.1 %FS after a change from the 1 Mohm to the 100 kohm range at 0.9 uA | `range` | 2.792 us | 4.018 us (slow_hot) | at most 5 us |
+| Largest transfer from the supply source to out - vref, 1 Hz to 100 MHz, dark, 1 Mohm range | `psr` | 4.684 dB | 6.033 dB (fast_hot) | at most 0 dB |
+| Largest transfer from the supply source to out - vref, 1 Hz to 100 MHz, dark, 100 kohm range | `psr` | −10.11 dB | −8.648 dB (fast_hot) | at most 0 dB |
+| Largest voltage between two terminals of any device of F2, S1 and S2 during the overloads | `overload` | 1.799 V | 1.979 V (fast_hot) | at most 1.98 V |
+| Largest excursion of pd from vref during the overloads | `overload` | 0.1557 V | 0.1627 V (fast_hot) | at most 0.25 V |
+| Settling to 0.1 %FS after 10x full scale falls to half scale, 1 Mohm range | `overload` | 9.149 us | 13.98 us (slow_hot) | at most 15 us |
+| Settling to 0.1 %FS after 10x full scale falls to half scale, 100 kohm range | `overload` | 2.608 us | 4.256 us (slow_hot) | at most 5 us |
+| Swing of pd back past its clamped level once the overload is steady, as a share of the clamp step, both ranges and directions | `overload` | 0.06232 % | 0.1776 % (fast_cold) | at most 5 % |
+| Largest voltage between two terminals of any device of F2, S1 and S2 during the overloads with 100 ns edges | `overload_fast` | 1.799 V | 1.979 V (fast_hot) | at most 1.98 V |
+| Largest excursion of pd from vref during the overloads with 100 ns edges | `overload_fast` | 0.1940 V | 0.2100 V (fast_hot) | at most 0.25 V |
+| Settling to 0.1 %FS after 10x full scale falls to half scale in 100 ns, 1 Mohm range | `overload_fast` | 9.514 us | 14.29 us (slow_hot) | at most 15 us |
+| Settling to 0.1 %FS after 10x full scale falls to half scale in 100 ns, 100 kohm range | `overload_fast` | 2.812 us | 4.442 us (slow_hot) | at most 5 us |
+| Peak-to-peak of pd and of oa in the settled part of each step of 1.2x, 2x, 4x and 7x full scale, as a share of the clamp step, both ranges and directions | `overload_moderate` | 0.001496 % | 1.159 % (slow_hot) | at most 5 % |
+| Deviation of the step at 105% of full scale from the endpoint line through 0 and full scale, 1 Mohm range, 1.62 V | `linearity` | 9.732e−05 %FS | 0.004336 %FS (slow_hot) | at most 0.1 %FS |
 
 <!-- results end -->
 
@@ -142,24 +148,24 @@ The planted fault `miller_unit` leaves out the strap between the two Miller capa
 | `ulutia_bias` | the diode as one mirror unit between two dummy units, one straight 240 µm resistor unit on the substrate, two 22 µm MIM units | 7064 µm² | 174 fF | diode VSG at 5 µA, 0.985 V at slow_hot (0.95 V to 1.3 V) |
 | `ulutia_input_stage` | pair as a two-row common centroid (ABBA over BAAB) of 4-finger units with end dummies, in one n-well with the tail, whose two mirror units sit between two dummy units; NMOS mirror interdigitated with dummies | 3114 µm² | 494 fF | gm1, 81.9 µS at slow_hot (75 µS to 125 µS) |
 | `ulutia_output_stage` | ten load mirror units in one row between two dummy units, the second stage beside them, Cc as two MIM units with their bottom plates on `oa` | 3761 µm² | 422 fF | stage current, 49.86 µA to 49.87 µA (47.5 µA to 52.5 µA) |
-| `ulutia_feedback` | 20 resistor units in one row with R2 at the centre and a dummy at each end; 13 MIM units in a common centroid, the four of Cf1 at the corners of a square about a Cf2 unit at the centre, in a ring of dummies, top plates on `inn` | 35726 µm² | 486 fF | ratio error of the two ranges, 0.040 % at tt (at most 0.2 %) |
-| `ulutia_clamp` | rows from a device table, each facing its own met3 tracks, with a met4 spine for a net on several rows; mirror units in two rows between dummy units; each offset resistor a chain of equal units; each PMOS follower and its replica in a well of its own on its source | 7822 µm² | 1168 fF | hold level at 127 µA each way, 0.228 V from `vref` at slow_hot (at most 0.25 V) |
+| `ulutia_feedback` | 20 resistor units in one row with R2 at the centre and a dummy at each end; 13 MIM units in a common centroid, the four of Cf1 at the corners of a square about a Cf2 unit at the centre, in a ring of dummies, top plates on `inn` | 35726 µm² | 481 fF | ratio error of the two ranges, 0.040 % at tt (at most 0.2 %) |
+| `ulutia_clamp` | rows from device tables, each facing its own met3 tracks with met4 spines; the `vbp` fingers as five mirror units between dummy units; each window pair side by side between dummies; the 22 resistor units in one row between dummy units; the window levels on tracks of their own beside a supply track, because a few femtofarads from `gn` or `gk` onto them make the window loops ring | 7301 µm² | 541 fF | hold level at 127 µA each way, 0.161 V from `vref` at fast_hot (at most 0.25 V); current into `pd` within the swing, 0.30 nA at fast_hot (at most 0.5 nA) |
 
-The leaf rows were read from each leaf's bench run alone at tt, slow_hot and fast_cold with `signoff sim` on the extracted leaf. Every `vbp` mirror device (the bias diode, the two tail units and the ten load units) is one drawn unit of 32/2: two 16/2 fingers with the drain strip between them and a source strip at each side, gate bar below, as its own diffusion, and the schematics list the same two fingers. Each row of units has a dummy unit at each end with gate, source and drain on `vdd`, so every active unit has the same neighbours. The 10:1 ratio that sets the second stage's current therefore rests on one layout in three leaves. No replica diode is drawn beside the load row, because the output stage has no reference current of its own: a diode on `vbp` there would take part of the 5 µA from the bias diode, and any other connection would need a new port.
+The leaf rows come from each leaf's configuration in `signoff run` (`make test`) on the extracted leaf, at tt, slow_hot and fast_cold, and for the clamp at fast_hot as well. Every `vbp` mirror device (the bias diode, the two tail units and the ten load units) is one drawn unit of 32/2: two 16/2 fingers with the drain strip between them and a source strip at each side, gate bar below, as its own diffusion, and the schematics list the same two fingers. Each row of units has a dummy unit at each end with gate, source and drain on `vdd`, so every active unit has the same neighbours. The 10:1 ratio that sets the second stage's current therefore rests on one layout in three leaves. No replica diode is drawn beside the load row, because the output stage has no reference current of its own: a diode on `vbp` there would take part of the 5 µA from the bias diode, and any other connection would need a new port.
 
-Magic extracts a 1.41 µm p+ poly body as `sky130_fd_pr__res_high_po_1p41` with l equal to the length of the resistor marker, so the schematic units carry that name. The layout script holds that length once, as `RESISTOR_LENGTH`. The clamp's offset resistors are chains of 0.69 µm units of one length, `CLAMP_RESISTOR_UNIT` (11.5 µm), five for the high side (57.5 µm) and three for the low side (34.5 µm), and its schematic lists the same units. Each unit reads about 5.95 kΩ at tt in the kit's model, so the chains are about 29.8 kΩ and 17.8 kΩ. A single device of a chain's length would simulate lower, because it has one pair of contacts instead of one pair a unit. Pictures of the five leaves are in `doc/layout_*.png`, drawn from the GDS by `doc/plot_layout.py`.
+Magic extracts a 1.41 µm p+ poly body as `sky130_fd_pr__res_high_po_1p41` with l equal to the length of the resistor marker, so the schematic units carry that name. The layout script holds that length once, as `RESISTOR_LENGTH`. The clamp's resistors are one row of 22 equal `res_high_po_0p35` units of 23 µm, `CLAMP_RESISTOR_UNIT`, about 23.85 kΩ each at tt, between two dummy units: the window chain (two units above the centre tap, one between the tap and the low level, five below), the follower's gate load (ten) and the sink gate's series resistor (four). The window levels are ratios of these units, so the chain's matching sets them. Two short `res_high_po_0p69` devices sit at the ends of the row. Pictures of the five leaves are in `doc/layout_*.png`, drawn from the GDS by `doc/plot_layout.py`.
 
-Five planted faults are patches to the layout script that `signoff` applies to a copy and builds with `make layout`. With the vias from Cf2's bottom-plate lines to `s2` left out, the low range's loop margin falls to 31.3° (`tia_loop`, fast_hot). With the switches drawn as standard-threshold devices, F2 reads 1262 kΩ in mid-swing (`switch`, slow_cold). With the top link of the two R2 units drawn one unit to the left, the ratio of the ranges reads 1.82 (`ac`, every corner). With one Miller unit unconnected, the opamp's margin falls to 48.6° (`loop`, fast_hot). With the clamp's high detector replica drawn with its source on `vdd`, the NMOS follower stays enabled within the swing and the dark offset reads −350 mV ± 58 mV at 3σ (`offset`, tt). Each is caught by its row in `signoff run`.
+Six planted faults are patches to the layout script that `signoff` applies to a copy and builds with `make layout`. With the vias from Cf2's bottom-plate lines to `s2` left out, the low range's loop margin falls to 31.3° (`tia_loop`, fast_hot). With the switches drawn as standard-threshold devices, F2 reads 1371 kΩ in mid-swing (`switch`, slow_cold). With the top link of the two R2 units drawn one unit to the left, the ratio of the ranges reads 1.82 (`ac`, every corner). With one Miller unit unconnected, the opamp's margin falls to 48.6° (`loop`, fast_hot). With the gates of the clamp's low window pair drawn swapped, the follower latches on in the dark and the offset reads −388 mV (`offset`, tt). With the gate of the switch that lifts the low window level drawn on `vss`, `pd` must be lifted through R1 after a drawn overload and the recovery from 10× full scale with 100 ns edges takes 16.0 µs (`overload_fast`, slow_hot). Each is caught by its row in `signoff run`.
 
 ## Verification
 
-Each bench is a plain ngspice deck that loads the channel as it is used: a 20 pF photodiode with a forward-clamping junction and 1 GΩ of shunt, a 2 pF sampling capacitor behind 200 Ω, a supply through 5 Ω and 2 nH, the 5 µA reference with 100 MΩ (a sink that falls to zero at 0 V, so it never pulls `ibias` below ground while the rail rises), and the range pin driven through 1 kΩ with 2 ns edges. The loop benches (`loop`, `tia_loop`) use one copy of Tian's return-ratio formula, `benches/tian.inc`, which `tests/test_tian.py` checks against a two-pole loop with a known margin. The overload benches `overload` (5 µs edges) and `overload_fast` (100 ns edges) share the netlist of their four cases, `benches/overload_cases.spice`, and the script of their figures, `benches/overload_figures.inc`, and differ only in the edge. `overload_moderate` holds 1.2×, 2×, 4× and 7× full scale for 20 µs each in both ranges and directions, and judges the peak-to-peak of `pd` and of `oa` over the last 6 µs of each step against the distance of `pd` from `vref` at 7×. No bench of `signoff/ulutia.toml` reads a device or a capacitor by name, because extracted devices are renumbered. In `signoff run signoff/ulutia.toml` the operating point of some runs of `ac`, `channel`, `linearity`, `offset`, `sag` and `overload` is found only by ngspice's transient fallback, after gmin and source stepping fail, and signoff notes that a node may then float or be unsettled. Which node holds the stepping back was not isolated. The clamp's detectors are latches, and the benches whose figures rest on the settled state (`linearity`, `overload`) read them from a transient long after the start.
+Each bench is a plain ngspice deck that loads the channel as it is used: a 20 pF photodiode with a forward-clamping junction and 1 GΩ of shunt, a 2 pF sampling capacitor behind 200 Ω, a supply through 5 Ω and 2 nH, the 5 µA reference with 100 MΩ (a sink that falls to zero at 0 V, so it never pulls `ibias` below ground while the rail rises), and the range pin driven through 1 kΩ with 2 ns edges. The loop benches (`loop`, `tia_loop`) use one copy of Tian's return-ratio formula, `benches/tian.inc`, which `tests/test_tian.py` checks against a two-pole loop with a known margin. The overload benches `overload` (5 µs edges) and `overload_fast` (100 ns edges) share the netlist of their four cases, `benches/overload_cases.spice`, and the script of their figures, `benches/overload_figures.inc`, and differ only in the edge. `overload_moderate` holds 1.2×, 2×, 4× and 7× full scale for 60 µs each in both ranges and directions, and judges the peak-to-peak of `pd` and of `oa` over the last 6 µs of each step against the distance of `pd` from `vref` at 7×. An excess that the clamp does not take yet settles through R1 with R1 times the photodiode's capacitance, about 24 µs at slow_hot, so a shorter hold reads that drift rather than the settled state. No bench of `signoff/ulutia.toml` reads a device or a capacitor by name, because extracted devices are renumbered. Every operating point of `signoff run signoff/ulutia.toml` is found by gmin stepping, and signoff notes no transient fallback. The first clamp's disabled amplifiers and gates held by long pull-offs had no DC path, and several benches needed the fallback; every node of the present clamp has one, and its only positive feedback is a few millivolts of hysteresis in the rail detector, which rests off with `oa` inside the swing.
 
-The noise row must also hold on the schematic leaves with their wire estimates (`design/wires`, written by `design/wires/estimates.py`). `signoff/ulutia_schematic.toml` holds that row, `noise_schematic`, and has no layout key, so signoff judges the schematic there. It reads 28.9 pA at tt (`signoff run signoff/ulutia_schematic.toml`).
+The noise row must also hold on the schematic leaves with their wire estimates (`design/wires`, written by `design/wires/estimates.py`). `signoff/ulutia_schematic.toml` holds that row, `noise_schematic`, and has no layout key, so signoff judges the schematic there. It reads 28.2 pA at tt (`signoff run signoff/ulutia_schematic.toml`).
 
-The output swing is tightest at a crossing that the five corners leave out: ff with resistors and capacitors high, at 105 °C and 1.62 V, where full scale reads 1.08 V above `vref` and `oa` sits 0.12 V below `vdd` at 105% of full scale. `signoff/ulutia_crossing.toml` holds the specification's linearity row and `headroom_105` at that corner alone, on the extracted leaves. They read 0.0033 %FS and 0.0106 %FS (`signoff run signoff/ulutia_crossing.toml`).
+The output swing is tightest at a crossing that the five corners leave out: ff with resistors and capacitors high, at 105 °C and 1.62 V, where full scale reads 1.08 V above `vref` and `oa` sits 0.12 V below `vdd` at 105% of full scale. `signoff/ulutia_crossing.toml` holds the specification's linearity row and `headroom_105` at that corner alone, on the extracted leaves. They read 0.0034 %FS and 0.0106 %FS (`signoff run signoff/ulutia_crossing.toml`).
 
-Two make targets read devices by name and run on the schematic only, from `sweeps/design.toml`. `make noise-breakdown` prints the contribution of each block and each device. At tt the feedback resistors give 21.6 pA, the NMOS mirror 13.0 pA, the reference divider 11.6 pA, the input pair 7.7 pA and the clamp 1.2 pA of the 28.9 pA total. `make sizing` prints the Miller-compensation prediction of `model/sizing.py` (GBW, p2, the right-half-plane zero, the mirror doublet and the margin) beside the measured margin at every corner. On the schematic the prediction stays within 1.9° of the simulated margin at the five corners (63.5° simulated, 65.2° predicted at fast_hot).
+Two make targets read devices by name and run on the schematic only, from `sweeps/design.toml`. `make noise-breakdown` prints the contribution of each block and each device. At tt the feedback resistors give 21.6 pA, the NMOS mirror 12.4 pA, the reference divider 10.9 pA, the input pair 7.2 pA and the clamp 0.04 pA of the 28.2 pA total. `make sizing` prints the Miller-compensation prediction of `model/sizing.py` (GBW, p2, the right-half-plane zero, the mirror doublet and the margin) beside the measured margin at every corner. On the schematic the prediction stays within 1.9° of the simulated margin at the five corners (63.5° simulated, 65.2° predicted at fast_hot).
 
 ## Reference filter
 

@@ -84,7 +84,7 @@ The output stage's leaf bench biased the load from one 32/2 device, while the dr
 
 ## First cut of the clamp rang at fast_hot
 
-The first cut of `ulutia_clamp` held every overload at tt, but at fast_hot its low side did not hold `pd`. With 1.27 µA pushed into `pd` in the 1 MΩ range, `pd` averaged 9.7 mV above `vref` instead of about 75 mV and swung back to 14.5 mV below it, so `ring_pct` read 248.7% (`overload` bench of the present form run on the first cut's netlist, fast_hot, clamp on the schematic, other leaves extracted). The present clamp differs from it in several changes made together: each ota's enable switch sits between its tail and its pair instead of at the tail's supply, the high offset current source is no longer switched, the low replica's switch sits between its current source and the replica instead of at the source's supply, the high replica's sinks have a switch of their own, the low ota's mirror is 8/1 instead of 2/1 and its replica sink 16/2 instead of 8/2, the pull-offs of the follower gates are long 0.42/4 devices instead of 2/0.15 and 4/0.15, and the resistors are 70 µm and 33 µm long instead of 100 µm and 50 µm. With them `ring_pct` reads 0.019% at fast_hot. Which change cured the ringing was not isolated.
+The first cut of `ulutia_clamp` held every overload at tt, but at fast_hot its low side did not hold `pd`. With 1.27 µA pushed into `pd` in the 1 MΩ range, `pd` averaged 9.7 mV above `vref` instead of about 75 mV and swung back to 14.5 mV below it, so `ring_pct` read 248.7% (`overload` bench of the present form run on the first cut's netlist, fast_hot, clamp on the schematic, other leaves extracted). The first clamp as drawn differed from it in several changes made together: each ota's enable switch sits between its tail and its pair instead of at the tail's supply, the high offset current source is no longer switched, the low replica's switch sits between its current source and the replica instead of at the source's supply, the high replica's sinks have a switch of their own, the low ota's mirror is 8/1 instead of 2/1 and its replica sink 16/2 instead of 8/2, the pull-offs of the follower gates are long 0.42/4 devices instead of 2/0.15 and 4/0.15, and the resistors are 70 µm and 33 µm long instead of 100 µm and 50 µm. With them `ring_pct` read 0.019% at fast_hot. Which change cured the ringing was not isolated.
 
 ## Linearity sweep landed off the curve with the clamp
 
@@ -106,7 +106,7 @@ With the clamp drawn, a 127 µA photocurrent rising in 5 µs in the 100 kΩ rang
 | detector sinks of half the current and the 20 µA tail | 0.229 V | 6.9 µs |
 | all three | 0.209 V | 11.4 µs |
 
-All three were drawn first. With the chains of four and two units, a 10× overload in the 1 MΩ range at fast_hot held `pd` only 0.08 mV from `vref`, because the follower at 9 µA needs a smaller gate-source voltage than its replica at 5 µA per 4 µm. The opamp then came out of saturation, the detector released, and `pd` rang by 7375% of that tiny step, while the switches saw 1.984 V (`signoff run`, fast_hot). The high chain is now five units and the low chain three, with the half sinks and the 20 µA tail. The peak reads 0.240 V at slow_hot, and the 10× overload at fast_hot holds `pd` 18 mV below `vref` with 0.09% ringing (`overload`, extracted clamp). That 18 mV is the smallest margin of the clamp, and the overload bench has not been run with mismatch.
+All three were drawn first. With the chains of four and two units, a 10× overload in the 1 MΩ range at fast_hot held `pd` only 0.08 mV from `vref`, because the follower at 9 µA needs a smaller gate-source voltage than its replica at 5 µA per 4 µm. The opamp then came out of saturation, the detector released, and `pd` rang by 7375% of that tiny step, while the switches saw 1.984 V (`signoff run`, fast_hot). The high chain became five units and the low chain three, with the half sinks and the 20 µA tail. The peak then read 0.240 V at slow_hot, and the 10× overload at fast_hot held `pd` 18 mV below `vref` with 0.09% ringing (`overload`, extracted clamp). That clamp has since been replaced by one regulated from `pd`.
 
 ## Clamp leaf bench held vref at half the supply
 
@@ -141,3 +141,11 @@ With the detector's switch closing in a few nanoseconds, `pd` jumped 0.11 V in 1
 ## Headroom at 105% lost to switch leakage, not to the load
 
 At the crossing of fast transistors, high resistors, 105 °C and 1.62 V the step at 105% of full scale read 0.316 %FS off the line (`linearity`, extracted). A wider load unit (2 × 32/2) lowered its VDSAT from 0.114 V to 0.091 V and changed nothing (0.317 %FS), and the opamp alone with an ideal feedback resistor read 0.008 %FS. The cause was the off PMOS halves of F2 and S2: with `oa` 0.128 V below `vdd`, each 10/1 low-threshold PMOS gated at `vdd` leaked 0.75 nA into `s2`, about 3.7 nA in all, which reached `inn` through R2. The PMOS side of each switch is now two halves in series with their middle held at `vss` in the high range, and the step reads 0.0106 %FS there (`signoff run signoff/ulutia_crossing.toml`). The first redraw shorted `s2` to `oa` where a shunt pushed a riser onto a capacitor bottom-plate line, and the layout script now refuses such a riser. The wider range inverter (4/0.15 and 8/0.15) keeps `range_hi` from dipping 2 mV below `vss` under the split switches' larger gate load, which had read 1.98042 V in `overload_vmax` at fast_cold.
+
+## The first drawing of the regulated clamp rang
+
+The first drawing of the clamp passed DRC and LVS but read `moderate_ring` 87% at tt on the extracted clamp, where the schematic read 0.03%. The window levels ran on tracks and spines beside `gk` and `gn`, and a few femtofarads from either gate onto them closed a second path around the window amplifiers: 3 fF from `gk` to `vl` alone, added to the schematic clamp, gave 5.05%, and 13 fF spread over the four level nets 67%. The levels now have a band of tracks of their own with a supply track beside them, and their spines keep three pitches from the others. Two DRC faults were met on the way: MIMs whose bottom plates touched the `vss` track broke the rule that met3 joined to a plate keep 1.2 µm from other met3, and a track no longer than its vias broke met3's minimum area.
+
+## Fast edge and recovery pulled the low side two ways
+
+On the extracted channel the drawn side first let `pd` move 0.243 V with 100 ns edges (`overload_fast`, fast_cold), 7 mV inside the row, and the 1 MΩ recovery took 14.8 µs at slow_hot, 0.2 µs inside. The gate of a 60/0.15 follower was most of what the window amplifier's 5 µA had to charge; a 40/0.15 follower, 127 µA at about 0.58 V of VGS, and a gate load of 16 units instead of 10, for a gain of about 14 from `pd` to the gate, brought the excursion to 0.210 V and the recovery to 14.3 µs. A preset larger than 0.6 µA would shorten the recovery again, but lets the follower conduct at `vref` with ff devices hot at 1.62 V, and a low mirror half again as wide as its diode, which holds the leak at that crossing to 0.40 nA, costs 0.5 µs of recovery. The present quarter-wider mirror leaves 0.64 nA there (design review, Q3).
