@@ -291,7 +291,7 @@ The signed-off channel was read as a designer would read it, from its netlists a
    * - D1
      - 3× full scale in the 1 MΩ range pulls ``pd`` to −0.33 V (tt) and −0.40 V (slow_cold) while ``oa`` sits at VDD, so F2 and S2 see 2.06 V to 2.31 V, and recovery to 0.1% FS takes 18.7 µs to 26.1 µs.
      - serious
-     - The input clamp ``ulutia_clamp``: an NMOS follower from ``vdd`` and a PMOS follower to ``vss`` on ``pd``, each gate held by an OTA against a replica set back from ``vref`` by a resistor chain, and each enabled by a detector on ``oa`` with hysteresis. The high detector is a load unit with its source on ``oa``, so its threshold follows the output stage's headroom. While disabled the follower gates sit at the rails. The clamp is drawn (7822 µm², DRC and LVS clean).
+     - First clamp, since replaced by the clamp regulated from ``pd`` (see the review of the regulated clamp below). The input clamp ``ulutia_clamp``: an NMOS follower from ``vdd`` and a PMOS follower to ``vss`` on ``pd``, each gate held by an OTA against a replica set back from ``vref`` by a resistor chain, and each enabled by a detector on ``oa`` with hysteresis. The high detector is a load unit with its source on ``oa``, so its threshold follows the output stage's headroom. While disabled the follower gates sit at the rails. The clamp is drawn (7822 µm², DRC and LVS clean).
      - ``overload`` rows ``overload_vmax``, ``overload_pd``, ``recovery_high``, ``recovery_low`` and ``overload_ring`` at every corner, and the clamp's own configuration ``signoff/ulutia_clamp.toml``.
      - closed: met at every corner on the extracted leaves (``signoff run signoff/ulutia.toml``). The switches see at most 1.979 V (fast_cold), ``pd`` moves at most 0.240 V from ``vref`` (slow_hot), the recovery takes at most 11.8 µs and 3.9 µs (slow_cold) and the clamped state rings by at most 0.12% (fast_cold). The clamp alone holds ``pd`` within 0.228 V at 127 µA (slow_hot, ``signoff run signoff/ulutia_clamp.toml``). The excursion row passed only after the detector and the high OTA were made faster (``doc/failures.md``), and its margin is 10 mV. The clamp's leakage at fast_hot leaves the offset at −2.90 mV to +4.18 mV (3σ of 30 samples, ``signoff sim signoff/ulutia.toml offset --corner fast_hot``) and the linearity at 0.0015 %FS. The switch rows come from the feedback leaf alone, so they cannot show the clamp's leakage. Not run: ``overload`` with mismatch.
    * - D2
@@ -363,7 +363,7 @@ The signed-off channel was read as a designer would read it, from its netlists a
    * - K1
      - A clamp whose current is set by ``oa`` adds a transconductance to the feedback path, and the channel's margin falls to −1.7° (tt) and −4.9° (slow_hot) at 10× full scale in the 100 kΩ range.
      - serious
-     - The clamp holds ``pd`` itself with an NMOS and a PMOS follower that ``oa`` only enables, through detectors with hysteresis. No current set by ``oa`` reaches ``pd``. While disabled the followers' gates sit at the rails.
+     - First clamp, since replaced by the clamp regulated from ``pd`` (see the review of the regulated clamp below). The clamp holds ``pd`` itself with an NMOS and a PMOS follower that ``oa`` only enables, through detectors with hysteresis. No current set by ``oa`` reaches ``pd``. While disabled the followers' gates sit at the rails.
      - ``overload`` row ``overload_ring`` in both ranges and both directions.
      - closed: ``overload_ring`` reads at most 0.12% over both ranges and both directions at every corner (fast_cold). With offset chains of four and two units, a 10× overload in the 1 MΩ range at fast_hot held ``pd`` at ``vref``, the detector released and re-enabled the clamp, and the ring read 7375%. The chains of five and three units hold ``pd`` 18 mV below ``vref`` there, the smallest margin of the clamp
 

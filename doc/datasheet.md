@@ -231,24 +231,24 @@ The `model` bench (`benches/fit_model.py`) fits the parameters at the corner tha
 | `z` | 19.8 MHz | 22.2 MHz | 14.9 MHz | 27.1 MHz | 18.1 MHz | right-half-plane zero |
 | `cin` | 0.70 pF | 0.72 pF | 0.74 pF | 0.66 pF | 0.69 pF | opamp input capacitance |
 | `r1` | 1000.0 kΩ | 1097.5 kΩ | 1182.5 kΩ | 834.7 kΩ | 899.3 kΩ | high-range feedback resistor |
-| `cf1` | 1.93 pF | 2.17 pF | 2.16 pF | 1.71 pF | 1.70 pF | Cf1, net of the resistor body |
+| `cf1` | 1.93 pF | 2.16 pF | 2.16 pF | 1.71 pF | 1.70 pF | Cf1, net of the resistor body |
 | `r2` | 111.1 kΩ | 121.9 kΩ | 131.4 kΩ | 92.7 kΩ | 99.9 kΩ | added in the low range |
-| `cf2` | 4.50 pF | 5.08 pF | 5.08 pF | 3.97 pF | 3.97 pF | added in the low range |
+| `cf2` | 4.51 pF | 5.09 pF | 5.08 pF | 3.97 pF | 3.97 pF | added in the low range |
 | `cb1` | 0.71 pF | 0.84 pF | 0.84 pF | 0.58 pF | 0.58 pF | body capacitance of R1 |
-| `ron_force` | 78 Ω | 67 Ω | 129 Ω | 48 Ω | 93 Ω | F2 at the dark operating point |
+| `ron_force` | 70 Ω | 64 Ω | 114 Ω | 44 Ω | 79 Ω | F2 at the dark operating point |
 | `ron_sense` | 469 Ω | 402 Ω | 771 Ω | 289 Ω | 558 Ω | the larger of S1 and S2 at the dark operating point |
 | `rref` | 38.9 kΩ | 42.7 kΩ | 46.0 kΩ | 32.5 kΩ | 35.0 kΩ | source resistance of `vref` |
 | `cref` | 20.0 pF | 22.4 pF | 22.4 pF | 17.8 pF | 17.8 pF | capacitance on `vref` |
 | `vlo`, `vhi` | 11.2 mV, 1.4 mV | 8.7 mV, 1.0 mV | 17.7 mV, 1.4 mV | 7.4 mV, 1.3 mV | 14.3 mV, 1.8 mV | output limits from `vss` and `vdd` |
 | `iq` | 67.5 µA | 65.7 µA | 65.5 µA | 70.1 µA | 69.6 µA | supply current besides the bias pin |
 
-`rout` (100 Ω), `vcorner` (20 mV), `vswitch` (30 mV) and `roff` (1 TΩ) are not fitted and keep the values of the model's source. The model agrees with the transistors within 1.83% in the bandwidth of the 1 MΩ range and within 2.90% in the 100 kΩ range at every corner (`model` rows), and within 0.04% in the transimpedance at 10 Hz at every corner (`zt_error_high_pct` and `zt_error_low_pct`, printed by the same bench in the run of `make model-params`).
+`rout` (100 Ω), `vcorner` (20 mV), `vswitch` (30 mV) and `roff` (1 TΩ) are not fitted and keep the values of the model's source. In the `make test` run on the extracted leaves, the model agrees with the transistors within 0.66% in the bandwidth of the 1 MΩ range and within 2.88% in the 100 kΩ range at every corner (`model` rows, worst at fast_hot), and within 0.04% in the transimpedance at 10 Hz at every corner (`zt_error_high_pct` and `zt_error_low_pct`, printed by the same bench).
 
 The long records of `make records` (a 2 s pulse-oximetry train with range changes and a rail sag at each LED pulse, and the linearity at 1.62 V on the model) are kept in `doc/records.md`.
 
 ## Layout
 
-The four leaves are drawn by `layout/ulutia_layout.py` and each passes Magic DRC, the kit's KLayout deck and netgen LVS in its own configuration (`signoff/LEAF.toml`). The reference is not drawn yet, and the leaves are not yet assembled into one cell.
+The five leaves are drawn by `layout/ulutia_layout.py` and each passes Magic DRC, the kit's KLayout deck and netgen LVS in its own configuration (`signoff/LEAF.toml`). The reference is not drawn yet, and the leaves are not yet assembled into one cell.
 
 | Leaf | Area |
 |---|---|
@@ -256,10 +256,12 @@ The four leaves are drawn by `layout/ulutia_layout.py` and each passes Magic DRC
 | `ulutia_input_stage` | 3114 µm² |
 | `ulutia_output_stage` | 3761 µm² |
 | `ulutia_feedback` | 35726 µm² |
+| `ulutia_clamp` | 7301 µm² |
 
 ![Bias](layout_ulutia_bias.png)
 ![Input stage](layout_ulutia_input_stage.png)
 ![Output stage](layout_ulutia_output_stage.png)
 ![Feedback network](layout_ulutia_feedback.png)
+![Input clamp](layout_ulutia_clamp.png)
 
 Pictures drawn by `doc/plot_layout.py` from the GDS of `make layout`.
