@@ -12,6 +12,7 @@ xnbias vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.
 xny vdd y vh vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrt1 vh vt1 vss sky130_fd_pr__res_high_po_0p35 l=23
 xrt2 vt1 mid vss sky130_fd_pr__res_high_po_0p35 l=23
+* the short 0p69 piece sets how far below vref the lifted low level sits
 xrb1 mid vlx vss sky130_fd_pr__res_high_po_0p69 l=3
 xrb2 vlx vl vss sky130_fd_pr__res_high_po_0p35 l=23
 xrr1 vl vr1 vss sky130_fd_pr__res_high_po_0p35 l=23
@@ -19,6 +20,7 @@ xrr2 vr1 vr2 vss sky130_fd_pr__res_high_po_0p35 l=23
 xrr3 vr2 vr3 vss sky130_fd_pr__res_high_po_0p35 l=23
 xrr4 vr3 vr4 vss sky130_fd_pr__res_high_po_0p35 l=23
 xrr5 vr4 vss vss sky130_fd_pr__res_high_po_0p35 l=23
+* 0.2 pF holds vh, the top of the chain, when pd's fast edges couple charge through the pair gates
 xch vh vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * centre tap held at vref
@@ -29,6 +31,7 @@ xpo2 y mid t0 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16
 * long mirror, because y sits about 0.8 V above o1 and a few millivolts of offset move the window
 xno1 o1 o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xno2 y o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 0.2 pF on the amplifier's high-impedance output sets the dominant pole of the centre-tap loop
 xcy y vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * high detector

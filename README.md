@@ -153,7 +153,7 @@ The planted fault `miller_unit` leaves out the strap between the two Miller capa
 
 The leaf rows come from each leaf's configuration in `signoff run` (`make test`) on the extracted leaf, at tt, slow_hot and fast_cold, and for the clamp at fast_hot as well. Every `vbp` mirror device (the bias diode, the two tail units and the ten load units) is one drawn unit of 32/2: two 16/2 fingers with the drain strip between them and a source strip at each side, gate bar below, as its own diffusion, and the schematics list the same two fingers. Each row of units has a dummy unit at each end with gate, source and drain on `vdd`, so every active unit has the same neighbours. The 10:1 ratio that sets the second stage's current therefore rests on one layout in three leaves. No replica diode is drawn beside the load row, because the output stage has no reference current of its own: a diode on `vbp` there would take part of the 5 µA from the bias diode, and any other connection would need a new port.
 
-Magic extracts a 1.41 µm p+ poly body as `sky130_fd_pr__res_high_po_1p41` with l equal to the length of the resistor marker, so the schematic units carry that name. The layout script holds that length once, as `RESISTOR_LENGTH`. The clamp's resistors are one row of 22 equal `res_high_po_0p35` units of 23 µm, `CLAMP_RESISTOR_UNIT`, about 23.85 kΩ each at tt, between two dummy units: the window chain (two units above the centre tap, one between the tap and the low level, five below), the follower's gate load (ten) and the sink gate's series resistor (four). The window levels are ratios of these units, so the chain's matching sets them. Two short `res_high_po_0p69` devices sit at the ends of the row. Pictures of the five leaves are in `doc/layout_*.png`, drawn from the GDS by `doc/plot_layout.py`.
+Magic extracts a 1.41 µm p+ poly body as `sky130_fd_pr__res_high_po_1p41` with l equal to the length of the resistor marker, so the schematic units carry that name. The layout script holds that length once, as `RESISTOR_LENGTH`. The clamp's resistors are one row of 28 equal `res_high_po_0p35` units of 23 µm, `CLAMP_RESISTOR_UNIT`, about 23.85 kΩ each at tt, between two dummy units: the window chain (two units above the centre tap, one between the tap and the low level, five below), the follower's gate load (sixteen) and the sink gate's series resistor (four). The window levels are ratios of these units, so the chain's matching sets them. Two short `res_high_po_0p69` devices sit at the ends of the row. Pictures of the five leaves are in `doc/layout_*.png`, drawn from the GDS by `doc/plot_layout.py`.
 
 Six planted faults are patches to the layout script that `signoff` applies to a copy and builds with `make layout`. With the vias from Cf2's bottom-plate lines to `s2` left out, the low range's loop margin falls to 31.3° (`tia_loop`, fast_hot). With the switches drawn as standard-threshold devices, F2 reads 1371 kΩ in mid-swing (`switch`, slow_cold). With the top link of the two R2 units drawn one unit to the left, the ratio of the ranges reads 1.82 (`ac`, every corner). With one Miller unit unconnected, the opamp's margin falls to 48.6° (`loop`, fast_hot). With the gates of the clamp's low window pair drawn swapped, the follower latches on in the dark and the offset reads −388 mV (`offset`, tt). With the gate of the switch that lifts the low window level drawn on `vss`, `pd` must be lifted through R1 after a drawn overload and the recovery from 10× full scale with 100 ns edges takes 16.0 µs (`overload_fast`, slow_hot). Each is caught by its row in `signoff run`.
 
