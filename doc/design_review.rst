@@ -353,7 +353,7 @@ The signed-off channel was read as a designer would read it, from its netlists a
      - serious
      - ``signoff/`` holds only what CI signs off, and ``make test`` runs every configuration in it whole. The configurations of make targets moved to ``sweeps/``. The noise row on the schematic leaves with their wire estimates is the configuration ``signoff/ulutia_schematic.toml``, with its own typical corner, and ``noise_schematic`` left ``signoff/pending``.
      - ``.ci/run``.
-     - closed: ``sweeps/`` holds the crossings, datasheet, design and records configurations. ``.ci/run`` on a clean clone ran ``signoff run`` on all seven configurations of ``signoff/`` (the channel, five leaves with the clamp, and the schematic noise row), and each ended SIGNOFF PASS. ``signoff/pending`` is empty. ``noise_schematic`` reads 28.9 pA at tt
+     - closed: ``sweeps/`` holds the crossings, datasheet, design and records configurations. ``.ci/run`` on a clean clone ran ``signoff run`` on all seven configurations of ``signoff/`` (the channel, five leaves with the clamp, and the schematic noise row), and each ended SIGNOFF PASS. ``signoff/pending`` is empty. ``noise_schematic`` reads 28.9 pA at tt. That was the count then; ``signoff/ulutia_crossing.toml``, the one crossing that gates CI, has since made it eight.
    * - A1
      - About 15% of the comments were bare labels, netlist comments carried design history, the results table stood twice and had drifted, and ``benches/model.py`` sat beside ``benches/model/``.
      - minor

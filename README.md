@@ -100,7 +100,7 @@ The two `psr` rows are stretch rows and gate nothing. The datasheet, `doc/datash
 
 `make sim` simulates the whole channel at tt with the `channel` and `ac` benches and prints their figures and the rows that they hold, each as `met` or `missed`. Its last line is `Not a sign-off. Schematic of ulutia_reference; runs in build/signoff/ulutia.sim.channel+ac/spec`, because `signoff sim` never signs off. Two runs on an 8-core machine took 16.0 s and 16.1 s of CPU time (user and system) and 14 s of wall time, including the rebuild of the GDS, with the virtual environment already in place.
 
-`make test` builds the GDS and the model, runs the pytest tests and then `signoff run` on every configuration in `signoff/`, each whole, and stops at the first configuration that fails. The last line of each configuration is its verdict, and only SIGNOFF PASS is signed off. The leaf configurations and `signoff/ulutia_schematic.toml` must end SIGNOFF PASS. `signoff/ulutia.toml` must end SIGNOFF PASS as well. A row not yet met would stand in the pending list, `signoff/pending`, which `.ci/run` prints after `make test`, and the configuration would then end SIGNOFF OPEN. The list is empty. On an 8-core machine `.ci/run` on a clean clone with an empty HOME took 5 min 23 s and 19.6 min of CPU time (user and system), with every configuration ending SIGNOFF PASS.
+`make test` builds the GDS and the model, runs the pytest tests and then `signoff run` on every configuration in `signoff/`, each whole, and stops at the first configuration that fails. The last line of each configuration is its verdict, and only SIGNOFF PASS is signed off. The leaf configurations and `signoff/ulutia_schematic.toml` must end SIGNOFF PASS. `signoff/ulutia.toml` must end SIGNOFF PASS as well. A row not yet met would stand in the pending list, `signoff/pending`, which `.ci/run` prints after `make test`, and the configuration would then end SIGNOFF OPEN. The list is empty. On an 8-core machine `.ci/run` on a clean clone with an empty HOME took 5 min 14 s and 20.0 min of CPU time (user and system), with every configuration ending SIGNOFF PASS and no transient fallback noted.
 
 ## Pins
 
