@@ -5,7 +5,7 @@
 * largest voltage between two terminals of any device of f2, s1 and s2
 let vmax_v = 0
 foreach case a b c d
-  let pair = vector(9)
+  let pair = vector(15)
   let pair[0] = vecmax(abs(v(out_$case) - v(range_$case)))
   let pair[1] = vecmax(abs(v(out_$case) - v(x{$case}.oa)))
   let pair[2] = vecmax(abs(v(out_$case) - v(x{$case}.xfb.range_hi)))
@@ -15,12 +15,19 @@ foreach case a b c d
   let pair[6] = vecmax(abs(v(x{$case}.oa) - v(x{$case}.xfb.range_hi)))
   let pair[7] = vecmax(abs(v(x{$case}.oa) - v(x{$case}.xfb.s2)))
   let pair[8] = vecmax(abs(v(x{$case}.xfb.range_hi) - v(x{$case}.xfb.s2)))
+  * the middles of the split pfet sides of f2 and s2
+  let pair[9] = vecmax(abs(v(x{$case}.xfb.f2mid) - v(x{$case}.oa)))
+  let pair[10] = vecmax(abs(v(x{$case}.xfb.f2mid) - v(x{$case}.xfb.range_hi)))
+  let pair[11] = vecmax(abs(v(x{$case}.xfb.f2mid) - v(x{$case}.xfb.s2)))
+  let pair[12] = vecmax(abs(v(x{$case}.xfb.s2mid) - v(out_$case)))
+  let pair[13] = vecmax(abs(v(x{$case}.xfb.s2mid) - v(x{$case}.xfb.range_hi)))
+  let pair[14] = vecmax(abs(v(x{$case}.xfb.s2mid) - v(x{$case}.xfb.s2)))
   let vmax_v = max(vmax_v, vecmax(pair))
   foreach terminal out_{$case} range_{$case}
     let vmax_v = max(vmax_v, vecmax(abs(v(vdd) - v($terminal))))
     let vmax_v = max(vmax_v, vecmax(abs(v($terminal))))
   end
-  foreach terminal oa xfb.range_hi xfb.s2
+  foreach terminal oa xfb.range_hi xfb.s2 xfb.f2mid xfb.s2mid
     let vmax_v = max(vmax_v, vecmax(abs(v(vdd) - v(x{$case}.{$terminal}))))
     let vmax_v = max(vmax_v, vecmax(abs(v(x{$case}.{$terminal}))))
   end

@@ -9,6 +9,7 @@ xnbias vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.
 * a chain of 23.85 kohm units from vh to vss whose centre tap is held at vref, so its current is
 * vref over the chain and the window follows vref and not the resistor corner:
 * vh = vref + 0.13 V, vl = vref - 0.08 V, and about vref - 0.01 V while oa is at its upper rail
+* a follower, so the chain's current comes from vdd and not from the amplifier's output
 xny vdd y vh vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrt1 vh vt1 vss sky130_fd_pr__res_high_po_0p35 l=23
 xrt2 vt1 mid vss sky130_fd_pr__res_high_po_0p35 l=23
@@ -63,6 +64,8 @@ xnsw vlx enhi vl vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2
 * below vref in range, which at 1.62 V is only 2 mV above vl
 xpt1a t1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
 xpt1b t1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
+* 8/0.5: wide for gain at 5 uA, so a few millivolts past vl steer the tail, and short,
+* so the pair adds little capacitance on pd
 xpn1 dn1 vl t1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpn2 gn pd t1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnn1 dn1 dn1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -104,6 +107,7 @@ xpt2a t2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 p
 xpt2b t2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
 xpt2c t2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
 xpt2d t2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=2.32 as=4.64 pd=16.29 ps=32.58
+* 32/0.5: as the low pair, at twice the tail current
 xpp1 gk vh t2 vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=66.58 ps=66.58
 xpp2 dp2 pd t2 vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=66.58 ps=66.58
 xnp2 dp2 dp2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
